@@ -1,0 +1,42 @@
+* epigap op: power-up from 0 V, then hold; VREF and supply current from the transient
+
+.include cells/epigap.spice
+.param cload=0 code=4
+.option method=gear reltol=1e-4
+
+* Supply through 10 ohm, 10 us ramp from zero
+vsup sup 0 pwl(0 0 10u {vdd})
+rsup sup vdd 10
+vss vss 0 0
+
+* Trim pins tied to the supply or to ground by the code
+et0 t0 0 vdd 0 {code-2*floor(code/2)}
+et1 t1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
+et2 t2 0 vdd 0 {floor(code/4)}
+
+xdut vdd vss vref t0 t1 t2 epigap
+cl vref vss {cload}
+
+.control
+save v(vref) i(vsup) v(xdut.a) v(xdut.b) v(xdut.xcore.e2) v(xdut.kick) v(xdut.sense) v(xdut.xbias.xreplica.eb) v(xdut.xbias.xreplica.xc) v(xdut.xstartup.en)
+tran 20n 200u 0 100n
+meas tran vref avg v(vref) from=180u to=200u
+meas tran supply_amps avg i(vsup) from=180u to=200u
+let supply_current = -supply_amps*1e6
+print supply_current
+
+* npn13G2 collector-emitter voltage, highest over the run, every cluster
+let peak = vector(6)
+let peak[0] = vecmax(v(xdut.a))
+let peak[1] = vecmax(v(xdut.b) - v(xdut.xcore.e2))
+let peak[2] = vecmax(v(vref))
+let peak[3] = vecmax(v(xdut.xbias.xreplica.xa))
+let peak[4] = vecmax(v(xdut.sense) - v(xdut.xbias.xreplica.eb))
+let peak[5] = vecmax(v(xdut.xbias.xreplica.xc))
+let npn_vce_max = vecmax(peak)
+print peak npn_vce_max
+
+* kick released: enable node low at the end
+meas tran kick_enable find v(xdut.xstartup.en) at=200u
+.endc
+.end

@@ -1,0 +1,47 @@
+* epigap_replica: PTAT replica of the core current, with the cascode bias for the mirror
+
+.subckt epigap_replica VSS NA NB PC SENSE
+
+* QA, diode, one cluster
+* SENSE is QB's collector. It rises only once the mirror feeds QB, so it reads replica
+* current and never the start-up kick, which enters at NA.
+xqa XA XA VSS VSS epigap_npn8
+
+* QB, ten clusters: ln 10 across RB sets the current
+xqba SENSE XA EB VSS epigap_npn8
+xqbb SENSE XA EB VSS epigap_npn8
+xqbc SENSE XA EB VSS epigap_npn8
+xqbd SENSE XA EB VSS epigap_npn8
+xqbe SENSE XA EB VSS epigap_npn8
+xqbf SENSE XA EB VSS epigap_npn8
+xqbg SENSE XA EB VSS epigap_npn8
+xqbh SENSE XA EB VSS epigap_npn8
+xqbi SENSE XA EB VSS epigap_npn8
+xqbj SENSE XA EB VSS epigap_npn8
+
+* RB, 6 units: half of R3, so the replica current tracks IC2
+xrba EB RBM1 VSS epigap_runit
+xrbb RBM1 RBM2 VSS epigap_runit
+xrbc RBM2 RBM3 VSS epigap_runit
+xrbd RBM3 RBM4 VSS epigap_runit
+xrbe RBM4 RBM5 VSS epigap_runit
+xrbf RBM5 VSS VSS epigap_runit
+
+* Collector cascodes. MNA is a diode, so NA = VBE + VGS and MNB holds QB's
+* collector at QA's:
+* both collectors stay near VBE whatever VDD does.
+xmna NA NA XA VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnb NB NA SENSE VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Cascode bias sink for the mirror, a quarter of the replica current
+xqc1 XC XA VSS VSS npn13G2 Nx=1
+xqc2 XC XA VSS VSS npn13G2 Nx=1
+xmnc PC NA XC VSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+
+* Estimated wire loads
+xwxa XA VSS cparasitic c=20f
+xwxb SENSE VSS cparasitic c=20f
+xwna NA VSS cparasitic c=10f
+
+.ends epigap_replica

@@ -1,0 +1,100 @@
+# Trim switches (epigap_trim)
+
+R2 is split into R2f and three segments of 4, 2 and 1 LSB (one rppd unit of about 6 kohm each),
+and epigap_trim shorts the segments that are not wanted. A segment is in circuit when its bit is 1,
+so each switch is closed when its bit is 0. Every TRIM pin drives its own small hv inverter, and the
+inverter output is the gate of one hv NMOS switch. The switches sit between 0.5 and 0.8 V with
+their bulk at VSS, so an NMOS with its gate at VDD has at least 1.9 V of drive and no PMOS is
+needed beside it. With the gate at VSS the switch is held at VGS = -0.5 V or lower, which keeps
+the off current far below anything the core can see.
+
+| Port | Use |
+|---|---|
+| VDD, VSS | 2.7 to 3.6 V supply, NMOS bulk at VSS and PMOS bulk at VDD |
+| TRIM0, TRIM1, TRIM2 | static CMOS inputs in the VDD domain, tied or driven, never open |
+| S0, S1, S2, B | R2's taps. Bit 0 switches S0 to B, bit 1 S1 to S0, bit 2 S2 to S1 |
+
+## Sizes
+
+| Device | W / L (um) | Fingers | Reason |
+|---|---|---|---|
+| switch (XSW0..2) | 36 / 0.45 | 4 of 9 um | Ron under 100 ohm at ss, 2.7 V, 125 C with some room for wiring |
+| inverter NMOS | 0.5 / 0.45 | 1 | static input, smallest pin load |
+| inverter PMOS | 0.5 / 0.4 | 1 | static input, smallest pin load |
+
+The worst case for Ron is ss, 2.7 V and 125 C, where the gate overdrive is lowest and the mobility
+is down. A width sweep there gave Ron times W of about 3.05 kohm um at the minimum length of
+0.45 um, so 31 um would just meet 100 ohm. We took 36 um, which gives 85 ohm and leaves about
+15 ohm for contacts and metal once the cell is drawn. Fingers are 9 um because the model is fitted
+up to 10 um a finger. With four fingers the drain is the two inner strips and has the smaller
+junction, so it is placed on the side toward B. Junction areas and perimeters are written out
+from the kit's own formula for an even finger count (as = 9.54 um2, ad = 6.84 um2,
+ps = 56.12 um, pd = 37.52 um).
+
+The inverters only hold a gate, so they are near the smallest sizes in the model's range. An AC
+check at tt, 27 C put the load on each TRIM pin at about 1.8 fF.
+
+## Measured on-resistance and leakage
+
+The testbench benches/trim_ron.sp holds two groups of cells. In the first (code 000) a 2 uA source
+drives the chain from S2 down to B, whose low side is held at 0.5 V, and each Ron is the drop
+across its switch divided by the current returned at B. In the second (code 111) each instance
+puts one segment's drop at the hot IC2 (2.2 uA times 1, 2 or 4 LSB, that is 13, 26 and 53 mV)
+across one open switch. A fourth instance with every node at 0.5 V gives the junction current of
+each node alone, which is taken off the low-side current to leave the channel current. The bench
+prints ron_s0..2 in ohm, leak_s0..2 in A and leak_junction (all four nodes together, in A). It
+prints an error line and no figures if the chain does not return the forced current within 0.1 %
+or the supply draws more than 1 uA.
+
+| Corner | Ron S0 (ohm) | Ron S1 (ohm) | Ron S2 (ohm) | leak_s2 (A) | leak_junction (A) |
+|---|---|---|---|---|---|
+| tt, 3.3 V, 27 C | 44.66 | 44.66 | 44.66 | 5.3e-17 | 5.0e-14 |
+| ss, 2.7 V, -40 C | 45.54 | 45.54 | 45.54 | 5.3e-17 | 5.1e-15 |
+| ss, 2.7 V, 125 C | 84.86 | 84.87 | 84.88 | 1.1e-16 | 3.4e-12 |
+| ss, 3.6 V, 125 C | 61.53 | 61.54 | 61.54 | 1.1e-16 | 3.4e-12 |
+| ff, 2.7 V, 125 C | 71.82 | 71.82 | 71.83 | 1.0e-15 | 3.4e-12 |
+| ff, 3.6 V, 125 C | 53.30 | 53.30 | 53.30 | 1.0e-15 | 3.4e-12 |
+
+The three switches differ only because the low side of S1 and S2 sits a few hundred uV above
+0.5 V. The drop is under 0.2 mV, so Ron is ohmic and the same from 1.6 to 2.2 uA (84.858 and
+84.859 ohm at ss, 125 C). At ss and 2.7 V, Ron(125 C)/Ron(-40 C) is 84.86/45.54 = 1.86.
+
+As a rough example of what this means for VREF, take code 000 at ss. Three closed switches carry
+1.2 uA at -40 C and 2.2 uA at 125 C, so their drop moves from 164 to 560 uV, about 2.3 ppm/C at
+1.04 V. That is inside the 3 ppm/C that the TC budget gives the switches.
+
+At ff and 125 C the open channel current is 0.41, 0.69 and 1.03 fA for S0, S1 and S2, and the
+junctions of all four nodes draw 3.4 pA together. We allow 0.1 % of IC2 (about 2 nA at 2.2 uA),
+and the channel current is six decades under that and the junction current nearly three. Note
+that the kit's hv models have GIDL switched off (swgidl = 0), so these figures cover subthreshold,
+gate and junction current only. GIDL needs a large gate-to-drain voltage, and here it stays under
+0.9 V, so we do not expect it to change the conclusion.
+
+## Capacitance on R2's nodes
+
+The gate oxide (7.4 nm, about 4.65 fF/um2) gives 36 x 0.45 x 4.65 = 75 fF a switch. An open
+switch shows each end its overlap (about 11 fF) and its junction (7 to 10 fF at zero bias). A
+closed switch adds the channel as well and joins its two nodes. An AC check at tt, 27 C, with
+the nodes at 0.5 V, agreed with these hand figures.
+
+| Node | Switch ends on it | Open (fF) | Closed |
+|---|---|---|---|
+| B | drain of XSW0 | 16 | about 55 fF from XSW0 |
+| S0 | source of XSW0, drain of XSW1 | 34 | about 55 fF from each closed switch |
+| S1 | source of XSW1, drain of XSW2 | 34 | about 55 fF from each closed switch |
+| S2 | source of XSW2 | 18 | about 55 fF from XSW2 |
+
+A closed switch adds about 109 fF in all (327 fF for code 000), split roughly evenly between its
+ends.
+
+## Failures met
+
+An op forced to fail on purpose (iteration limits cut, gmin and source stepping off) was finished
+by ngspice's transient fallback after 2 ns, with the gates still charging. The bench then printed
+Ron of 42, 26 and 9 ohm and negative leakage, with no error. The cause is that the fallback keeps
+whatever state the short transient reached. The bench now checks that the chain returns the forced
+current and that the supply draws only leakage, and otherwise prints an error line and no
+figures. The same forced case now stops with that error.
+
+Not yet run: mismatch samples, and any layout. Contact and metal resistance will come out of the
+extracted cell and must fit in the 15 ohm left at ss, 2.7 V and 125 C.
