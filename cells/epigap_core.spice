@@ -40,7 +40,7 @@ xr3j R3M9 R3M10 VSS epigap_runit
 xr3k R3M10 R3M11 VSS epigap_runit
 xr3l R3M11 VSS VSS epigap_runit
 
-* R2, 36 fixed units, then the 4, 2 and 1 unit trim segments
+* R2, 35 fixed units: code 4 is the zero-TC code at tt, then the 4, 2 and 1 unit trim segments
 xr2f1 VREF R2M1 VSS epigap_runit
 xr2f2 R2M1 R2M2 VSS epigap_runit
 xr2f3 R2M2 R2M3 VSS epigap_runit
@@ -75,8 +75,7 @@ xr2f31 R2M30 R2M31 VSS epigap_runit
 xr2f32 R2M31 R2M32 VSS epigap_runit
 xr2f33 R2M32 R2M33 VSS epigap_runit
 xr2f34 R2M33 R2M34 VSS epigap_runit
-xr2f35 R2M34 R2M35 VSS epigap_runit
-xr2f36 R2M35 S2 VSS epigap_runit
+xr2f35 R2M34 S2 VSS epigap_runit
 xr2t4a S2 R2T1 VSS epigap_runit
 xr2t4b R2T1 R2T2 VSS epigap_runit
 xr2t4c R2T2 R2T3 VSS epigap_runit

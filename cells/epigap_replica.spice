@@ -30,13 +30,13 @@ xrbf RBM5 VSS VSS epigap_runit
 * Collector cascodes. MNA is a diode, so NA = VBE + VGS and MNB holds QB's
 * collector at QA's:
 * both collectors stay near VBE whatever VDD does.
-xmna NA NA XA VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmnb NB NA SENSE VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmna NA NA XA VSS sg13_hv_nmos w=3.3u l=1u ng=1 as=1.122p ad=1.122p ps=7.28u pd=7.28u
+xmnb NB NA SENSE VSS sg13_hv_nmos w=3.3u l=1u ng=1 as=1.122p ad=1.122p ps=7.28u pd=7.28u
 
 * Cascode bias sink for the mirror, a quarter of the replica current
 xqc1 XC XA VSS VSS npn13G2 Nx=1
 xqc2 XC XA VSS VSS npn13G2 Nx=1
-xmnc PC NA XC VSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmnc PC NA XC VSS sg13_hv_nmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 
 * Estimated wire loads

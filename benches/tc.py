@@ -1,0 +1,98 @@
+"""Trim search and box TC of VREF over -40 to 125 C."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from epigap import measure, spice
+
+CODES = range(8)
+
+# Bow of VREF(T) at tt, code 4, in V/K^2, from a parabola fitted to the -40 to 100 C
+# sweep of this bench (see doc/notes/trim.md). The search only sees 27 and 100 C, as a
+# production trim would, so the bow has to come from design data.
+CURVATURE = 1.84e-7
+VERTEX = 42.5
+
+
+def target_slope():
+    """Chord slope from 27 to 100 C of a parabola with its vertex at VERTEX."""
+    return -CURVATURE * ((100 - VERTEX) ** 2 - (27 - VERTEX) ** 2) / (100 - 27)
+
+
+def sweep_deck(paths, state):
+    deck = spice.deck_head("epigap tc", [paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"],
+                                         paths["cells"]])
+    deck += ".param code=4 cload=0\n"
+    deck += spice.TESTBENCH.format(supply="dc {vdd}")
+    deck += spice.nodeset(state)
+    deck += ".control\nsave v(vref) v(xdut.xstartup.en) i(vsup)\n"
+    deck += "set wr_singlescale\nset wr_vecnames\n"
+    for code in CODES:
+        deck += f"alterparam code={code}\nreset\n"
+        for part, sweep in [("trim", "27 100 73"), ("hot", "25 125 5"), ("cold", "25 -40 -5")]:
+            deck += f"dc temp {sweep}\n"
+            deck += f"wrdata {part}_{code}.txt v(vref) v(xdut.xstartup.en) i(vsup)\n"
+    deck += ".endc\n.end\n"
+    return deck
+
+
+def operating(data, vdd, where):
+    """The macro must be running, not parked in its zero-current state."""
+    current = -data["i(vsup)"]
+    if np.any(current < 5e-6):
+        raise spice.SimulationError(f"{where}: supply current {current.min()*1e6:.2f} uA, "
+                                    "the bias is not running")
+    if np.any(data["v(xdut.xstartup.en)"] > 0.3 * vdd):
+        raise spice.SimulationError(f"{where}: start-up kick still enabled")
+
+
+def main():
+    paths = spice.environment()
+    paths["cells"] = Path.cwd() / "cells" / "epigap.spice"
+    folder = paths["SIGNOFF_DIR"]
+    spice.write_spiceinit(folder)
+    vdd = float(__import__("os").environ["SIGNOFF_VDD"])
+
+    state = spice.powerup_state(paths, folder, code=4, temp=25)
+    spice.run(sweep_deck(paths, state), "sweeps", folder)
+
+    slopes, tcs, curves = {}, {}, {}
+    for code in CODES:
+        trim = measure.read_wrdata(folder / f"trim_{code}.txt")
+        hot = measure.read_wrdata(folder / f"hot_{code}.txt")
+        cold = measure.read_wrdata(folder / f"cold_{code}.txt")
+        for part, data in [("27/100 C", trim), ("25 to 125 C", hot), ("25 to -40 C", cold)]:
+            operating(data, vdd, f"code {code}, {part}")
+        sweep = trim["temp-sweep"]
+        if not np.allclose(sweep, [27, 100]):
+            raise spice.SimulationError(f"trim sweep has temperatures {sweep}")
+        slopes[code] = (trim["v(vref)"][1] - trim["v(vref)"][0]) / 73
+        temperature = np.concatenate([cold["temp-sweep"][::-1], hot["temp-sweep"][1:]])
+        vref = np.concatenate([cold["v(vref)"][::-1], hot["v(vref)"][1:]])
+        expected = np.arange(-40, 126, 5)
+        if temperature.size != expected.size or not np.allclose(temperature, expected):
+            raise spice.SimulationError(f"code {code}: sweep is not -40 to 125 C in 5 C steps")
+        tcs[code] = measure.box_tc(temperature, vref)
+        curves[code] = (temperature, vref)
+
+    target = target_slope()
+    code = min(CODES, key=lambda c: abs(slopes[c] - target))
+
+    for c in CODES:
+        print(f"tc_code{c} = {tcs[c]:.3f}")
+        print(f"slope_code{c} = {slopes[c]*1e6:.3f}")
+    print(f"target_slope = {target*1e6:.3f}")
+    print(f"code = {code}")
+    print(f"box_tc = {tcs[code]:.3f}")
+
+    temperature, vref = curves[code]
+    np.savetxt(folder / "vref_trimmed.txt", np.column_stack([temperature, vref]),
+               header="temp_c vref_v", comments="")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,109 @@
+"""Running ngspice from the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+# Top-level testbench around the macro: supply through 10 ohm, trim pins tied by the code
+TESTBENCH = """\
+vsup sup 0 {supply}
+rsup sup vdd 10
+vss vss 0 0
+et0 t0 0 vdd 0 {{code-2*floor(code/2)}}
+et1 t1 0 vdd 0 {{floor(code/2)-2*floor(code/4)}}
+et2 t2 0 vdd 0 {{floor(code/4)}}
+xdut vdd vss vref t0 t1 t2 epigap
+cl vref vss {{cload}}
+"""
+
+# Nets that fix the macro's state, for nodesets taken from a power-up transient
+STATE_NETS = [
+    "vref", "xdut.a", "xdut.b", "xdut.kick", "xdut.sense", "xdut.xbias.pg",
+    "xdut.xbias.pc", "xdut.xstartup.en", "xdut.xbias.xreplica.xa",
+]
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed or printed something we cannot use."""
+
+
+def environment():
+    """Paths that signoff hands to a command bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: Path(os.environ[name]) for name in names}
+
+
+def write_spiceinit(folder):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SimulationError("PDK_ROOT is not set")
+    osdi = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for name in ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]:
+        if not (osdi / name).is_file():
+            raise SimulationError(f"missing model library {osdi / name}")
+        lines.append(f"osdi {osdi / name}")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, name, folder):
+    """Run one deck in batch mode and return its output; any error fails."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+    # Warnings from the first operating-point attempts are normal. Errors and failed
+    # measures are not, because ngspice goes on after them with stale values.
+    bad = [line for line in output.splitlines()
+           if re.search(r"^\s*Error|failed!|doAnalyses|[Tt]imestep too small", line)]
+    if bad:
+        raise SimulationError(f"{name}: " + " | ".join(bad[:3]))
+    return output
+
+
+def read_values(output, names):
+    """Values printed as 'name = number' by meas or print."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE)
+        if len(found) != 1:
+            raise SimulationError(f"expected one value of {name}, found {len(found)}")
+        values[name] = float(found[0])
+    return values
+
+
+def deck_head(title, includes):
+    lines = [f"* {title}"]
+    lines += [f".include {path}" for path in includes]
+    lines.append(".option method=gear reltol=1e-4")
+    return "\n".join(lines) + "\n"
+
+
+def powerup_state(paths, folder, code, temp=None, name="powerup"):
+    """Node voltages after a power-up from 0 V, for nodesets of a DC run."""
+    temp_line = f".temp {temp}\n" if temp is not None else ""
+    deck = deck_head("epigap power-up", [paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"],
+                                          paths["cells"]])
+    deck += temp_line + f".param code={code} cload=0\n"
+    deck += TESTBENCH.format(supply="pwl(0 0 10u {vdd})")
+    deck += ".control\nsave " + " ".join(f"v({net})" for net in STATE_NETS) + "\n"
+    deck += "tran 20n 150u 0 100n\n"
+    for index, net in enumerate(STATE_NETS):
+        deck += f"meas tran state{index} find v({net}) at=150u\n"
+    deck += ".endc\n.end\n"
+    output = run(deck, name, folder)
+    values = read_values(output, [f"state{index}" for index in range(len(STATE_NETS))])
+    return {net: values[f"state{index}"] for index, net in enumerate(STATE_NETS)}
+
+
+def nodeset(state):
+    return ".nodeset " + " ".join(f"v({net})={value:.6g}" for net, value in state.items()) + "\n"
