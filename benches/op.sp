@@ -2,7 +2,7 @@
 
 .include cells/epigap.spice
 .param cload=0 code=4
-.option method=gear reltol=1e-4
+.option reltol=1e-4
 
 * Supply through 10 ohm, 10 us ramp from zero
 vsup sup 0 pwl(0 0 10u {vdd})

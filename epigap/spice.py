@@ -84,7 +84,7 @@ def read_values(output, names):
 def deck_head(title, includes):
     lines = [f"* {title}"]
     lines += [f".include {path}" for path in includes]
-    lines.append(".option method=gear reltol=1e-4")
+    lines.append(".option reltol=1e-4")
     return "\n".join(lines) + "\n"
 
 

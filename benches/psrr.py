@@ -1,0 +1,28 @@
+"""DC and 100 kHz supply rejection from the psrr deck's data."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import state
+from epigap import measure
+
+folder = Path(os.environ["SIGNOFF_DIR"])
+
+state.operating_point()
+
+sweep = measure.read_wrdata(folder / "psrr_dc.txt")
+inside = (sweep["v(vdd)"] >= 2.7) & (sweep["v(vdd)"] <= 3.6)
+state.check(sweep["v(vref)"][inside], sweep["v(xdut.xstartup.en)"][inside],
+            -sweep["i(vsup)"][inside], "DC sweep")
+print(f"dc_rejection = {measure.dc_rejection(sweep['v(vdd)'], sweep['v(vref)']):.3f}")
+
+ac = measure.read_wrdata(folder / "psrr_ac.txt", complex_names=("v(vref)",))
+print(f"rejection_100k = {measure.ac_rejection(ac['frequency'], ac['v(vref)'], 1e5):.3f}")
+
+# Beside them: the QB branch top (NB) and I0 at the ends of the supply range
+for end, index in [("low", 0), ("high", -1)]:
+    print(f"vnb_{end} = {sweep['v(xdut.xbias.pg)'][inside][index]:.4f}")
+    print(f"i0_{end} = {sweep['i0'][inside][index] * 1e6:.4f}")

@@ -1,0 +1,37 @@
+"""Operating-state check shared by the small-signal benches."""
+
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+# The vref_corners window of the specification, and the kick must be off
+VREF_WINDOW = (0.95, 1.25)
+
+
+def check(vref, enable, supply_current, where):
+    """Refuse a solution in the replica's zero-current state or with the kick still on."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = np.atleast_1d(vref)
+    problems = []
+    if np.any(vref < VREF_WINDOW[0]) or np.any(vref > VREF_WINDOW[1]):
+        problems.append(f"VREF {vref.min():.4f} to {vref.max():.4f} V outside {VREF_WINDOW}")
+    if np.any(np.atleast_1d(enable) > 0.3 * vdd):
+        problems.append("start-up kick still enabled")
+    if np.any(np.atleast_1d(supply_current) < 5e-6):
+        problems.append("supply current under 5 uA")
+    if problems:
+        raise SystemExit(f"{where}: not in the operating state: " + ", ".join(problems))
+
+
+def operating_point(where="operating point"):
+    """Check the op_vref, op_enable and op_supply values that a deck printed to run.log."""
+    log = (Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text()
+    values = {}
+    for name in ["op_vref", "op_enable", "op_supply"]:
+        found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+        if len(found) != 1:
+            raise SystemExit(f"{where}: expected one {name} in run.log, found {len(found)}")
+        values[name] = float(found[0])
+    check(values["op_vref"], values["op_enable"], values["op_supply"], where)
