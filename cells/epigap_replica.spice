@@ -34,8 +34,8 @@ xmna NA NA XA VSS sg13_hv_nmos w=3.3u l=1u ng=1 as=1.122p ad=1.122p ps=7.28u pd=
 xmnb NB NA SENSE VSS sg13_hv_nmos w=3.3u l=1u ng=1 as=1.122p ad=1.122p ps=7.28u pd=7.28u
 
 * Cascode bias sink for the mirror, a quarter of the replica current
-xqc1 XC XA VSS VSS npn13G2 Nx=1
-xqc2 XC XA VSS VSS npn13G2 Nx=1
+xqc1 XC XA VSS VSS npn13G2 Nx=1 selft=0
+xqc2 XC XA VSS VSS npn13G2 Nx=1 selft=0
 xmnc PC NA XC VSS sg13_hv_nmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 

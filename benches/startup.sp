@@ -1,0 +1,40 @@
+* epigap startup: supply ramp from zero, settling of VREF and collector peaks
+
+.include cells/epigap.spice
+.param cload=0 code=4 ramp=1u
+.option reltol=1e-4
+
+* 10 ohm source with the ramp from zero
+vsup sup 0 pwl(0 0 {ramp} {vdd})
+rsup sup vdd 10
+vss vss 0 0
+et0 t0 0 vdd 0 {code-2*floor(code/2)}
+et1 t1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
+et2 t2 0 vdd 0 {floor(code/4)}
+xdut vdd vss vref t0 t1 t2 epigap
+cl vref vss {cload}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vref) v(sup) v(xdut.a) v(xdut.b) v(xdut.xstartup.en) i(vsup)
+
+* Run to 100 us past the end of the ramp. Steps are 2 ns at most for the 1 us ramp. The 1 ms
+* ramp runs at 20 ns, because 2 ns there costs about 20 minutes a run (see doc/notes/startup.md).
+let ramp_time = @vsup[pwl][2]
+let stop = ramp_time + 100u
+let step_limit = 2n
+if ramp_time > 10u
+  let step_limit = 20n
+end
+tran 50n $&stop 0 $&step_limit
+
+* Collector peaks of Q1, Q2 and Q3 over the whole run, on the fine time steps
+meas tran peak_q1 max v(xdut.a)
+meas tran peak_q2 max v(xdut.b)
+meas tran peak_q3 max v(vref)
+
+linearize v(vref) v(sup) v(xdut.xstartup.en) i(vsup)
+wrdata startup.txt v(vref) v(sup) v(xdut.xstartup.en) i(vsup)
+.endc
+.end
