@@ -17,7 +17,8 @@ cl vref vss {cload}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(sup) v(xdut.a) v(xdut.b) v(xdut.xstartup.en) i(vsup)
+save v(vref) v(sup) v(xdut.a) v(xdut.b) v(xdut.xstartup.en) i(vsup) v(xdut.xcore.e2)
++ v(xdut.xbias.xreplica.xa) v(xdut.sense) v(xdut.xbias.xreplica.eb) v(xdut.xbias.xreplica.xc)
 
 * Run to 100 us past the end of the ramp. Steps are 2 ns at most for the 1 us ramp. The 1 ms
 * ramp runs at 20 ns, because 2 ns there costs about 20 minutes a run (see doc/notes/startup.md).
@@ -33,6 +34,23 @@ tran 50n $&stop 0 $&step_limit
 meas tran peak_q1 max v(xdut.a)
 meas tran peak_q2 max v(xdut.b)
 meas tran peak_q3 max v(vref)
+
+* Collector-emitter voltage of every npn13G2 cluster of the macro, highest over the run
+let vce_q2 = v(xdut.b) - v(xdut.xcore.e2)
+let vce_qb = v(xdut.sense) - v(xdut.xbias.xreplica.eb)
+meas tran npn_vce_q2 max vce_q2
+meas tran npn_vce_qa max v(xdut.xbias.xreplica.xa)
+meas tran npn_vce_qb max vce_qb
+meas tran npn_vce_qc max v(xdut.xbias.xreplica.xc)
+let peaks = vector(6)
+let peaks[0] = peak_q1
+let peaks[1] = npn_vce_q2
+let peaks[2] = peak_q3
+let peaks[3] = npn_vce_qa
+let peaks[4] = npn_vce_qb
+let peaks[5] = npn_vce_qc
+let npn_vce_max = vecmax(peaks)
+print npn_vce_max
 
 linearize v(vref) v(sup) v(xdut.xstartup.en) i(vsup)
 wrdata startup.txt v(vref) v(sup) v(xdut.xstartup.en) i(vsup)

@@ -61,6 +61,14 @@ if abs(chain / iforce - 1) lt 1e-3 and abs(supply) lt 1e-6
   print ron_s0
   print ron_s1
   print ron_s2
+  let ron_max = ron_s0
+  if ron_s1 > ron_max
+    let ron_max = ron_s1
+  end
+  if ron_s2 > ron_max
+    let ron_max = ron_s2
+  end
+  print ron_max
 
 * off channel current, and the junction current of all four nodes
   let leak_s0 = i(vl0) - i(vjb)

@@ -1,0 +1,55 @@
+# epigap make targets. Every simulation goes through the signoff command.
+
+CONFIG  := signoff/epigap.toml
+CORNER  ?= tt
+TEMP    ?=
+VDD     ?=
+SEEDS   ?= 30
+RAMP    ?= 1m
+JOBS    ?= $(shell nproc)
+PYTHON  ?= python3
+
+BENCHES := op tc psrr loop startup noise trim_ron
+
+# CORNER names a process; the corner of the specification with that process is run
+corner_tt := tt
+corner_ss := ss_cold
+corner_ff := ff_hot
+CORNER_NAME = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
+
+AT = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
+
+.PHONY: sim corners mc startup test pytest signoff gmid layout model trim datasheet clean
+
+sim:
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER_NAME) $(AT) -j $(JOBS) --out build/sim/$(CORNER)
+
+corners:
+	signoff sim $(CONFIG) $(BENCHES) -j $(JOBS) --out build/sim/corners
+
+mc:
+	signoff sim $(CONFIG) spread --corner tt --samples $(SEEDS) -j $(JOBS) --out build/sim/mc
+
+startup:
+	signoff sim $(CONFIG) startup --at ramp=1u,$(RAMP) -j $(JOBS) --out build/sim/startup
+
+gmid:
+	$(PYTHON) char/gmid.py
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config -j $(JOBS) || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+layout model trim datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build
