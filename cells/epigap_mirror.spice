@@ -2,29 +2,30 @@
 
 .subckt epigap_mirror VDD NA PD PG PC VREF
 
-* Mirror unit 9.1u/4u, gm/ID near 8 at the replica current.
-* The fixed-seed mismatch run of char/mirror_match.py gives 1.0 % sigma on 1:1 and 0.7 % on 13:1.
+* Mirror unit 12.8u/5.6u, gm/ID near 8 at the replica current. The 9.1u/4u unit that the gm/ID
+* table gives met matching but put 159 nV/rtHz of flicker noise on VREF at ff_hot, so the area
+* is doubled at the same W/L. char/mirror_match.py gives 0.71 % sigma on 1:1 and 0.51 % on 13:1.
 * MD is the diode device. Its drain (PD) is the replica's QB branch, and the parent ties PD to PG.
-xmd PD PG VDD VDD sg13_hv_pmos w=9.1u l=4u ng=1 as=3.094p ad=3.094p ps=18.88u pd=18.88u
+xmd PD PG VDD VDD sg13_hv_pmos w=12.8u l=5.6u ng=1 as=4.352p ad=4.352p ps=26.28u pd=26.28u
 
 * Replica copy into the QA branch, 1:1
-xma NAC PG VDD VDD sg13_hv_pmos w=9.1u l=4u ng=1 as=3.094p ad=3.094p ps=18.88u pd=18.88u
+xma NAC PG VDD VDD sg13_hv_pmos w=12.8u l=5.6u ng=1 as=4.352p ad=4.352p ps=26.28u pd=26.28u
 xmac NA PC NAC VDD sg13_hv_pmos w=5.7u l=0.5u ng=1 as=1.938p ad=1.938p ps=12.08u pd=12.08u
 
 * Output, 13 units into VREF
-xmo1 VOC PG VDD VDD sg13_hv_pmos w=9.1u l=4u ng=1 as=3.094p ad=3.094p ps=18.88u pd=18.88u
-xmo2 VOC PG VDD VDD sg13_hv_pmos w=9.1u l=4u ng=1 as=3.094p ad=3.094p ps=18.88u pd=18.88u
-xmo3 VOC PG VDD VDD sg13_hv_pmos w=9.1u l=4u ng=1 as=3.094p ad=3.094p ps=18.88u pd=18.88u
-xmo4 VOC PG VDD VDD sg13_hv_pmos w=9.1u l=4u ng=1 as=3.094p ad=3.094p ps=18.88u pd=18.88u
-xmo5 VOC PG VDD VDD sg13_hv_pmos w=9.1u l=4u ng=1 as=3.094p ad=3.094p ps=18.88u pd=18.88u
-xmo6 VOC PG VDD VDD sg13_hv_pmos w=9.1u l=4u ng=1 as=3.094p ad=3.094p ps=18.88u pd=18.88u
-xmo7 VOC PG VDD VDD sg13_hv_pmos w=9.1u l=4u ng=1 as=3.094p ad=3.094p ps=18.88u pd=18.88u
-xmo8 VOC PG VDD VDD sg13_hv_pmos w=9.1u l=4u ng=1 as=3.094p ad=3.094p ps=18.88u pd=18.88u
-xmo9 VOC PG VDD VDD sg13_hv_pmos w=9.1u l=4u ng=1 as=3.094p ad=3.094p ps=18.88u pd=18.88u
-xmo10 VOC PG VDD VDD sg13_hv_pmos w=9.1u l=4u ng=1 as=3.094p ad=3.094p ps=18.88u pd=18.88u
-xmo11 VOC PG VDD VDD sg13_hv_pmos w=9.1u l=4u ng=1 as=3.094p ad=3.094p ps=18.88u pd=18.88u
-xmo12 VOC PG VDD VDD sg13_hv_pmos w=9.1u l=4u ng=1 as=3.094p ad=3.094p ps=18.88u pd=18.88u
-xmo13 VOC PG VDD VDD sg13_hv_pmos w=9.1u l=4u ng=1 as=3.094p ad=3.094p ps=18.88u pd=18.88u
+xmo1 VOC PG VDD VDD sg13_hv_pmos w=12.8u l=5.6u ng=1 as=4.352p ad=4.352p ps=26.28u pd=26.28u
+xmo2 VOC PG VDD VDD sg13_hv_pmos w=12.8u l=5.6u ng=1 as=4.352p ad=4.352p ps=26.28u pd=26.28u
+xmo3 VOC PG VDD VDD sg13_hv_pmos w=12.8u l=5.6u ng=1 as=4.352p ad=4.352p ps=26.28u pd=26.28u
+xmo4 VOC PG VDD VDD sg13_hv_pmos w=12.8u l=5.6u ng=1 as=4.352p ad=4.352p ps=26.28u pd=26.28u
+xmo5 VOC PG VDD VDD sg13_hv_pmos w=12.8u l=5.6u ng=1 as=4.352p ad=4.352p ps=26.28u pd=26.28u
+xmo6 VOC PG VDD VDD sg13_hv_pmos w=12.8u l=5.6u ng=1 as=4.352p ad=4.352p ps=26.28u pd=26.28u
+xmo7 VOC PG VDD VDD sg13_hv_pmos w=12.8u l=5.6u ng=1 as=4.352p ad=4.352p ps=26.28u pd=26.28u
+xmo8 VOC PG VDD VDD sg13_hv_pmos w=12.8u l=5.6u ng=1 as=4.352p ad=4.352p ps=26.28u pd=26.28u
+xmo9 VOC PG VDD VDD sg13_hv_pmos w=12.8u l=5.6u ng=1 as=4.352p ad=4.352p ps=26.28u pd=26.28u
+xmo10 VOC PG VDD VDD sg13_hv_pmos w=12.8u l=5.6u ng=1 as=4.352p ad=4.352p ps=26.28u pd=26.28u
+xmo11 VOC PG VDD VDD sg13_hv_pmos w=12.8u l=5.6u ng=1 as=4.352p ad=4.352p ps=26.28u pd=26.28u
+xmo12 VOC PG VDD VDD sg13_hv_pmos w=12.8u l=5.6u ng=1 as=4.352p ad=4.352p ps=26.28u pd=26.28u
+xmo13 VOC PG VDD VDD sg13_hv_pmos w=12.8u l=5.6u ng=1 as=4.352p ad=4.352p ps=26.28u pd=26.28u
 
 * Output cascode in a well of its own, tied to its source, so that its drain junction
 * couples VREF to VOC and not to VDD.

@@ -18,8 +18,9 @@ SAMPLES = 30
 FIRST_SEED = 1
 RATIO_SIGMA_BUDGET = 1.5
 
-# first the smallest strong-inversion unit at L = 2 um, then the gmid.py proposal
-SIZES = ((4.4, 2.0), (9.1, 4.0))
+# the smallest strong-inversion unit at L = 2 um, the gmid.py proposal, and the unit in
+# epigap_mirror, enlarged for flicker noise
+SIZES = ((4.4, 2.0), (9.1, 4.0), (12.8, 5.6))
 
 FIGURES = {
     "copy": "i(ecopy)",

@@ -44,9 +44,11 @@ signoff/epigap.toml`` unless stated otherwise, and every figure there is from th
      - QA and QB as 1 and 10 devices put 5.3 mV of spread on VREF through I0, 0.57 % in all
        against 0.5 %
      - high
-     - QA 8 and QB 80 units, mirror units of 9.1/4 um (1.0 % sigma on 1:1 and 0.7 % on 13:1 in
-       char/mirror_match.py)
-     - spread, 30 samples. The run with the core's mismatch off is not done yet
+     - QA 8 and QB 80 units, mirror units of 12.8/5.6 um (0.71 % sigma on 1:1 and 0.51 % on
+       13:1 in char/mirror_match.py)
+     - spread, 30 samples. A one-off ``signoff sim signoff/epigap.toml spread --samples 30`` on a
+       copy with mm_ok=0 on every device of epigap_core gave sigma 1.88 mV (0.18 %) for the bias
+       path alone
    * - 5
      - Q2's 80 collectors leak about 6.5 nA to substrate at 125 C and lift VREF by about 2 mV,
        which a model without it misses by more than 1 mV
