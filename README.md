@@ -7,6 +7,9 @@ enters VREF. A cascoded hv PMOS source, self-biased from a PTAT replica of the c
 A start-up cell kicks the replica out of its zero-current state, and a 3-bit trim on R2 sets the
 temperature coefficient.
 
+The core is the circuit of the lecture notes "Voltage reference sources: basic ideas", third
+figure (voltage reference source with bipolar transistors).
+
     VREF = VBE3 + R2 IC2,    R3 IC2 = VBE1 - VBE2 = VT ln(IC1 A2 / IC2 A1),    A2/A1 = 10
 
 ## Block diagram
@@ -48,22 +51,24 @@ ff_hot (ff, 3.6 V, 125 C), code 4 unless the trim chose another.
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
 | VREF, typical | 0.98 to 1.2 V | 1.0431 V | tt | met |
-| VREF, every corner | 0.95 to 1.25 V | 1.0390 to 1.0459 V | ff_hot, ss_cold | met |
+| VREF, every corner | 0.95 to 1.25 V | 1.0390 to 1.0460 V | ff_hot, ss_cold | met |
 | Supply current | 40 uA at most | 25.9 uA | tt | met |
-| Box TC after trim, -40 to 125 C | 50 ppm/C at most | 16.3 ppm/C (code 4) | tt | met on the schematic, extracted core pending |
-| VREF sigma/mean, 30 samples | 0.005 at most | 0.0030 | tt | met |
-| DC supply rejection | 45 dB at least | 83.3 dB | ff_hot | met on the schematic, extracted core pending |
+| Box TC after trim, -40 to 125 C | 50 ppm/C at most | 16.0 ppm/C (code 4) | tt | met on the schematic, extracted core pending |
+| VREF sigma/mean, 30 samples | 0.005 at most | 0.0029 | tt | met |
+| DC supply rejection | 45 dB at least | 83.5 dB | ff_hot | met on the schematic, extracted core pending |
 | Rejection at 100 kHz, 10 pF (stretch) | 30 dB at least | 32.4 dB | ss_cold | met on the schematic |
 | Q3 loop phase margin, 0 to 100 pF | 45 deg at least | 73.2 deg | ff_hot, 10 pF | met |
-| Bias loop phase margin, 0 to 100 pF | 45 deg at least | 85.7 deg | ss_cold, 0 pF | met |
-| Start-up settling, 1 us and 1 ms ramps | 50 us at most | 17.4 us | ss_cold, 100 pF, 1 us | met |
-| Collector peak of Q1 to Q3 | 1.5 V at most | 1.056 V | ss_cold, 0 pF, 1 us | met |
+| Bias loop phase margin, 0 to 100 pF | 45 deg at least | 87.3 deg | ss_cold, 0 pF | met |
+| Start-up settling, 1 us and 1 ms ramps | 50 us at most | 19.8 us | ss_cold, 100 pF, 1 us | met |
+| Collector peak of Q1 to Q3 | 1.5 V at most | 1.046 V | ss_cold, 0 pF, 1 us | met |
 | Model against extracted core | 1 mV at most | | | model not built yet |
-| Output noise at 1 kHz (stretch) | 200 nV/rtHz at most | 211.9 nV/rtHz | ff_hot | missed, listed in signoff/pending |
-| Highest npn13G2 VCE, hold and ramps (own row) | 1.5 V at most | 1.056 V | ss_cold | met |
+| Output noise at 1 kHz (stretch) | 200 nV/rtHz at most | 183.1 nV/rtHz | ff_hot | met on the schematic, extracted core pending |
+| Highest npn13G2 VCE, hold and ramps (own row) | 1.5 V at most | 1.046 V | ss_cold | met |
+| Kick off and VREF in window at the op, psrr, loop and noise operating points (own rows) | 0.5 V, 0.95 to 1.25 V | 0.014 V, 1.039 to 1.046 V | ff_hot, ss_cold | met |
 | Trim switch Ron at ss, 2.7 V, 125 C (own row) | 100 ohm at most | 84.9 ohm | ss_cold at 125 C | met |
 
-The trim search chose code 4 at tt and ff_hot and code 3 at ss_cold. Everything not yet met or
+The trim search chose code 4 at tt and ff_hot (16.0 and 8.0 ppm/C) and code 3 at ss_cold
+(8.8 ppm/C, against 40.3 at code 4). Everything not yet met or
 not yet built is in [signoff/pending](signoff/pending), which CI prints.
 
 ## Set-up and use
@@ -87,16 +92,17 @@ CI (`.ci/run`) installs what it uses into a virtual environment and runs `make t
 
 | Bench | What it does | Runs | Longest run |
 |---|---|---|---|
-| op | power-up from 0 V in 10 us, VREF and supply current averaged over 180 to 200 us | 3 | 5 s |
-| tc | trim search from 27 and 100 C, then -40 to 125 C in 5 C steps for every code | 3 | 39 s |
-| spread | VREF at 27 C after power-up, one sample a run | 30 | 14 s |
-| psrr | DC sweep of the supply and AC transfer to VREF | 6 | 3 s |
-| loop | Tian probes in the Q3 loop (B to Q3B) and the bias loop (PD to PG) | 9 | 4 s |
-| startup | supply ramp from zero in 1 us or 1 ms through 10 ohm | 12 | 123 s |
+| op | power-up from 0 V in 10 us, VREF and supply current averaged over 180 to 200 us | 3 | 8 s |
+| tc | trim search from 27 and 100 C, then -40 to 125 C in 5 C steps for every code | 3 | 48 s |
+| spread | VREF at 27 C after power-up, one sample a run | 30 | about 10 s |
+| psrr | DC sweep of the supply and AC transfer to VREF | 6 | 4 s |
+| loop | Tian probes in the Q3 loop (B to Q3B) and the bias loop (PD to PG) | 9 | 5 s |
+| startup | supply ramp from zero in 1 us or 1 ms through 10 ohm | 12 | 136 s |
 | noise | .noise at 1 kHz, with the rppd share listed | 3 | 2 s |
 | trim_ron | on-resistance and leakage of the trim switches | 1 | under 1 s |
 
-Times are from the run above on 8 cores. The whole `signoff run` took 4 min 27 s.
+Times are from the run above on 8 cores, read from the run folders' file times. The whole
+`signoff run` took 4 min 43 s.
 The small-signal benches and tc refuse a solution that is not the running state (VREF outside
 0.95 to 1.25 V, kick still on, or supply current under 5 uA), because the replica also has a
 zero-current solution.

@@ -48,7 +48,7 @@ highest values over the power-up and hold:
 | Figure | Value |
 |---|---|
 | VREF | 1.043 V |
-| VCE of Q1 (node A) | 0.683 V |
+| VCE of Q1 (node A) | 0.682 V |
 | VCE of Q2 | 0.535 V |
 | VCE of QA | 0.624 V |
 | VCE of QB | 0.570 V |

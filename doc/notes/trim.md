@@ -98,3 +98,23 @@ figures. The same forced case now stops with that error.
 
 Not yet run: mismatch samples, and any layout. Contact and metal resistance will come out of the
 extracted cell and must fit in the 15 ohm left at ss, 2.7 V and 125 C.
+
+## Trim search
+
+The tc bench picks the code the way a production trim would, from VREF at 27 and 100 C alone.
+It takes the chord slope between those two temperatures for every code and chooses the code whose
+slope is nearest that of a parabola with its vertex at 42.5 C. The parabola's curvature is a
+design constant in benches/tc.py, -1.84e-7 V/K^2, fitted to VREF(T) from -40 to 100 C at tt and
+code 4 in an early tc run. The fit leaves out 105 to 125 C, where Q2's collector leakage lifts
+VREF by about 1.4 mV. The same fit on the tc run of the current design (`signoff run`, tt) gives
+-1.85e-7 V/K^2, so the target slope, -7.7 uV/K, is unchanged. Until the model supplies the
+curvature and the code step at each corner, this constant stands in for it (signoff/pending,
+trim_by_model).
+
+| Corner | Code chosen | Box TC at that code | Box TC at code 4 |
+|---|---|---|---|
+| tt | 4 | 16.0 ppm/C | 16.0 ppm/C |
+| ss_cold | 3 | 8.8 ppm/C | 40.3 ppm/C |
+| ff_hot | 4 | 8.0 ppm/C | 8.0 ppm/C |
+
+These figures are from the tc bench of `signoff run signoff/epigap.toml`, on the schematic.
