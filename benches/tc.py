@@ -11,8 +11,8 @@ from epigap import measure, spice
 
 CODES = range(8)
 
-# Bow of VREF(T) at tt, code 4, in V/K^2, from a parabola fitted to the -40 to 100 C
-# sweep of this bench (doc/notes/trim.md, trim search). The search only sees 27 and 100 C, as a
+# Bow of VREF(T) at tt, code 4: VREF = Vtop - CURVATURE (T - VERTEX)^2, in V/K^2, from a
+# parabola fitted to the -40 to 100 C sweep of this bench (doc/notes/trim.md, trim search). The search only sees 27 and 100 C, as a
 # production trim would, so the bow has to come from design data.
 CURVATURE = 1.84e-7
 VERTEX = 42.5

@@ -20,4 +20,9 @@ xmk VDD EN KICK VSS sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 * EN follows a fast supply ramp, so the kick is on before the mirror can start
 xcen VDD EN cap_cmim w=5u l=5u
 
+* Estimated wire loads
+xwen EN VSS cparasitic c=10f
+xwkick KICK VSS cparasitic c=15f
+xwsense SENSE VSS cparasitic c=10f
+
 .ends epigap_startup

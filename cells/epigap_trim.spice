@@ -20,4 +20,9 @@ XSW0 B GATE0 S0 VSS sg13_hv_nmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.12u 
 XSW1 S0 GATE1 S1 VSS sg13_hv_nmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
 XSW2 S1 GATE2 S2 VSS sg13_hv_nmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
 
+* Estimated wire loads on the switch gates
+XWGATE0 GATE0 VSS cparasitic c=5f
+XWGATE1 GATE1 VSS cparasitic c=5f
+XWGATE2 GATE2 VSS cparasitic c=5f
+
 .ends epigap_trim
