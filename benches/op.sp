@@ -7,15 +7,7 @@
 * Supply through 10 ohm, 10 us ramp from zero
 vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup vdd 10
-vss vss 0 0
-
-* Trim pins tied to the supply or to ground by the code
-et0 t0 0 vdd 0 {code-2*floor(code/2)}
-et1 t1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
-et2 t2 0 vdd 0 {floor(code/4)}
-
-xdut vdd vss vref t0 t1 t2 epigap
-cl vref vss {cload}
+.include benches/macro.inc
 
 .control
 save v(vref) i(vsup) v(xdut.a) v(xdut.b) v(xdut.xcore.e2) v(xdut.kick) v(xdut.sense) v(xdut.xbias.xreplica.eb) v(xdut.xbias.xreplica.xc) v(xdut.xbias.xreplica.xa) v(xdut.xstartup.en)

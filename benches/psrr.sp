@@ -6,18 +6,9 @@
 
 vsup sup 0 dc {vdd} ac 1
 rsup sup vdd 10
-vss vss 0 0
-et0 t0 0 vdd 0 {code-2*floor(code/2)}
-et1 t1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
-et2 t2 0 vdd 0 {floor(code/4)}
-xdut vdd vss vref t0 t1 t2 epigap
-cl vref vss {cload}
+.include benches/macro.inc
 
-* Operating-state hints. The state is checked afterwards, since the replica also has a
-* zero-current solution.
-.nodeset v(vref)=1.04 v(xdut.a)=0.68 v(xdut.b)=0.63 v(xdut.kick)=1.45 v(xdut.sense)=0.6
-+ v(xdut.xbias.pg)={vdd-1.0} v(xdut.xbias.pc)={vdd-1.4} v(xdut.xstartup.en)=0.01
-+ v(xdut.xbias.xreplica.xa)=0.6
+.include benches/state.inc
 
 .control
 set wr_singlescale

@@ -27,7 +27,7 @@ def sweep_deck(paths, state):
     deck = spice.deck_head("epigap tc", [paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"],
                                          paths["cells"]])
     deck += ".param code=4 cload=0\n"
-    deck += spice.TESTBENCH.format(supply="dc {vdd}")
+    deck += spice.TESTBENCH.format(supply="dc {vdd}", macro=paths["macro"])
     deck += spice.nodeset(state)
     deck += ".control\nsave v(vref) v(xdut.xstartup.en) i(vsup)\n"
     deck += "set wr_singlescale\nset wr_vecnames\n"
@@ -53,6 +53,7 @@ def operating(data, vdd, where):
 def main():
     paths = spice.environment()
     paths["cells"] = Path.cwd() / "cells" / "epigap.spice"
+    paths["macro"] = Path.cwd() / "benches" / "macro.inc"
     folder = paths["SIGNOFF_DIR"]
     spice.write_spiceinit(folder)
     vdd = float(__import__("os").environ["SIGNOFF_VDD"])

@@ -5,16 +5,11 @@ import re
 import subprocess
 from pathlib import Path
 
-# Top-level testbench around the macro: supply through 10 ohm, trim pins tied by the code
+# Supply through 10 ohm, then the macro as every bench sees it
 TESTBENCH = """\
 vsup sup 0 {supply}
 rsup sup vdd 10
-vss vss 0 0
-et0 t0 0 vdd 0 {{code-2*floor(code/2)}}
-et1 t1 0 vdd 0 {{floor(code/2)-2*floor(code/4)}}
-et2 t2 0 vdd 0 {{floor(code/4)}}
-xdut vdd vss vref t0 t1 t2 epigap
-cl vref vss {{cload}}
+.include {macro}
 """
 
 # Nets that fix the macro's state, for nodesets taken from a power-up transient
@@ -94,7 +89,7 @@ def powerup_state(paths, folder, code, temp=None, name="powerup"):
     deck = deck_head("epigap power-up", [paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"],
                                           paths["cells"]])
     deck += temp_line + f".param code={code} cload=0\n"
-    deck += TESTBENCH.format(supply="pwl(0 0 10u {vdd})")
+    deck += TESTBENCH.format(supply="pwl(0 0 10u {vdd})", macro=paths["macro"])
     deck += ".control\nsave " + " ".join(f"v({net})" for net in STATE_NETS) + "\n"
     deck += "tran 20n 150u 0 100n\n"
     for index, net in enumerate(STATE_NETS):
