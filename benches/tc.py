@@ -1,5 +1,6 @@
 """Trim search and box TC of VREF over -40 to 125 C."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -7,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
+from benches import state
 from epigap import measure, spice
 
 CODES = range(8)
@@ -23,12 +25,12 @@ def target_slope():
     return -CURVATURE * ((100 - VERTEX) ** 2 - (27 - VERTEX) ** 2) / (100 - 27)
 
 
-def sweep_deck(paths, state):
+def sweep_deck(paths, start):
     deck = spice.deck_head("epigap tc", [paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"],
                                          paths["cells"]])
     deck += ".param code=4 cload=0\n"
     deck += spice.TESTBENCH.format(supply="dc {vdd}", macro=paths["macro"])
-    deck += spice.nodeset(state)
+    deck += spice.nodeset(start)
     deck += ".control\nsave v(vref) v(xdut.xstartup.en) i(vsup)\n"
     deck += "set wr_singlescale\nset wr_vecnames\n"
     for code in CODES:
@@ -40,34 +42,24 @@ def sweep_deck(paths, state):
     return deck
 
 
-def operating(data, vdd, where):
-    """The macro must be running, not parked in its zero-current state."""
-    current = -data["i(vsup)"]
-    if np.any(current < 5e-6):
-        raise spice.SimulationError(f"{where}: supply current {current.min()*1e6:.2f} uA, "
-                                    "the bias is not running")
-    if np.any(data["v(xdut.xstartup.en)"] > 0.3 * vdd):
-        raise spice.SimulationError(f"{where}: start-up kick still enabled")
-
-
 def main():
     paths = spice.environment()
     paths["cells"] = Path.cwd() / "cells" / "epigap.spice"
     paths["macro"] = Path.cwd() / "benches" / "macro.inc"
     folder = paths["SIGNOFF_DIR"]
     spice.write_spiceinit(folder)
-    vdd = float(__import__("os").environ["SIGNOFF_VDD"])
-
-    state = spice.powerup_state(paths, folder, code=4, temp=25)
-    spice.run(sweep_deck(paths, state), "sweeps", folder)
+    start = spice.powerup_state(paths, folder, code=4, temp=25)
+    spice.run(sweep_deck(paths, start), "sweeps", folder)
 
     slopes, tcs, curves = {}, {}, {}
     for code in CODES:
         trim = measure.read_wrdata(folder / f"trim_{code}.txt")
         hot = measure.read_wrdata(folder / f"hot_{code}.txt")
         cold = measure.read_wrdata(folder / f"cold_{code}.txt")
+        # Every temperature must be the running state, not the replica's zero-current one
         for part, data in [("27/100 C", trim), ("25 to 125 C", hot), ("25 to -40 C", cold)]:
-            operating(data, vdd, f"code {code}, {part}")
+            state.check(data["v(vref)"], data["v(xdut.xstartup.en)"], -data["i(vsup)"],
+                        f"code {code}, {part}")
         sweep = trim["temp-sweep"]
         if not np.allclose(sweep, [27, 100]):
             raise spice.SimulationError(f"trim sweep has temperatures {sweep}")

@@ -1,0 +1,34 @@
+"""Parsing helpers of the ngspice runner."""
+
+import pytest
+
+from epigap import spice
+
+
+def test_read_values_takes_meas_and_print_lines():
+    output = "state0              =  1.043065e+00 at=  1.5e-04\nstate1 = 6.8e-01\n"
+    values = spice.read_values(output, ["state0", "state1"])
+    assert values == {"state0": 1.043065, "state1": 0.68}
+
+
+def test_read_values_refuses_missing_and_repeated_names():
+    with pytest.raises(spice.SimulationError, match="found 0"):
+        spice.read_values("state0 = 1.0\n", ["state1"])
+    with pytest.raises(spice.SimulationError, match="found 2"):
+        spice.read_values("state0 = 1.0\nstate0 = 2.0\n", ["state0"])
+
+
+def test_read_values_does_not_match_a_longer_name():
+    with pytest.raises(spice.SimulationError, match="found 0"):
+        spice.read_values("state10 = 1.0\n", ["state1"])
+
+
+def test_nodeset_lists_every_net():
+    line = spice.nodeset({"vref": 1.0431, "xdut.a": 0.68})
+    assert line == ".nodeset v(vref)=1.0431 v(xdut.a)=0.68\n"
+
+
+def test_environment_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice.SimulationError, match="SIGNOFF_HEADER"):
+        spice.environment()
