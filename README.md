@@ -45,7 +45,7 @@ default and the zero-TC code at tt. Each code step moves the TC by about 33 ppm/
 ## Results
 
 Every figure below is from the schematic with estimated wire loads (no layout is drawn yet), from
-one `signoff run signoff/epigap.toml` at tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C) and
+one `signoff run signoff/epigap.toml` (through `.ci/run` in a fresh clone) at tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C) and
 ff_hot (ff, 3.6 V, 125 C), code 4 unless the trim chose another.
 
 | Row | Limit | Worst | At | Status |
@@ -59,7 +59,7 @@ ff_hot (ff, 3.6 V, 125 C), code 4 unless the trim chose another.
 | Rejection at 100 kHz, 10 pF (stretch) | 30 dB at least | 32.4 dB | ss_cold | met on the schematic |
 | Q3 loop phase margin, 0 to 100 pF | 45 deg at least | 73.2 deg | ff_hot, 10 pF | met |
 | Bias loop phase margin, 0 to 100 pF | 45 deg at least | 87.3 deg | ss_cold, 0 pF | met |
-| Start-up settling, 1 us and 1 ms ramps | 50 us at most | 19.8 us | ss_cold, 100 pF, 1 us | met |
+| Start-up settling, 1 us and 1 ms ramps | 50 us at most | 20.2 us | ss_cold, 100 pF, 1 us | met |
 | Collector peak of Q1 to Q3 | 1.5 V at most | 1.046 V | ss_cold, 0 pF, 1 us | met |
 | Model against extracted core | 1 mV at most | | | model not built yet |
 | Output noise at 1 kHz (stretch) | 200 nV/rtHz at most | 183.1 nV/rtHz | ff_hot | met on the schematic, extracted core pending |
@@ -92,17 +92,17 @@ CI (`.ci/run`) installs what it uses into a virtual environment and runs `make t
 
 | Bench | What it does | Runs | Longest run |
 |---|---|---|---|
-| op | power-up from 0 V in 10 us, VREF and supply current averaged over 180 to 200 us | 3 | 8 s |
-| tc | trim search from 27 and 100 C, then -40 to 125 C in 5 C steps for every code | 3 | 48 s |
-| spread | VREF at 27 C after power-up, one sample a run | 30 | about 10 s |
-| psrr | DC sweep of the supply and AC transfer to VREF | 6 | 4 s |
-| loop | Tian probes in the Q3 loop (B to Q3B) and the bias loop (PD to PG) | 9 | 5 s |
-| startup | supply ramp from zero in 1 us or 1 ms through 10 ohm | 12 | 136 s |
+| op | power-up from 0 V in 10 us, VREF and supply current averaged over 180 to 200 us | 3 | 6 s |
+| tc | trim search from 27 and 100 C, then -40 to 125 C in 5 C steps for every code | 3 | 39 s |
+| spread | VREF at 27 C after power-up, one sample a run | 30 | 5 s |
+| psrr | DC sweep of the supply and AC transfer to VREF | 6 | 3 s |
+| loop | Tian probes in the Q3 loop (B to Q3B) and the bias loop (PD to PG) | 12 | 6 s |
+| startup | supply ramp from zero in 1 us or 1 ms through 10 ohm | 12 | 129 s |
 | noise | .noise at 1 kHz, with the rppd share listed | 3 | 2 s |
 | trim_ron | on-resistance and leakage of the trim switches | 1 | under 1 s |
 
-Times are from the run above on 8 cores, read from the run folders' file times. The whole
-`signoff run` took 4 min 43 s.
+Times are from the run above on 8 cores, read from the run folders' file times. That run was
+`.ci/run` in a fresh clone: 4 min 58 s in all, of which the spec check took 284 s.
 The small-signal benches and tc refuse a solution that is not the running state (VREF outside
 0.95 to 1.25 V, kick still on, or supply current under 5 uA), because the replica also has a
 zero-current solution.
