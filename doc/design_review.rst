@@ -54,8 +54,8 @@ signoff/epigap.toml`` unless stated otherwise, and every figure there is from th
        which a model without it misses by more than 1 mV
      - medium
      - The model takes the substrate current from a unit bench, and the TC budget carries it
-     - Not built yet: the model and its unit bench (signoff/pending). The rise is visible in the
-       tc sweep at tt, 1.4 mV from 100 to 125 C at code 4
+     - Not built yet: the model and its unit bench (signoff/pending). The tc sweep at tt shows
+       VREF rising 1.3 mV from 100 to 125 C at code 4, not yet traced to the leakage alone
    * - 6
      - A 500 ohm trim switch drifts 6 ppm/C and moves the code step away from the model's
      - medium

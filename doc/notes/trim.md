@@ -105,8 +105,8 @@ The tc bench picks the code the way a production trim would, from VREF at 27 and
 It takes the chord slope between those two temperatures for every code and chooses the code whose
 slope is nearest that of a parabola with its vertex at 42.5 C. The parabola's curvature is a
 design constant in benches/tc.py, -1.84e-7 V/K^2, fitted to VREF(T) from -40 to 100 C at tt and
-code 4 in an early tc run. The fit leaves out 105 to 125 C, where Q2's collector leakage lifts
-VREF by about 1.4 mV. The same fit on the tc run of the current design (`signoff run`, tt) gives
+code 4 in an early tc run. The fit leaves out 105 to 125 C, where VREF turns up again by about
+1.3 mV. We expect Q2's collector leakage there, but no run has separated it yet. The same fit on the tc run of the current design (`signoff run`, tt) gives
 -1.85e-7 V/K^2, so the target slope, -7.7 uV/K, is unchanged. Until the model supplies the
 curvature and the code step at each corner, this constant stands in for it (signoff/pending,
 trim_by_model).
