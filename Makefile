@@ -7,7 +7,11 @@ VDD     ?=
 SEEDS   ?= 30
 RAMP    ?= 1m
 JOBS    ?= $(shell nproc)
-PYTHON  ?= python3
+
+# Python packages live in a virtual environment, which the benches' python3 resolves to
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 BENCHES := op tc psrr loop startup noise trim_ron
 
@@ -21,27 +25,32 @@ AT = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
 .PHONY: sim corners mc startup test pytest signoff gmid layout model trim datasheet clean
 
-sim:
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+sim: $(VENV)/ready
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER_NAME) $(AT) -j $(JOBS) --out build/sim/$(CORNER)
 
-corners:
+corners: $(VENV)/ready
 	signoff sim $(CONFIG) $(BENCHES) -j $(JOBS) --out build/sim/corners
 
-mc:
+mc: $(VENV)/ready
 	signoff sim $(CONFIG) spread --corner tt --samples $(SEEDS) -j $(JOBS) --out build/sim/mc
 
-startup:
+startup: $(VENV)/ready
 	signoff sim $(CONFIG) startup --at ramp=1u,$(RAMP) -j $(JOBS) --out build/sim/startup
 
-gmid:
+gmid: $(VENV)/ready
 	$(PYTHON) char/gmid.py
 
 test: pytest signoff
 
-pytest:
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(VENV)/ready
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config -j $(JOBS) || status=1; \
