@@ -86,7 +86,7 @@ make test         # pytest, then signoff run on each configuration, then signoff
 every corner, `make mc SEEDS=30` the fixed-seed mismatch set, and `make startup RAMP=1m` the
 ramp from zero together with the 1 us ramp. `make gmid` regenerates the gm/ID table in char/.
 `make layout`, `make model`, `make trim` and `make datasheet` are not built yet and say so.
-On first use, make puts the Python packages of requirements.txt (numpy, pytest) into a virtual
+On first use, make puts the Python packages of requirements.txt (numpy, scipy, pytest) into a virtual
 environment in build/venv. CI (`.ci/run`) installs make and Python's venv where they are missing,
 checks that ngspice, signoff and the kit are there, and runs `make test`.
 
