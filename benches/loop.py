@@ -6,6 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import numpy as np
+
 from benches import state
 from epigap import measure
 
@@ -20,7 +22,7 @@ for loop, node, probe in [("core", "v(b)", "i(vcore)"), ("bias", "v(pd)", "i(vbi
     gain = measure.tian_loop_gain(voltage_run[node], voltage_run[probe],
                                   current_run[node], current_run[probe])
     frequency = voltage_run["frequency"]
-    print(f"{loop}_dc_gain_db = {20 * __import__('numpy').log10(abs(gain[0])):.3f}")
+    print(f"{loop}_dc_gain_db = {20 * np.log10(abs(gain[0])):.3f}")
 
     # A loop that never reaches 0 dB is a dead or broken circuit here, so no margin is printed
     try:

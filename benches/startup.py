@@ -1,7 +1,6 @@
 """Settling time and collector peak from the startup deck's ramp."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -10,18 +9,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from benches import state
-from epigap import measure
+from epigap import measure, spice
 
 folder = Path(os.environ["SIGNOFF_DIR"])
-vdd = float(os.environ["SIGNOFF_VDD"])
 log = (folder / "run.log").read_text()
-
-peaks = []
-for name in ["peak_q1", "peak_q2", "peak_q3"]:
-    found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
-    if len(found) != 1:
-        raise SystemExit(f"expected one {name} in run.log, found {len(found)}")
-    peaks.append(float(found[0]))
+peaks = spice.read_values(log, ["peak_q1", "peak_q2", "peak_q3"]).values()
 
 data = measure.read_wrdata(folder / "startup.txt")
 time = data["time"]

@@ -1,10 +1,11 @@
 """Operating-state check shared by the small-signal benches."""
 
 import os
-import re
 from pathlib import Path
 
 import numpy as np
+
+from epigap import spice
 
 # The vref_corners window of the specification, and the kick must be off
 VREF_WINDOW = (0.95, 1.25)
@@ -28,10 +29,8 @@ def check(vref, enable, supply_current, where):
 def operating_point(where="operating point"):
     """Check the op_vref, op_enable and op_supply values that a deck printed to run.log."""
     log = (Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text()
-    values = {}
-    for name in ["op_vref", "op_enable", "op_supply"]:
-        found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
-        if len(found) != 1:
-            raise SystemExit(f"{where}: expected one {name} in run.log, found {len(found)}")
-        values[name] = float(found[0])
+    try:
+        values = spice.read_values(log, ["op_vref", "op_enable", "op_supply"])
+    except spice.SimulationError as error:
+        raise SystemExit(f"{where}: {error} in run.log") from None
     check(values["op_vref"], values["op_enable"], values["op_supply"], where)
