@@ -45,8 +45,9 @@ default and the zero-TC code at tt. Each code step moves the TC by about 33 ppm/
 ## Results
 
 Every figure below is from the schematic with estimated wire loads (no layout is drawn yet), from
-one `signoff run signoff/epigap.toml` (through `.ci/run` in a fresh clone) at tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C) and
-ff_hot (ff, 3.6 V, 125 C), code 4 unless the trim chose another.
+one `signoff run signoff/epigap.toml` (through `.ci/run` in a fresh clone) at tt (3.3 V, 27 C),
+ss_cold (ss, 2.7 V, -40 C) and ff_hot (ff, 3.6 V, 125 C), code 4 unless the trim chose another.
+The rows that the specification judges on the extracted core are met on the schematic only.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
@@ -56,7 +57,7 @@ ff_hot (ff, 3.6 V, 125 C), code 4 unless the trim chose another.
 | Box TC after trim, -40 to 125 C | 50 ppm/C at most | 16.0 ppm/C (code 4) | tt | met on the schematic, extracted core pending |
 | VREF sigma/mean, 30 samples | 0.005 at most | 0.0029 | tt | met |
 | DC supply rejection | 45 dB at least | 83.5 dB | ff_hot | met on the schematic, extracted core pending |
-| Rejection at 100 kHz, 10 pF (stretch) | 30 dB at least | 32.4 dB | ss_cold | met on the schematic |
+| Rejection at 100 kHz, 10 pF (stretch) | 30 dB at least | 32.4 dB | ss_cold | met on the schematic, extracted core pending |
 | Q3 loop phase margin, 0 to 100 pF | 45 deg at least | 73.2 deg | ff_hot, 10 pF | met |
 | Bias loop phase margin, 0 to 100 pF | 45 deg at least | 87.3 deg | ss_cold, 0 pF | met |
 | Start-up settling, 1 us and 1 ms ramps | 50 us at most | 20.2 us | ss_cold, 100 pF, 1 us | met |
@@ -68,8 +69,8 @@ ff_hot (ff, 3.6 V, 125 C), code 4 unless the trim chose another.
 | Trim switch Ron at ss, 2.7 V, 125 C (own row) | 100 ohm at most | 84.9 ohm | ss_cold at 125 C | met |
 
 The trim search chose code 4 at tt and ff_hot (16.0 and 8.0 ppm/C) and code 3 at ss_cold
-(8.8 ppm/C, against 40.3 at code 4). Everything not yet met or
-not yet built is in [signoff/pending](signoff/pending), which CI prints.
+(8.8 ppm/C, against 40.3 at code 4). Everything not yet met or not yet built is in
+[signoff/pending](signoff/pending), which CI prints.
 
 ## Set-up and use
 
