@@ -1,4 +1,4 @@
-"""Operating-state check shared by the small-signal benches."""
+"""Operating-state check shared by the benches that solve or end in a steady state."""
 
 import os
 from pathlib import Path

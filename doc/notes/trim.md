@@ -23,7 +23,7 @@ the off current far below anything the core can see.
 | inverter PMOS | 0.5 / 0.4 | 1 | static input, smallest pin load |
 
 The worst case for Ron is ss, 2.7 V and 125 C, where the gate overdrive is lowest and the mobility
-is down. A width sweep there gave Ron times W of about 3.05 kohm um at the minimum length of
+is down. A one-off width sweep there (not committed) gave Ron times W of about 3.05 kohm um at the minimum length of
 0.45 um, so 31 um would just meet 100 ohm. We took 36 um, which gives 85 ohm and leaves about
 15 ohm for contacts and metal once the cell is drawn. Fingers are 9 um because the model is fitted
 up to 10 um a finger. With four fingers the drain is the two inner strips and has the smaller
@@ -31,8 +31,8 @@ junction, so it is placed on the side toward B. Junction areas and perimeters ar
 from the kit's own formula for an even finger count (as = 9.54 um2, ad = 6.84 um2,
 ps = 56.12 um, pd = 37.52 um).
 
-The inverters only hold a gate, so they are near the smallest sizes in the model's range. An AC
-check at tt, 27 C put the load on each TRIM pin at about 1.8 fF.
+The inverters only hold a gate, so they are near the smallest sizes in the model's range. A one-off AC
+check at tt, 27 C (not committed) put the load on each TRIM pin at about 1.8 fF.
 
 ## Measured on-resistance and leakage
 
@@ -45,6 +45,10 @@ each node alone, which is taken off the low-side current to leave the channel cu
 prints ron_s0..2 in ohm, leak_s0..2 in A and leak_junction (all four nodes together, in A). It
 prints an error line and no figures if the chain does not return the forced current within 0.1 %
 or the supply draws more than 1 uA.
+
+The table comes from `signoff sim` of this bench on the schematic, one run a row, with the
+corner's process and `--at` for temperature and supply where they differ from the corner. The
+ss, 2.7 V, 125 C row is also the project row trim_switch_ron of `signoff run` (84.878 ohm).
 
 | Corner | Ron S0 (ohm) | Ron S1 (ohm) | Ron S2 (ohm) | leak_s2 (A) | leak_junction (A) |
 |---|---|---|---|---|---|
@@ -74,7 +78,7 @@ gate and junction current only. GIDL needs a large gate-to-drain voltage, and he
 
 The gate oxide (7.4 nm, about 4.65 fF/um2) gives 36 x 0.45 x 4.65 = 75 fF a switch. An open
 switch shows each end its overlap (about 11 fF) and its junction (7 to 10 fF at zero bias). A
-closed switch adds the channel as well and joins its two nodes. An AC check at tt, 27 C, with
+closed switch adds the channel as well and joins its two nodes. A one-off AC check (not committed) at tt, 27 C, with
 the nodes at 0.5 V, agreed with these hand figures.
 
 | Node | Switch ends on it | Open (fF) | Closed |
