@@ -12,25 +12,34 @@ from benches import state
 folder = Path(os.environ["SIGNOFF_DIR"])
 state.operating_point()
 
-total = None
-resistor_power = 0.0
-resistors = 0
+# Every rppd of the macro, found by its model in the expanded netlist. An extracted core
+# renames its instances, so names alone would miss them.
+MIN_RPPD = 64
+rppd = set()
+for line in (folder / "listing.txt").read_text().splitlines():
+    match = re.match(r"^\s*\d+\s*:\s*(n\.\S+)\s.*\s\S*:res_rppd\s", line)
+    if match:
+        rppd.add(match.group(1))
+if len(rppd) < MIN_RPPD:
+    raise SystemExit(f"the expanded netlist has {len(rppd)} rppd resistors, fewer than {MIN_RPPD}")
+
+parts = {}
 for line in (folder / "noise_parts.txt").read_text().splitlines():
     match = re.match(r"^(\S+) = ([-+0-9.eE]+)$", line.strip())
-    if not match:
-        continue
-    name, value = match.group(1), float(match.group(2))
-    if name == "onoise_spectrum":
-        total = value
-    # An rppd instance's own total is its r3_cmc device, named ...xr.nr1
-    elif re.fullmatch(r"onoise_n\..*\.xr\.nr1", name):
-        resistor_power += value ** 2
-        resistors += 1
+    if match:
+        parts[match.group(1)] = float(match.group(2))
+if "onoise_spectrum" not in parts:
+    raise SystemExit("noise device list has no total")
+total = parts["onoise_spectrum"]
 
-if total is None or resistors == 0:
-    raise SystemExit("noise device list has no total or no rppd entries")
-if resistor_power <= 0:
-    raise SystemExit(f"the {resistors} rppd resistors show no noise")
-print(f"rppd_count = {resistors}")
+missing = sorted(name for name in rppd if f"onoise_{name}" not in parts)
+if missing:
+    raise SystemExit(f"{len(missing)} rppd resistors are not in the noise list, first {missing[0]}")
+silent = sorted(name for name in rppd if parts[f"onoise_{name}"] <= 0)
+if silent:
+    raise SystemExit(f"{len(silent)} rppd resistors show no noise, first {silent[0]}")
+resistor_power = sum(parts[f"onoise_{name}"] ** 2 for name in rppd)
+
+print(f"rppd_count = {len(rppd)}")
 print(f"rppd_noise_1k = {resistor_power ** 0.5 * 1e9:.3f}")
 print(f"rppd_power_share = {resistor_power / total ** 2:.4f}")

@@ -11,6 +11,8 @@ rsup sup vdd 10
 .include benches/state.inc
 
 .control
+* Expanded netlist, so the post script finds every rppd by its model
+listing e > listing.txt
 op
 let op_vref = v(vref)
 let op_enable = v(xdut.xstartup.en)

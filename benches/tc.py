@@ -83,6 +83,9 @@ def main():
     print(f"box_tc = {tcs[code]:.3f}")
 
     temperature, vref = curves[code]
+    rise = vref[np.isclose(temperature, 125)][0] - vref[np.isclose(temperature, 100)][0]
+    print(f"hot_rise = {rise * 1e3:.4f}")
+
     np.savetxt(folder / "vref_trimmed.txt", np.column_stack([temperature, vref]),
                header="temp_c vref_v", comments="")
 

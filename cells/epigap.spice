@@ -11,4 +11,5 @@ xbias VDD VSS VREF KICK SENSE epigap_bias
 xcore VREF VSS A B B S0 S1 S2 epigap_core
 xstartup VDD VSS KICK A SENSE epigap_startup
 xtrim VDD VSS TRIM0 TRIM1 TRIM2 S0 S1 S2 B epigap_trim
+xleak VDD VSS VREF B epigap_leak
 .ends epigap
