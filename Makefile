@@ -23,7 +23,7 @@ CORNER_NAME = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
 
 AT = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: sim corners mc startup test pytest signoff gmid layout model trim datasheet clean
+.PHONY: sim corners mc startup test pytest signoff gmid gds layout model trim datasheet clean
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -50,14 +50,21 @@ test: pytest signoff
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready gds
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config -j $(JOBS) || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-layout model trim datasheet:
+# The layout script needs Python with the klayout module: the machine's PYTHON_EXE
+gds:
+	$(or $(PYTHON_EXE),python3) layout/epigap_core.py
+
+layout: gds
+	signoff run signoff/epigap_core.toml -j $(JOBS)
+
+model trim datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

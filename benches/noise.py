@@ -13,12 +13,18 @@ folder = Path(os.environ["SIGNOFF_DIR"])
 state.operating_point()
 
 # Every rppd of the macro, found by its model in the expanded netlist. An extracted core
-# renames its instances, so names alone would miss them.
+# renames its instances, so names alone would miss them. A dummy with both ends on one net
+# makes no noise at VREF and is left out.
 MIN_RPPD = 64
 rppd = set()
+dummies = 0
 for line in (folder / "listing.txt").read_text().splitlines():
-    match = re.match(r"^\s*\d+\s*:\s*(n\.\S+)\s.*\s\S*:res_rppd\s", line)
-    if match:
+    match = re.match(r"^\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+\S+\s+(\S+)\s.*\s\S*:res_rppd\s", line)
+    if not match:
+        continue
+    if match.group(2) == match.group(3):
+        dummies += 1
+    else:
         rppd.add(match.group(1))
 if len(rppd) < MIN_RPPD:
     raise SystemExit(f"the expanded netlist has {len(rppd)} rppd resistors, fewer than {MIN_RPPD}")
@@ -41,5 +47,6 @@ if silent:
 resistor_power = sum(parts[f"onoise_{name}"] ** 2 for name in rppd)
 
 print(f"rppd_count = {len(rppd)}")
+print(f"rppd_dummies = {dummies}")
 print(f"rppd_noise_1k = {resistor_power ** 0.5 * 1e9:.3f}")
 print(f"rppd_power_share = {resistor_power / total ** 2:.4f}")

@@ -87,10 +87,4 @@ xr2t1 S0 B VSS epigap_runit
 * Compensation: lets B follow fast rises of VREF, so Q3 catches the output during a ramp
 xcc VREF B cap_cmim w=7u l=7u
 
-* Estimated wire loads
-xwvref VREF VSS cparasitic c=30f
-xwa A VSS cparasitic c=20f
-xwb B VSS cparasitic c=20f
-xwe2 E2 VSS cparasitic c=15f
-
 .ends epigap_core
