@@ -17,6 +17,7 @@ xreplica vss kick pd pc sense epigap_replica
 xcore vref vss a b q3b s0 s1 s2 epigap_core
 xstartup vdd vss kick a sense epigap_startup
 xtrim vdd vss t0 t1 t2 s0 s1 s2 b epigap_trim
+xleak vdd vss vref b epigap_leak
 cl vref vss {cload}
 
 * Tian probes: series source from the driving side, shunt source into it
