@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Each block's shortest benches at the crossings of the specification's ranges, run once."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "crossings"
+
+# Passives at one extreme with MOS and HBT at the other. The locked limits have no such
+# corner, so these runs use a copy of the configuration with these two in place of the three.
+EXTRA_CORNERS = """\
+[[corner]]
+name = "ss_res_bcs"
+process = "ss"
+vdd = 2.7
+temp = -40
+res = "bcs"
+cap = "bcs"
+hbt = "wcs"
+
+[[corner]]
+name = "ff_res_wcs"
+process = "ff"
+vdd = 3.6
+temp = 125
+res = "wcs"
+cap = "wcs"
+hbt = "bcs"
+"""
+
+CASES = [
+    ("ss_125", "signoff/epigap.toml", "ss_cold", ["temp=125"]),
+    ("ff_cold", "signoff/epigap.toml", "ff_hot", ["temp=-40"]),
+    ("ff_125_2v7", "signoff/epigap.toml", "ff_hot", ["vdd=2.7"]),
+    ("ss_res_bcs", "build/crossings/passives.toml", "ss_res_bcs", []),
+    ("ff_res_wcs", "build/crossings/passives.toml", "ff_res_wcs", []),
+]
+
+BENCHES = ["op", "loop", "psrr", "noise", "trim_ron", "tc"]
+
+
+def passives_config():
+    text = (ROOT / "signoff" / "epigap.toml").read_text()
+    lines = [line for line in text.splitlines() if not line.startswith("include")]
+    head = 'kind = "models"\nkit = "ihp-sg13g2"\n\n[models]\nno_liberty = "analog macro"\n\n'
+    body = "\n".join(lines).replace('corners = ["ss_cold"]', 'corners = ["ss_res_bcs"]')
+    path = OUT / "passives.toml"
+    path.write_text(head + EXTRA_CORNERS + "\n" + body + "\n")
+
+
+def run(name, config, corner, conditions, benches, extra):
+    command = ["signoff", "sim", config, *benches, "--corner", corner, "-j", "4",
+               "--out", str(OUT / name / benches[0])]
+    for condition in conditions + extra:
+        command += ["--at", condition]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    log = OUT / f"{name}_{benches[0]}.log"
+    log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    print(f"{name} {benches[0]}: exit {result.returncode}, {log.relative_to(ROOT)}")
+    return result.returncode
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    passives_config()
+    failed = 0
+    for name, config, corner, conditions in CASES:
+        failed += run(name, config, corner, conditions, BENCHES, []) != 0
+        failed += run(name, config, corner, conditions, ["startup"], ["ramp=1e-6"]) != 0
+        # The copy has no locked rows, so the loads of the phase-margin rows are given here
+        if config.startswith("build/"):
+            failed += run(name, config, corner, conditions, ["loop"], ["cload=0,1e-11,1e-10"]) != 0
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()
