@@ -20,6 +20,15 @@ xmk VDD EN KICK VSS sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 * EN follows a fast supply ramp, so the kick is on before the mirror can start
 xcen VDD EN cap_cmim w=5u l=5u
 
+* Inner nodes of the pull-up, held to VDD like EN. On its own each node is a small junction,
+* and when the device above it turns on in a ramp, the quasi-static model takes about half of
+* that 50 um channel's charge from it. The node then falls to about -5 V and snaps back later,
+* which stalled power-ups at QA (doc/failures/mismatch-powerup-stall.md).
+xcu1 VDD U1 cap_cmim w=5u l=5u
+xcu2 VDD U2 cap_cmim w=5u l=5u
+xcu3 VDD U3 cap_cmim w=5u l=5u
+xcu4 VDD U4 cap_cmim w=5u l=5u
+
 * Estimated wire loads
 xwen EN VSS cparasitic c=10f
 xwkick KICK VSS cparasitic c=15f
