@@ -1,4 +1,4 @@
-* epigap startup: supply ramp from zero, settling of VREF and collector peaks
+* epigap startup: supply ramp from zero, settling of VREF, supply at start and collector peaks
 
 .include cells/epigap.spice
 .param cload=0 code=4 ramp=1u

@@ -10,6 +10,23 @@ supply current above 5 uA. The collector peak is the highest collector voltage o
 over the whole run, taken on the simulator's own time steps, and the bench also prints the highest
 VCE of every npn13G2 cluster of the macro.
 
+The bench also prints start_supply, the source voltage v(sup) at the moment VREF first comes
+within the same 1 % band around the same final value. On the 1 ms ramp it tells how far the supply
+must rise before the macro works, and it must be 2.5 V or less at every corner. On the 1 us ramp
+VREF enters the band only after the ramp has ended, so start_supply is simply the corner's supply
+there. A run in which VREF never enters the band, or starts inside it, fails. The figures below
+are from `signoff sim signoff/epigap.toml startup --corner tt,ss_cold,ff_hot --at ramp=1e-3
+--at cload=0`.
+
+| Corner | start_supply | Final VREF |
+|---|---|---|
+| tt | 1.886 V | 1.0431 V |
+| ss_cold | 2.385 V | 1.0459 V |
+| ff_hot | 1.340 V | 1.0375 V |
+
+Over 10 mismatch samples of the 1 us ramp at ss_cold with 0 pF (`--samples 10`), every sample
+started. The settling time was 12.04 to 12.71 us and the final VREF 1.0459 to 1.0511 V.
+
 ## Time step
 
 The 1 us ramp runs with a 2 ns maximum step from start to end (about 2 minutes a run). The 1 ms
