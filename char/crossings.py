@@ -50,27 +50,36 @@ def passives_config():
     path.write_text(head + EXTRA_CORNERS + "\n" + body + "\n")
 
 
-def run(name, config, corner, conditions, benches, extra):
+def run(name, config, corner, conditions, benches, extra, tag=None):
+    tag = tag or benches[0]
     command = ["signoff", "sim", config, *benches, "--corner", corner, "-j", "4",
-               "--out", str(OUT / name / benches[0])]
+               "--out", str(OUT / name / tag)]
     for condition in conditions + extra:
         command += ["--at", condition]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    log = OUT / f"{name}_{benches[0]}.log"
+    log = OUT / f"{name}_{tag}.log"
     log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
-    print(f"{name} {benches[0]}: exit {result.returncode}, {log.relative_to(ROOT)}")
+    print(f"{name} {tag}: exit {result.returncode}, {log.relative_to(ROOT)}")
     return result.returncode
 
 
 def main():
+    # "startup" alone reruns only the 1 us ramps, after a change that touches the power-up
+    # only; "slow" runs the 1 ms ramp at 0 pF for the supply at which the macro first works
+    parts = sys.argv[1:] or ["benches", "startup", "slow"]
     OUT.mkdir(parents=True, exist_ok=True)
     passives_config()
     failed = 0
     for name, config, corner, conditions in CASES:
-        failed += run(name, config, corner, conditions, BENCHES, []) != 0
-        failed += run(name, config, corner, conditions, ["startup"], ["ramp=1e-6"]) != 0
+        if "benches" in parts:
+            failed += run(name, config, corner, conditions, BENCHES, []) != 0
+        if "startup" in parts:
+            failed += run(name, config, corner, conditions, ["startup"], ["ramp=1e-6"]) != 0
+        if "slow" in parts:
+            failed += run(name, config, corner, conditions, ["startup"],
+                          ["ramp=1e-3", "cload=0"], tag="slow") != 0
         # The copy has no locked rows, so the loads of the phase-margin rows are given here
-        if config.startswith("build/"):
+        if "benches" in parts and config.startswith("build/"):
             failed += run(name, config, corner, conditions, ["loop"], ["cload=0,1e-11,1e-10"]) != 0
     sys.exit(1 if failed else 0)
 
