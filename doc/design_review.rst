@@ -38,8 +38,9 @@ signoff/epigap.toml`` unless stated otherwise, and every figure there is from th
      - The clock starts when the source's own ramp reaches 2.7 V. The settling time is the last
        exit from the 1 % band, and the run fails unless the final VREF is inside the
        vref_corners window with the kick off
-     - startup at ss_cold. The planted fault of a kick that never releases is not built yet
-       (signoff/pending)
+     - startup at ss_cold. The planted fault kick_stuck (a sense device with its gate on VSS, so
+       the kick never releases) is caught by op_kick_released: 3.30 V against 0.5 V at tt in
+       ``signoff sim signoff/epigap.toml op --corner tt`` on a patched copy
    * - 4
      - QA and QB as 1 and 10 devices put 5.3 mV of spread on VREF through I0, 0.57 % in all
        against 0.5 %
@@ -88,4 +89,139 @@ signoff/epigap.toml`` unless stated otherwise, and every figure there is from th
      - medium
      - Q1's and Q3's eight units are split over both centre places point-symmetrically, so that
        Q1, Q2 and Q3 share one centroid, and the layout script checks the centroids
-     - Not built yet: the layout (signoff/pending)
+     - ``make gds``: layout/epigap_core.py prints the three centroids and stops if any two differ
+       by more than 0.05 of the unit pitch; all three are at (53.600, 21.330) um. DRC and LVS in
+       signoff/epigap_core.toml
+
+Review of the first circuit
+---------------------------
+
+The circuit that met every transistor row on the schematic was read and run again before the
+core was drawn: its netlists, the tc curves, the start-up waveforms, the loop gains, a 100-seed
+spread and a 16-seed trim run. The table keeps what that reading found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Q2's collectors leak 6.8 nA to the substrate at 125 C (tt). The current flows through R2
+       and lifts VREF 1.3 mV from 100 to 125 C, which alone takes the tt box TC from about 10 to
+       16.0 ppm/C and which the 27/100 C trim search cannot see
+     - medium
+     - A new cell, epigap_leak, copies the leakage with 20 dummy npn13G2 units and returns four
+       times it into B through an hv PMOS mirror (doc/failures/q2-collector-leakage.md)
+     - Project row hot_end_rise, VREF(125 C) - VREF(100 C) at the trimmed code at most 0.5 mV
+       at every corner (tc). Planted fault leak_to_vref moves it to +1.36 mV at tt
+   * - 12
+     - Start-up margin at ss, -40 C is thin. On the 1 ms ramp the macro first comes up at 2.38
+       to 2.40 V, and on the 1 us ramp it stays off for about 11 us after the source reaches
+       2.7 V
+     - medium
+     - No change of the kick. Measured on the macro with the drawn core, both figures hold with
+       margin: the macro first works at 2.385 V at ss_cold on the 1 ms ramp (1.886 V at tt,
+       1.340 V at ff_hot), and the 1 us ramp settles within 12.7 us against the 50 us limit. The
+       start-up cell changed only by the capacitors of case 13, which leave the release as it was
+     - Project row start_supply_1m, the source voltage at which VREF first comes within 1 % of
+       its final value on the 1 ms ramp, at most 2.5 V at every corner (startup).
+       Figures from ``signoff sim signoff/epigap.toml startup --corner tt,ss_cold,ff_hot --at
+       ramp=1e-3 --at cload=0``. The 1 us ramp at ss_cold over 10 fixed mismatch seeds
+       (``--samples 10``, 0 pF), run once outside CI: every sample started, settling 12.05 to
+       12.71 us, final VREF 1.0459 to 1.0511 V
+   * - 13
+     - Three of 100 mismatch samples at tt stopped the power-up with "Timestep too small" in QA
+     - medium
+     - The stall came from the start-up cell's weak pull-up: its inner nodes swung to about -5 V
+       as each 50 um device turned on and snapped back later, and the last snap-back fell on the
+       kick. Each inner node is now held to VDD by a 5 by 5 um MIM capacitor
+       (doc/failures/mismatch-powerup-stall.md)
+     - ``make mc SEEDS=100`` on the extracted core (``signoff sim signoff/epigap.toml spread
+       --corner tt --samples 100``): 100 values, VREF 1.04254 V on average, sigma/mean 0.00310.
+       Hand runs of the spread deck over seeds 1 to 300: 7 stalls before, none after
+   * - 14
+     - The trim search chose code 4 in 5 of 16 seeds at tt where code 3 was better, because the
+       chord from 27 to 100 C misses the hot-end rise of case 11
+     - medium
+     - The rise is removed (case 11). The search moves to the model with the model's curvature
+       and code step (signoff/pending, trim_by_model)
+     - tc at tt over 16 fixed seeds on the extracted core, after the fixes of cases 11 and 13 and
+       of doc/failures/tc-sweep-nodeset.md (``signoff sim signoff/epigap.toml tc --corner tt
+       --samples 16``): all 16 ran, and the search picked each seed's best code in all 16 (code 3
+       in 4 seeds, code 4 in 12; box TC 6.58 to 15.35 ppm/C). The capacitors of case 13 draw
+       mismatch too, so a seed is not the same sample as in the run of the first circuit
+   * - 15
+     - The extraction gives every npn13G2 its nx alone, so the extracted core runs with the
+       kit's default self-heating (selft=1), which once stalled 4 of 30 power-ups
+     - medium
+     - The benches run the extracted core with self-heating on. The stall once seen with
+       self-heating fell on a snap-back of the pull-up's inner nodes (case 13); hand runs of the
+       spread deck with selft=1 on every npn13G2 stalled 8 times in seeds 1 to 60 before the fix
+       of case 13 and not once after it. The replica, the leakage dummies and the other schematic
+       cells keep selft=0
+     - Every bench of ``signoff run`` at every corner, spread with 30 seeds, and ``make mc
+       SEEDS=100`` on the extracted core
+   * - 16
+     - The extraction renames the core's rppd, so a noise check that counts resistors by
+       instance name finds only the replica's six and still passes
+     - medium
+     - The noise bench reads ngspice's expanded netlist, takes every device of model res_rppd,
+       leaves out dummies with both ends on one net, fails below 64 resistors, and fails if any
+       of them is missing from the noise list or silent
+     - noise at every corner on the extracted core (64 resistors and 2 dummies)
+   * - 17
+     - A layout fault that breaks the build's own LVS is no catch, because a failed build
+       catches nothing
+     - low
+     - ``make gds`` only draws and runs the centroid check, and the layout fault builds with it
+     - layout_missing_via in signoff/epigap_core.toml, caught by lvs
+   * - 18
+     - A bench of the drawn core fed by a current source in place of the mirror puts an ideal
+       source between the IP's analog blocks
+     - medium
+     - benches/core_op.sp includes the schematic bias, start-up, trim and leakage cells as deck
+       text around the extracted core
+     - core_vref in signoff/epigap_core.toml at every corner
+
+Review of the leakage canceller
+-------------------------------
+
+The change of case 11 was reviewed before it was built, by a reviewer who got only the
+specification, the plan and the change. The reviewer's decks ran on a core rebuilt from the
+plan with ideal resistors and an ideal bias current, and on the cell itself at the kit's tt, ss
+and ff corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - A model that counts Q2's substrate current but not the canceller, or a drawn-core bench
+       that leaves the cell out, is off by about 1.5 mV at 125 C and misses the 1 mV model row
+     - medium
+     - The model is to take the cell as 80 times one unit's substrate current (within -0.8 to
+       +1.2 % in the reviewer's deck from 85 to 125 C at every corner). benches/core_op.sp and
+       benches/loop.sp include the cell
+     - core_vref in signoff/epigap_core.toml. The model comes next (signoff/pending, model)
+   * - 20
+     - A row on \|VREF(125 C) - VREF(100 C)\| would fail at ff_hot, where the normal bow already
+       gives -0.48 mV
+     - low
+     - The row is a signed upper bound on the rise, which is what leakage causes
+     - hot_end_rise
+
+The reviewer found the cell sound on start-up (the cascode keeps the mirror off while VREF is
+low, and at most 7.5 nA reaches B through the drain capacitance during a 1 us ramp), on the Q3
+loop (1.6 fF added at B and 3 fF at VREF, under 1 degree of margin), on supply rejection (43 pA
+change over 2.7 to 3.6 V at ff, 125 C), on mismatch (ratio to Q2's leakage 1.006 with 2.9 %
+sigma over 30 seeds at 125 C), on noise (116.20 against 116.21 nV/rtHz at 27 C) and on the VCE
+of every npn13G2 (the dummies have none, and X stays below VREF).

@@ -4,8 +4,9 @@ epigap is an op-amp-free bandgap voltage reference macro for IHP SG13G2. It give
 1.04 V from a 2.7 to 3.6 V supply, for loads of 0 to 100 pF and no DC load. The core is the
 three-transistor bipolar cell (Q1, Q2, Q3 in npn13G2 with rppd resistors), so no amplifier offset
 enters VREF. A cascoded hv PMOS source, self-biased from a PTAT replica of the core, feeds VREF.
-A start-up cell kicks the replica out of its zero-current state, and a 3-bit trim on R2 sets the
-temperature coefficient.
+A start-up cell kicks the replica out of its zero-current state, a 3-bit trim on R2 sets the
+temperature coefficient, and a leakage canceller returns Q2's collector-substrate current into B.
+The core is drawn (layout/epigap_core.py), and every bench simulates its extracted netlist.
 
 The core is the circuit of the lecture notes "Voltage reference sources: basic ideas", third
 figure (voltage reference source with bipolar transistors).
@@ -15,15 +16,15 @@ figure (voltage reference source with bipolar transistors).
 ## Block diagram
 
 ```
-     VDD ──┬───────────────────────────────┬─────────────────┬─────────────┐
-           │                               │                 │             │
-   ┌───────┴───────── epigap_bias ───────┐ │          epigap_startup   epigap_trim
-   │ epigap_mirror  hv PMOS 1:1 and 13:1 │ │          kick into NA     TRIM2..0,
-   │                cascoded output ─ I0 ┼─┼─┐        until A and      three hv NMOS
-   │                PD ── PG (tied)      │ │ │        SENSE conduct    switches on R2
-   │ epigap_replica QA (8), QB (80), RB, │ │ │             │              │ S0 S1 S2
-   │                hv NMOS cascodes     │ │ │             │              │
-   └─────────────────────────────────────┘ │ ▼             ▼              ▼
+     VDD ──┬───────────────────────────────┬─────────────────┬──────────────┬──────────────┐
+           │                               │                 │              │              │
+   ┌───────┴───────── epigap_bias ───────┐ │          epigap_startup   epigap_trim    epigap_leak
+   │ epigap_mirror  hv PMOS 1:1 and 13:1 │ │          kick into NA     TRIM2..0,      20 dummy npn13G2,
+   │                cascoded output ─ I0 ┼─┼─┐        until A and      three hv NMOS  hv PMOS 1:4 mirror
+   │                PD ── PG (tied)      │ │ │        SENSE conduct    switches on R2 returns Q2's
+   │ epigap_replica QA (8), QB (80), RB, │ │ │             │              │ S0 S1 S2  collector leakage
+   │                hv NMOS cascodes     │ │ │             │              │              │
+   └─────────────────────────────────────┘ │ ▼             ▼              ▼              ▼ B
   VREF ◄───────────────────────────────────┴─ epigap_core: Q1 (8), Q2 (80), Q3 (8), R1, R2, R3, Cc
    │ 0 to 100 pF                                 B ── Q3B (tied)
 ```
@@ -35,8 +36,9 @@ figure (voltage reference source with bipolar transistors).
 | epigap_core | Q1, Q2, Q3, R1, R2 with trim taps, R3, Cc | VREF VSS A B Q3B S0 S1 S2 |
 | epigap_replica | QA, QB, RB, collector cascodes, cascode-bias sink | VSS NA NB PC SENSE |
 | epigap_mirror | PMOS diode, 1:1 copy, 13:1 cascoded output, wide-swing bias, PG hold capacitor | VDD NA PD PG PC VREF |
-| epigap_startup | weak pull-up, two series sense devices, kick follower | VDD VSS KICK A SENSE |
+| epigap_startup | weak pull-up with its inner nodes held to VDD, two series sense devices, kick follower | VDD VSS KICK A SENSE |
 | epigap_trim | three inverters, three switches | VDD VSS TRIM0 TRIM1 TRIM2 S0 S1 S2 B |
+| epigap_leak | 20 leakage dummies behind an hv NMOS cascode, hv PMOS 1:4 mirror into B | VDD VSS VREF B |
 | epigap_npn8, epigap_runit | matched units: eight npn13G2, one rppd of 1 um by 23 um | |
 
 TRIM2..0 are static inputs in the VDD domain, tied or driven. Code 4 (100) is the untrimmed
@@ -44,33 +46,52 @@ default and the zero-TC code at tt. Each code step moves the TC by about 33 ppm/
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no layout is drawn yet), from
-one `signoff run signoff/epigap.toml` (through `.ci/run` in a fresh clone) at tt (3.3 V, 27 C),
-ss_cold (ss, 2.7 V, -40 C) and ff_hot (ff, 3.6 V, 125 C), code 4 unless the trim chose another.
-The rows that the specification judges on the extracted core are met on the schematic only.
+Every figure below is from one `.ci/run` in a fresh clone of commit 13c3867 (18 min 46 s on
+8 cores), that is `signoff run signoff/epigap.toml` and `signoff run signoff/epigap_core.toml`, at
+tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C) and ff_hot (ff, 3.6 V, 125 C), code 4 unless the trim
+chose another. In every bench the core (Q1 to Q3, R1 to R3, Cc) is the netlist that signoff
+extracts from the drawn cell, with 781 fF of wiring capacitance and no wiring resistance. The
+other cells are schematics with estimated wire loads. signoff's own table says "met on the
+schematic" for these rows, because each bench also holds the schematic cells. Its notes name
+those cells, and epigap_core is not among them.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
-| VREF, typical | 0.98 to 1.2 V | 1.0431 V | tt | met |
-| VREF, every corner | 0.95 to 1.25 V | 1.0390 to 1.0460 V | ff_hot, ss_cold | met |
+| VREF, typical | 0.98 to 1.2 V | 1.0430 V | tt | met |
+| VREF, every corner | 0.95 to 1.25 V | 1.0375 to 1.0459 V | ff_hot, ss_cold | met |
 | Supply current | 40 uA at most | 25.9 uA | tt | met |
-| Box TC after trim, -40 to 125 C | 50 ppm/C at most | 16.0 ppm/C (code 4) | tt | met on the schematic, extracted core pending |
-| VREF sigma/mean, 30 samples | 0.005 at most | 0.0029 | tt | met |
-| DC supply rejection | 45 dB at least | 83.5 dB | ff_hot | met on the schematic, extracted core pending |
-| Rejection at 100 kHz, 10 pF (stretch) | 30 dB at least | 32.4 dB | ss_cold | met on the schematic, extracted core pending |
-| Q3 loop phase margin, 0 to 100 pF | 45 deg at least | 73.2 deg | ff_hot, 10 pF | met |
+| Box TC after trim, -40 to 125 C | 50 ppm/C at most | 11.16 ppm/C (code 4) | ff_hot | met |
+| VREF sigma/mean, 30 samples | 0.005 at most | 0.0030 | tt | met |
+| DC supply rejection | 45 dB at least | 84.5 dB | ff_hot | met |
+| Rejection at 100 kHz, 10 pF (stretch) | 30 dB at least | 32.3 dB | ss_cold | met |
+| Q3 loop phase margin, 0 to 100 pF | 45 deg at least | 73.8 deg | ff_hot, 10 pF | met |
 | Bias loop phase margin, 0 to 100 pF | 45 deg at least | 87.3 deg | ss_cold, 0 pF | met |
-| Start-up settling, 1 us and 1 ms ramps | 50 us at most | 20.2 us | ss_cold, 100 pF, 1 us | met |
-| Collector peak of Q1 to Q3 | 1.5 V at most | 1.046 V | ss_cold, 0 pF, 1 us | met |
+| Start-up settling, 1 us and 1 ms ramps | 50 us at most | 20.8 us | ss_cold, 100 pF, 1 us | met |
+| Collector peak of Q1 to Q3 | 1.5 V at most | 1.046 V | ss_cold | met |
 | Model against extracted core | 1 mV at most | | | model not built yet |
-| Output noise at 1 kHz (stretch) | 200 nV/rtHz at most | 183.1 nV/rtHz | ff_hot | met on the schematic, extracted core pending |
+| Output noise at 1 kHz (stretch) | 200 nV/rtHz at most | 184.0 nV/rtHz | ff_hot | met |
 | Highest npn13G2 VCE, hold and ramps (own row) | 1.5 V at most | 1.046 V | ss_cold | met |
-| Kick off and VREF in window at the op, psrr, loop and noise operating points (own rows) | 0.5 V, 0.95 to 1.25 V | 0.014 V, 1.039 to 1.046 V | ff_hot, ss_cold | met |
+| Kick off and VREF in window at the op, psrr, loop and noise operating points (own rows) | 0.5 V, 0.95 to 1.25 V | 0.014 V, 1.0375 to 1.0459 V | ff_hot, ss_cold | met |
+| VREF(125 C) - VREF(100 C) at the trimmed code (own row) | 0.5 mV at most | -0.02 mV | tt | met |
+| Supply at which VREF first comes within 1 %, 1 ms ramp (own row) | 2.5 V at most | 2.408 V | ss_cold, 100 pF | met |
 | Trim switch Ron at ss, 2.7 V, 125 C (own row) | 100 ohm at most | 84.9 ohm | ss_cold at 125 C | met |
+| Noise at 1 kHz at ss, 2.7 V, 125 C (own stretch row) | 200 nV/rtHz at most | 223.5 nV/rtHz | ss_cold at 125 C | missed, gates nothing |
+| Drawn core: DRC, LVS | 0 errors, match | 0, 155 devices and 8 ports match | | met |
+| Drawn core fed by the real bias cells (own row) | 0.95 to 1.25 V | 1.0375 to 1.0459 V | ff_hot, ss_cold | met |
 
-The trim search chose code 4 at tt and ff_hot (16.0 and 8.0 ppm/C) and code 3 at ss_cold
-(8.8 ppm/C, against 40.3 at code 4). Everything not yet met or not yet built is in
-[signoff/pending](signoff/pending), which CI prints.
+The trim search chose code 4 at tt and ff_hot (9.75 and 11.16 ppm/C) and code 3 at ss_cold
+(6.46 ppm/C, against 31.0 at code 4). The planted faults were all caught: kick_stuck by
+op_kick_released (3.60 V at ff_hot), leak_to_vref by hot_end_rise (+1.39 mV at tt) and
+layout_missing_via by LVS. The last line for epigap is SIGNOFF OPEN, because model_agreement is
+still open, and for epigap_core SIGNOFF PASS. Everything not yet met or not yet built is in
+[signoff/pending](signoff/pending), which CI prints. Only SIGNOFF PASS means signed off.
+
+Runs outside CI, recorded once: `make mc SEEDS=100` gave 100 values with sigma/mean 0.00310
+(doc/failures/mismatch-powerup-stall.md), tc at tt over 16 seeds picked each seed's best code in
+all 16 (doc/design_review.rst, case 14), and the crossings of the corners are in
+doc/notes/corners.md.
+
+![Drawn core](doc/img/epigap_core.png)
 
 ## Set-up and use
 
@@ -86,26 +107,35 @@ make test         # pytest, then signoff run on each configuration, then signoff
 `make sim CORNER=ss TEMP=-40 VDD=2.7` runs one corner with its conditions. `make corners` runs
 every corner, `make mc SEEDS=30` the fixed-seed mismatch set, and `make startup RAMP=1m` the
 ramp from zero together with the 1 us ramp. `make gmid` regenerates the gm/ID table in char/.
-`make layout`, `make model`, `make trim` and `make datasheet` are not built yet and say so.
+`make gds` draws the core into build/gds and checks its centroids, and `make layout` also runs
+its DRC, LVS and extraction through signoff (signoff/epigap_core.toml) and simulates the
+extracted core fed by the real bias cells. `make model`, `make trim` and `make datasheet` are
+not built yet and say so. The kit's DRC deck that signoff runs on the drawn core executes
+LU.b and the wide-line spacing rules of Metal1 to Metal5 (M1.e to M5.f), with no violation. The
+core has no TopMetal2, and the deck's log of that run shows no execution of TM2.bR. The
+specification asks for a script of the project's own that measures these rules as well; it is not
+written, because it would repeat a check of the sign-off (signoff/pending, rule_script).
 On first use, make puts the Python packages of requirements.txt (numpy, scipy, pytest) into a virtual
 environment in build/venv. CI (`.ci/run`) installs make and Python's venv where they are missing,
-checks that ngspice, signoff and the kit are there, and runs `make test`.
+checks that ngspice, signoff, Python with the klayout module and the kit are there, and runs `make test`.
 
 ## Benches
 
 | Bench | What it does | Runs | Longest run |
 |---|---|---|---|
-| op | power-up from 0 V in 10 us, VREF and supply current averaged over 180 to 200 us | 3 | 6 s |
-| tc | trim search from 27 and 100 C, then -40 to 125 C in 5 C steps for every code | 3 | 39 s |
-| spread | VREF at 27 C after power-up, one sample a run | 30 | 5 s |
-| psrr | DC sweep of the supply and AC transfer to VREF | 6 | 3 s |
-| loop | Tian probes in the Q3 loop (B to Q3B) and the bias loop (PD to PG) | 12 | 6 s |
-| startup | supply ramp from zero in 1 us or 1 ms through 10 ohm | 12 | 129 s |
-| noise | .noise at 1 kHz, with the rppd share listed | 3 | 2 s |
-| trim_ron | on-resistance and leakage of the trim switches | 1 | under 1 s |
+| op | power-up from 0 V in 10 us, VREF and supply current averaged over 180 to 200 us | 3 | 24 s |
+| tc | trim search from 27 and 100 C, then -40 to 125 C in 5 C steps for every code | 3 | 100 s |
+| spread | VREF at 27 C after power-up, one sample a run | 30 | 11 s |
+| psrr | DC sweep of the supply and AC transfer to VREF | 6 | 9 s |
+| loop | Tian probes in the Q3 loop (B to Q3B) and the bias loop (PD to PG) | 12 | 13 s |
+| startup | supply ramp from zero in 1 us or 1 ms through 10 ohm | 12 | 602 s |
+| noise | .noise at 1 kHz, with the rppd share listed | 4 | 6 s |
+| trim_ron | on-resistance and leakage of the trim switches | 1 | 1 s |
+| core_op | the drawn core alone with the schematic bias, start-up, trim and leakage cells (signoff/epigap_core.toml) | 3 | |
 
-Times are from the run above on 8 cores, read from the run folders' file times. That run was
-`.ci/run` in a fresh clone: 4 min 58 s in all, of which the spec check took 284 s.
+Times are from the run above, read from the run folders' file times. In that run the spec check
+of epigap took 994 s, its two faults 90 s, and the whole epigap_core configuration under a
+minute. The 1 ms ramps on the extracted core are the longest runs.
 The small-signal benches and tc refuse a solution that is not the running state (VREF outside
 0.95 to 1.25 V, kick still on, or supply current under 5 uA), because the replica also has a
 zero-current solution.
@@ -117,7 +147,8 @@ zero-current solution.
 | cells/ | one SPICE subcircuit a cell, and epigap.spice with the two parents |
 | benches/ | ngspice decks, their post scripts and the tc command |
 | epigap/ | measurement code (box TC, settling, phase margin, rejection) and the ngspice runner |
-| char/ | gm/ID sweep of the hv devices and the mirror-matching run, with their generated tables |
+| char/ | gm/ID sweep of the hv devices, the mirror-matching run and the crossings of the corners |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes and one note for each design failure |
-| tests/ | pytest tests of the measurement code, inputs in tests/cases/ |
+| layout/ | the KLayout script of the drawn core |
+| doc/ | design review, design notes, one note for each design failure, and the layout picture with its script |
+| tests/ | pytest tests of the measurement code, inputs in tests/cases/, planted faults in tests/faults/ |

@@ -37,8 +37,17 @@ until such corners are added.
 | trim switch Ron, worst (ohm) | 84.9 | 30.6 | 71.8 | 84.9 (125 C) | 53.3 (125 C) |
 | tc: code, box TC (ppm/C) | 3, 6.46 | 4, 11.16 | 4, 11.31 | 3, 16.92 | 5, 9.77 |
 | tc: VREF(125 C) - VREF(100 C) (mV) | -0.136 | -0.487 | -0.496 | +0.235 | +0.013 |
-| startup 1 us, 0 pF: settling (us), collector peak (V) | 6.85, 1.053 | 4.23, 1.039 | 4.67, 1.038 | 11.85, 1.050 | 2.75, 1.032 |
-| startup 1 us, 100 pF: settling (us), collector peak (V) | 12.63, 1.053 | 9.70, 1.039 | 8.96, 1.039 | 18.67, 1.050 | 8.01, 1.031 |
+| startup 1 us, 0 pF: settling (us), collector peak (V) | 6.09, 1.053 | 4.23, 1.039 | 4.67, 1.038 | 11.85, 1.050 | 2.75, 1.032 |
+| startup 1 us, 100 pF: settling (us), collector peak (V) | 11.87, 1.053 | 9.70, 1.039 | 8.96, 1.039 | 18.67, 1.050 | 8.01, 1.031 |
+| startup 1 ms, 0 pF: source voltage when VREF first comes within 1 % (V) | 1.427 | 2.153 | 1.339 | 2.383 | 1.304 |
+
+The start-up rows are from a second pass, `python3 char/crossings.py startup` and
+`python3 char/crossings.py slow`, run after the pull-up capacitors of
+doc/failures/mismatch-powerup-stall.md went in. Against the first pass only the 1 us ramp at ss,
+2.7 V and 125 C moved (from 6.85 and 12.63 us). Those runs exit with 1 because signoff sim judges
+the row start_supply_1m at the 1 us ramp too, where the figure is just the corner's supply; at
+the 1 ms ramp every case holds it. The other benches were not run again. The capacitors carry no DC
+current, and in the hand runs of that note they moved VREF by 4 uV at most.
 
 The tc rows of the first two cases equal those of their locked corners, because tc sweeps the
 temperature itself. The trim_ron bench holds its own temperature of 125 C in the two passives

@@ -109,16 +109,20 @@ The tc bench picks the code the way a production trim would, from VREF at 27 and
 It takes the chord slope between those two temperatures for every code and chooses the code whose
 slope is nearest that of a parabola with its vertex at 42.5 C. The parabola's curvature is a
 design constant in benches/tc.py, -1.84e-7 V/K^2, fitted to VREF(T) from -40 to 100 C at tt and
-code 4 in an early tc run. The fit leaves out 105 to 125 C, where VREF turns up again by about
-1.3 mV. We expect Q2's collector leakage there, but no run has separated it yet. The same fit on the tc run of the current design (`signoff run`, tt) gives
--1.85e-7 V/K^2, so the target slope, -7.7 uV/K, is unchanged. Until the model supplies the
+code 4 in an early tc run, so the target slope is -7.7 uV/K. Until the model supplies the
 curvature and the code step at each corner, this constant stands in for it (signoff/pending,
 trim_by_model).
 
-| Corner | Code chosen | Box TC at that code | Box TC at code 4 |
-|---|---|---|---|
-| tt | 4 | 16.0 ppm/C | 16.0 ppm/C |
-| ss_cold | 3 | 8.8 ppm/C | 40.3 ppm/C |
-| ff_hot | 4 | 8.0 ppm/C | 8.0 ppm/C |
+The first circuit turned up by 1.3 mV from 105 to 125 C, which the chord cannot see. That was Q2's
+collector leakage (doc/failures/q2-collector-leakage.md), and the leakage canceller has removed
+it. VREF(125 C) - VREF(100 C) at the chosen code is now a project row, hot_end_rise.
 
-These figures are from the tc bench of `signoff run signoff/epigap.toml`, on the schematic.
+| Corner | Code chosen | Box TC at that code | Box TC at code 4 | VREF(125 C) - VREF(100 C) |
+|---|---|---|---|---|
+| tt | 4 | 9.75 ppm/C | 9.75 ppm/C | -0.02 mV |
+| ss_cold | 3 | 6.46 ppm/C | 31.0 ppm/C | -0.14 mV |
+| ff_hot | 4 | 11.16 ppm/C | 11.16 ppm/C | -0.49 mV |
+
+These figures are from the tc bench of `signoff run signoff/epigap.toml` in the CI run of commit
+13c3867, on the extracted core. Over 16 fixed mismatch seeds at tt the search picked each seed's
+best code in all 16 (doc/design_review.rst, case 14).
