@@ -1,0 +1,415 @@
+"""Node-equation model of the epigap core, fitted to block data of one corner."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from epigap import measure
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+
+# Units of the drawn core and the replica. They are design constants on purpose: a slip in the
+# circuit must show as a disagreement, not be followed by the model.
+Q1_UNITS = 8
+Q2_UNITS = 80
+Q3_UNITS = 8
+QA_UNITS = 8
+QB_UNITS = 80
+R1_UNITS = 4
+R3_UNITS = 12
+R2_FIXED_UNITS = 35
+# R2 trim segments in units, bit 0 to bit 2; a segment is shorted by its switch when the bit is 0
+R2_SEGMENT_UNITS = (1, 2, 4)
+
+TEMPERATURES = np.arange(-40, 126, 5.0)
+CODES = range(8)
+
+# Per-unit collector current window of the fits. Q2 runs near 20 nA a unit and Q1 near 2 uA.
+FIT_WINDOW = (1e-9, 1e-5)
+
+BLOCKS = {
+    "npn": ["temp", "vce", "vbe", "ic", "ib", "ie", "is"],
+    "rppd": ["temp", "vcm", "r"],
+    "switch": ["temp", "vb", "ron0", "ron1", "ron2"],
+    "bias": ["temp", "vref", "i0"],
+    "bias_noise": ["freq", "in"],
+    "leak": ["temp", "vb", "icancel"],
+    "macro": ["code", "temp", "vref", "va", "vb", "isup"],
+}
+
+
+class BlockError(ValueError):
+    """A block file is missing, garbled or off its grid."""
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN * (np.asarray(temp) + KELVIN) / CHARGE
+
+
+# Block files
+
+def read_block(folder, name):
+    path = Path(folder) / f"{name}.txt"
+    if not path.is_file():
+        raise BlockError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3 or lines[0].strip() != f"# epigap block data: {name}":
+        raise BlockError(f"{path}: no block header")
+    columns = lines[1].split()
+    if columns != BLOCKS[name]:
+        raise BlockError(f"{path}: columns {columns}, expected {BLOCKS[name]}")
+    rows = []
+    for number, line in enumerate(lines[2:], start=3):
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BlockError(f"{path}, line {number}: not a number") from None
+        if len(values) != len(columns) or not np.all(np.isfinite(values)):
+            raise BlockError(f"{path}, line {number}: expected {len(columns)} finite numbers")
+        rows.append(values)
+    table = np.array(rows)
+    return {column: table[:, index] for index, column in enumerate(columns)}
+
+
+def on_grid(block, name, column="temp"):
+    found = np.unique(block[column])
+    if found.size != TEMPERATURES.size or not np.allclose(found, TEMPERATURES):
+        raise BlockError(f"{name}: temperatures are not -40 to 125 C in 5 C steps")
+
+
+def read_blocks(folder, names=tuple(BLOCKS)):
+    blocks = {name: read_block(folder, name) for name in names}
+    for name in blocks:
+        if name != "bias_noise":
+            on_grid(blocks[name], name)
+    return blocks
+
+
+# Fits
+
+def fit_vbe(vbe, ic, temp):
+    """VBE = NF VT ln(IC/IS) + RE IC, by linear least squares in (ln IC, 1, IC)."""
+    vt = thermal_voltage(temp)
+    basis = np.column_stack([np.log(ic), np.ones_like(ic), ic])
+    (slope, offset, re), *_ = np.linalg.lstsq(basis, vbe, rcond=None)
+    nf = slope / vt
+    return {"nf": nf, "is": np.exp(-offset / slope), "re": re}
+
+
+def fit_early(vce, saturation):
+    """IS(VCE) = IS0 (1 + VCE/VAF)."""
+    slope, intercept = np.polyfit(vce, saturation, 1)
+    return {"is0": intercept, "vaf": intercept / slope}
+
+
+def fit_base(vbe, ib, temp):
+    """IB = IBS exp(VBE / (NB VT))."""
+    vt = thermal_voltage(temp)
+    slope, offset = np.polyfit(vbe, np.log(ib), 1)
+    return {"ibs": np.exp(offset), "nb": 1 / (slope * vt)}
+
+
+def fit_npn(block, temp):
+    """Parameters of one npn13G2 unit at one temperature."""
+    rows = np.isclose(block["temp"], temp)
+    vce = block["vce"][rows]
+    vbe = block["vbe"][rows]
+    transport = block["ic"][rows] - block["is"][rows]
+    window = (transport > FIT_WINDOW[0]) & (transport < FIT_WINDOW[1])
+
+    # NF and RE at VCE = 0, then IS at every VCE with those held
+    diode = window & np.isclose(vce, 0)
+    if diode.sum() < 10:
+        raise BlockError(f"npn at {temp} C: fewer than 10 points in the fit window at VCE 0")
+    params = fit_vbe(vbe[diode], transport[diode], temp)
+    vt = thermal_voltage(temp)
+    levels = np.unique(vce)
+    saturation = []
+    for level in levels:
+        points = window & np.isclose(vce, level)
+        excess = vbe[points] - params["re"] * transport[points]
+        saturation.append(np.exp(np.mean(np.log(transport[points]) - excess / (params["nf"] * vt))))
+    params.update(fit_early(levels, np.array(saturation)))
+
+    base = window & np.isclose(vce, 0)
+    params.update(fit_base(vbe[base], block["ib"][rows][base], temp))
+
+    # Collector-substrate leakage, a straight line in the collector voltage below high injection
+    leak = transport < 1e-6
+    params["leak_slope"], params["leak_offset"] = np.polyfit(vbe[leak] + vce[leak],
+                                                             block["is"][rows][leak], 1)
+    return params
+
+
+def table(x, y):
+    """A smooth curve through block points: a parabola, valid over the points' span.
+
+    Piecewise-linear interpolation would put kinks into the node equations, which stall the
+    solver when an operating point sits on one.
+    """
+    order = np.argsort(x)
+    x, y = np.asarray(x, dtype=float)[order], np.asarray(y, dtype=float)[order]
+    return {"low": x[0], "high": x[-1], "poly": np.polyfit(x, y, min(2, x.size - 1))}
+
+
+def value(curve_, x):
+    return np.polyval(curve_["poly"], x)
+
+
+def curve(block, temp, x, y):
+    rows = np.isclose(block["temp"], temp)
+    return table(block[x][rows], block[y][rows])
+
+
+def fit_corner(blocks):
+    """Every parameter of the model, temperature by temperature."""
+    fits = {}
+    for temp in TEMPERATURES:
+        switch = {f"ron{bit}": curve(blocks["switch"], temp, "vb", f"ron{bit}") for bit in range(3)}
+        fits[temp] = {
+            "npn": fit_npn(blocks["npn"], temp),
+            "rppd": curve(blocks["rppd"], temp, "vcm", "r"),
+            "switch": switch,
+            "bias": curve(blocks["bias"], temp, "vref", "i0"),
+            "leak": curve(blocks["leak"], temp, "vb", "icancel"),
+        }
+    return fits
+
+
+# Device equations
+
+def vbe(npn, ic, vce, area=1.0):
+    saturation = area * npn["is0"] * (1 + vce / npn["vaf"])
+    return npn["nf"] * npn["vt"] * np.log(ic / saturation) + npn["re"] * ic
+
+
+def base_current(npn, vbe_value, area=1.0):
+    return area * npn["ibs"] * np.exp(vbe_value / (npn["nb"] * npn["vt"]))
+
+
+def substrate_current(npn, vc):
+    return npn["leak_offset"] + npn["leak_slope"] * vc
+
+
+def chain(rppd, units, low, high):
+    """Series rppd units from low to high, each at its own mean voltage."""
+    middle = low + (np.arange(units) + 0.5) / units * (high - low)
+    return np.sum(value(rppd, middle))
+
+
+def r2(fit, code, vb, vref):
+    """R2 from VREF to B at a code: fixed units, open segments, closed switches."""
+    total_units = R2_FIXED_UNITS + sum(R2_SEGMENT_UNITS)
+    unit = chain(fit["rppd"], total_units, vb, vref) / total_units
+    total = R2_FIXED_UNITS * unit
+    for bit, units in enumerate(R2_SEGMENT_UNITS):
+        segment = units * unit
+        if (code >> bit) & 1:
+            total += segment
+        else:
+            ron = value(fit["switch"][f"ron{bit}"], vb)
+            total += segment * ron / (segment + ron)
+    return total
+
+
+def resistance(fit, name, point, code=4):
+    """R1, R2 or R3 at an operating point; fit["factors"] scales one for sensitivities."""
+    factor = fit.get("factors", {}).get(name, 1.0)
+    if name == "r1":
+        return factor * chain(fit["rppd"], R1_UNITS, point["a"], point["vref"])
+    if name == "r3":
+        return factor * chain(fit["rppd"], R3_UNITS, 0.0, point["e2"])
+    return factor * r2(fit, code, point["b"], point["vref"])
+
+
+# Core solution
+
+NODES = ["vref", "a", "b", "e2"]
+UNKNOWNS = NODES + ["i1", "i2", "i3"]
+SCALE = np.array([1, 1, 1, 1, 1e-6, 1e-6, 1e-6])
+
+
+def residuals(x, fit, temp, code, areas, inject):
+    """KCL at VREF, A, B and E2 and the three VBE equations, in V and uA."""
+    vref, va, vb, ve2, i1, i2, i3 = x * SCALE
+    npn = dict(fit["npn"], vt=thermal_voltage(temp))
+    if min(i1, i2, i3) <= 0:
+        return np.full(7, 1e3)
+    vbe2 = va - ve2
+    point = {"vref": vref, "a": va, "b": vb, "e2": ve2}
+    ir1 = (vref - va) / resistance(fit, "r1", point)
+    ir2 = (vref - vb) / resistance(fit, "r2", point, code)
+    r3 = resistance(fit, "r3", point)
+    i0 = value(fit["bias"], vref)
+    cancel = value(fit["leak"], vb)
+
+    node_vref = i0 - ir1 - ir2 - Q3_UNITS * (i3 + substrate_current(npn, vref)) + inject[0]
+    node_a = (ir1 - Q1_UNITS * (i1 + base_current(npn, va, areas["q1"]) + substrate_current(npn, va))
+              - Q2_UNITS * base_current(npn, vbe2, areas["q2"]) + inject[1])
+    node_b = (ir2 - Q2_UNITS * (i2 + substrate_current(npn, vb))
+              - Q3_UNITS * base_current(npn, vb, areas["q3"]) + cancel + inject[2])
+    node_e2 = Q2_UNITS * (i2 + base_current(npn, vbe2, areas["q2"])) - ve2 / r3 + inject[3]
+
+    device_1 = va - vbe(npn, i1, 0.0, areas["q1"])
+    device_2 = vbe2 - vbe(npn, i2, vb - ve2, areas["q2"])
+    device_3 = vb - vbe(npn, i3, vref, areas["q3"])
+    return np.array([node_vref * 1e6, node_a * 1e6, node_b * 1e6, node_e2 * 1e6,
+                     device_1, device_2, device_3])
+
+
+NOMINAL_AREAS = {"q1": 1.0, "q2": 1.0, "q3": 1.0}
+START = np.array([1.04, 0.70, 0.65, 0.11, 2.0, 0.02, 0.5])
+
+
+def solve(fit, temp, code, areas=None, inject=(0, 0, 0, 0), start=None):
+    """Operating point of the core: dict of node voltages and per-unit currents."""
+    areas = areas or NOMINAL_AREAS
+    guess = START if start is None else start
+    result = optimize.root(residuals, guess, args=(fit, temp, code, areas, np.asarray(inject)),
+                           method="hybr", options={"xtol": 1e-13})
+    # hybr can report poor progress once it is at the floor of rounding; the residual decides
+    if np.max(np.abs(result.fun)) > 1e-9:
+        raise ArithmeticError(f"core at {temp} C, code {code}: {result.message}")
+    point = dict(zip(UNKNOWNS, result.x * SCALE))
+
+    # Block data are interpolated, never extrapolated
+    for name, span, voltage in [("bias", fit["bias"], point["vref"]), ("leak", fit["leak"], point["b"]),
+                                ("switch", fit["switch"]["ron0"], point["b"])]:
+        if not span["low"] <= voltage <= span["high"]:
+            raise BlockError(f"{name} at {temp} C, code {code}: the operating point {voltage:.4f} V "
+                             f"is outside the block's sweep, {span['low']} to {span['high']} V")
+    return point, result.x
+
+
+def vref_curve(fits, code):
+    values, start = [], None
+    for temp in TEMPERATURES:
+        point, start = solve(fits[temp], temp, code, start=start)
+        values.append(point["vref"])
+    return np.array(values)
+
+
+def predict(fits):
+    """VREF(T) at every code, from -40 to 125 C."""
+    return {code: vref_curve(fits, code) for code in CODES}
+
+
+# Trim
+
+def chord_slope(temperature, vref):
+    return (np.interp(100, temperature, vref) - np.interp(27, temperature, vref)) / 73
+
+
+def curvature(temperature, vref):
+    """Curvature k of VREF = V0 - k (T - Tv)^2, fitted over the whole range."""
+    return -np.polyfit(temperature, vref, 2)[0]
+
+
+def trim_plan(curves):
+    """The bow at code 4, and the 27/100 C chord slope of a parabola with that bow centred."""
+    k = curvature(TEMPERATURES, curves[4])
+    vertex = (TEMPERATURES[0] + TEMPERATURES[-1]) / 2
+    target = -k * ((100 - vertex) ** 2 - (27 - vertex) ** 2) / 73
+    return {"curvature": k, "target_slope": target}
+
+
+def predicted_box_tc(curves, code, vref_27, vref_100):
+    """Box TC at a code, with the model's curve tilted to the measured chord at code 4."""
+    tilt = (vref_100 - vref_27) / 73 - chord_slope(TEMPERATURES, curves[4])
+    vref = curves[code] + tilt * (TEMPERATURES - 27)
+    return measure.box_tc(TEMPERATURES, vref)
+
+
+def pick_code(curves, vref_27, vref_100):
+    """Code with the lowest predicted box TC, from VREF at 27 and 100 C measured at code 4.
+
+    Matching the chord to the target slope of a centred parabola chose code 4 where code 3 was
+    better in 3 of 16 mismatch seeds at tt, because VREF(T) is not quite a parabola.
+    """
+    return min(CODES, key=lambda code: predicted_box_tc(curves, code, vref_27, vref_100))
+
+
+# Spread and noise
+
+def kit_sigmas(models):
+    """Mismatch sigmas of the kit: npn13G2 area and rppd sheet resistance."""
+    hbt = Path(models, "sg13g2_hbt_mod_mismatch.lib").read_text(encoding="latin-1")
+    area = re.search(r"\.subckt npn13G2 .*?qarea='agauss\(1,\s*([0-9.eE+-]+)", hbt, re.S)
+    resistors = Path(models, "resistors_mod_mismatch.lib").read_text(encoding="latin-1")
+    rppd = re.search(r"\.subckt rppd .*?smm_rsh=([0-9.eE+-]+)", resistors, re.S)
+    if not area or not rppd:
+        raise BlockError(f"{models}: no npn13G2 area or rppd sheet sigma found")
+    return {"npn_area": float(area.group(1)), "rppd_sheet": float(rppd.group(1)) / 100}
+
+
+def spread(fits, temp, code, sigmas, unit_width=1.0, unit_length=23.0):
+    """Sigma of VREF before trim from the npn area draws and rppd sheet draws."""
+    fit = fits[temp]
+    point, base = solve(fit, temp, code)
+    terms = {}
+    step = 1e-3
+
+    # npn areas: a cluster of n units has an area sigma of sigma / sqrt(n)
+    for name, units in [("q1", Q1_UNITS), ("q2", Q2_UNITS), ("q3", Q3_UNITS)]:
+        areas = dict(NOMINAL_AREAS, **{name: 1 + step})
+        moved, _ = solve(fit, temp, code, areas=areas, start=base)
+        terms[name] = (moved["vref"] - point["vref"]) / step * sigmas["npn_area"] / np.sqrt(units)
+
+    # I0 from the replica's QA against QB: ln I0 moves with their VBE difference over VT ln 10
+    vt = thermal_voltage(temp)
+    delta = vt * np.log(QB_UNITS / QA_UNITS)
+    sigma_ln_i0 = vt * sigmas["npn_area"] * np.sqrt(1 / QA_UNITS + 1 / QB_UNITS) / delta
+    i0 = value(fit["bias"], point["vref"])
+    moved, _ = solve(fit, temp, code, inject=(i0 * step, 0, 0, 0), start=base)
+    terms["i0"] = (moved["vref"] - point["vref"]) / step * sigma_ln_i0
+
+    # rppd: one unit's sheet draw scales as the kit's sigma over the root of its area in um^2,
+    # and R2/R3 and R2/R1 move VREF; the units of each resistor average
+    sheet = sigmas["rppd_sheet"] / np.sqrt(unit_width * unit_length)
+    for name, units in [("r1", R1_UNITS), ("r3", R3_UNITS), ("r2", R2_FIXED_UNITS + 4)]:
+        scaled = dict(fit, factors={name: 1 + step})
+        moved, _ = solve(scaled, temp, code, start=base)
+        terms[name] = (moved["vref"] - point["vref"]) / step * sheet / np.sqrt(units)
+
+    sigma = np.sqrt(sum(value ** 2 for value in terms.values()))
+    return sigma / point["vref"], terms
+
+
+def noise_density(fit, temp, code, bias_noise):
+    """Output noise at 1 kHz: shot noise of the npn clusters, resistor thermal noise and I0 noise.
+
+    Transfers are taken at DC, since Cc and the junctions add no pole below some 100 kHz.
+    """
+    point, base = solve(fit, temp, code)
+    step = 1e-9
+    transfer = {}
+    for index, node in enumerate(NODES):
+        inject = np.zeros(4)
+        inject[index] = step
+        moved, _ = solve(fit, temp, code, inject=inject, start=base)
+        transfer[node] = (moved["vref"] - point["vref"]) / step
+    transfer["0"] = 0.0
+
+    npn = dict(fit["npn"], vt=thermal_voltage(temp))
+    vbe2 = point["a"] - point["e2"]
+    shot = 2 * CHARGE
+    thermal = 4 * BOLTZMANN * (temp + KELVIN)
+    sources = [
+        ("a", "0", shot * Q1_UNITS * (point["i1"] + base_current(npn, point["a"]))),
+        ("b", "e2", shot * Q2_UNITS * point["i2"]),
+        ("a", "e2", shot * Q2_UNITS * base_current(npn, vbe2)),
+        ("vref", "0", shot * Q3_UNITS * point["i3"]),
+        ("b", "0", shot * Q3_UNITS * base_current(npn, point["b"])),
+        ("vref", "a", thermal / resistance(fit, "r1", point)),
+        ("vref", "b", thermal / resistance(fit, "r2", point, code)),
+        ("e2", "0", thermal / resistance(fit, "r3", point)),
+    ]
+    power = sum(density * (transfer[high] - transfer[low]) ** 2 for high, low, density in sources)
+    frequency, current = bias_noise
+    power += (np.interp(3.0, np.log10(frequency), current) * transfer["vref"]) ** 2
+    return np.sqrt(power)

@@ -1,0 +1,154 @@
+"""Core model: hand-solved core, fit recovery, block files and unit counts."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from epigap import model
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def ideal_fit(unit_resistance, saturation, i0, nf=1.0):
+    """Devices with no base current, Early effect, leakage or series resistance."""
+    flat = model.table([0.0, 3.0], [unit_resistance, unit_resistance])
+    tiny = model.table([0.0, 3.0], [1e-9, 1e-9])
+    return {
+        "npn": {"nf": nf, "is0": saturation, "vaf": np.inf, "re": 0.0, "ibs": 0.0, "nb": 1.0,
+                "leak_slope": 0.0, "leak_offset": 0.0},
+        "rppd": flat,
+        "switch": {f"ron{bit}": tiny for bit in range(3)},
+        "bias": model.table([0.0, 3.0], [i0, i0]),
+        "leak": model.table([0.0, 3.0], [0.0, 0.0]),
+    }
+
+
+def test_solver_matches_a_core_solved_by_hand():
+    # Worked forward from Q2's current at 27 C, code 4 (R2 = 39 units, switches shorted)
+    temp, r, saturation = 27.0, 6000.0, 1e-17
+    vt = model.thermal_voltage(temp)
+    i2 = 20e-9
+    ve2 = 12 * r * 80 * i2
+    va = vt * np.log(i2 / saturation) + ve2
+    i1 = saturation * np.exp(va / vt)
+    vref = va + 4 * r * 8 * i1
+    vb = vref - 39 * r * 80 * i2
+    i3 = saturation * np.exp(vb / vt)
+    i0 = 8 * i1 + 80 * i2 + 8 * i3
+
+    point, _ = model.solve(ideal_fit(r, saturation, i0), temp, code=4)
+
+    # Q1 and Q3 run at different densities, so IC1/IC2 is not R2/R1
+    assert i1 / i3 > 1.5
+    assert point["vref"] == pytest.approx(vref, abs=1e-7)
+    assert point["b"] == pytest.approx(vb, abs=1e-7)
+    assert point["i1"] == pytest.approx(i1, rel=1e-5)
+    assert point["i2"] == pytest.approx(i2, rel=1e-5)
+    assert point["i3"] == pytest.approx(i3, rel=1e-5)
+
+
+def write_block(folder, name, rows):
+    lines = [f"# epigap block data: {name}", " ".join(model.BLOCKS[name])]
+    lines += [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    (Path(folder) / f"{name}.txt").write_text("\n".join(lines) + "\n")
+
+
+KNOWN = {"nf": 1.02, "is": 2e-18, "re": 40.0, "vaf": 60.0, "ibs": 3e-21, "nb": 1.05}
+
+
+def npn_rows(temps):
+    rows = []
+    for temp in temps:
+        vt = model.thermal_voltage(temp)
+        # IS rises with temperature as a real junction's does, so the window moves
+        saturation = KNOWN["is"] * np.exp(0.05 * (temp - 27))
+        for vce in [0, 0.3, 0.6, 0.9, 1.2]:
+            ic = np.logspace(-10, -4.5, 120)
+            vbe = (KNOWN["nf"] * vt * np.log(ic / (saturation * (1 + vce / KNOWN["vaf"])))
+                   + KNOWN["re"] * ic)
+            ib = KNOWN["ibs"] * np.exp(0.05 * (temp - 27)) * np.exp(vbe / (KNOWN["nb"] * vt))
+            leak = 1e-13 * (1 + vbe + vce)
+            for row in zip(vbe, ic, ib, leak):
+                v, c, b, s = row
+                rows.append([temp, vce, v, c + s, b, c + b, s])
+    return rows
+
+
+def test_fit_recovers_known_parameters(tmp_path):
+    write_block(tmp_path, "npn", npn_rows([-40.0, 27.0, 125.0]))
+    block = model.read_block(tmp_path, "npn")
+    for temp in [-40.0, 27.0, 125.0]:
+        params = model.fit_npn(block, temp)
+        assert params["nf"] == pytest.approx(KNOWN["nf"], rel=1e-4)
+        assert params["re"] == pytest.approx(KNOWN["re"], rel=1e-2)
+        assert params["is0"] == pytest.approx(KNOWN["is"] * np.exp(0.05 * (temp - 27)), rel=1e-3)
+        assert params["vaf"] == pytest.approx(KNOWN["vaf"], rel=1e-2)
+        assert params["nb"] == pytest.approx(KNOWN["nb"], rel=1e-4)
+        assert model.substrate_current(params, 1.0) == pytest.approx(2e-13, rel=1e-3)
+
+
+def test_missing_block_fails(tmp_path):
+    with pytest.raises(model.BlockError, match="missing"):
+        model.read_block(tmp_path, "rppd")
+
+
+def test_garbled_block_fails(tmp_path):
+    write_block(tmp_path, "rppd", [[27.0, 0.5, 6000.0]])
+    path = tmp_path / "rppd.txt"
+    path.write_text(path.read_text().replace("6.000000000e+03", "6.0e+03ohm"))
+    with pytest.raises(model.BlockError, match="not a number"):
+        model.read_block(tmp_path, "rppd")
+
+
+def test_block_with_wrong_columns_fails(tmp_path):
+    path = tmp_path / "bias.txt"
+    path.write_text("# epigap block data: bias\ntemp i0\n27 1e-5\n")
+    with pytest.raises(model.BlockError, match="columns"):
+        model.read_block(tmp_path, "bias")
+
+
+def test_block_off_the_temperature_grid_fails(tmp_path):
+    write_block(tmp_path, "rppd", [[temp, 0.5, 6000.0] for temp in range(-40, 120, 5)])
+    with pytest.raises(model.BlockError, match="temperatures"):
+        model.on_grid(model.read_block(tmp_path, "rppd"), "rppd")
+
+
+def units_in(cell_file, prefix, cell):
+    """Instances of a cell whose names start with prefix."""
+    text = (ROOT / "cells" / cell_file).read_text()
+    return len(re.findall(rf"^{prefix}\S*\s.*\s{cell}\s*$", text, re.MULTILINE | re.IGNORECASE))
+
+
+def test_unit_counts_equal_the_schematic():
+    per_cluster = len(re.findall(r"^xq\d+ C B E VSS npn13G2",
+                                 (ROOT / "cells" / "epigap_npn8.spice").read_text(), re.MULTILINE))
+    assert model.Q1_UNITS == per_cluster * units_in("epigap_core.spice", "xq1", "epigap_npn8")
+    assert model.Q2_UNITS == per_cluster * units_in("epigap_core.spice", "xq2", "epigap_npn8")
+    assert model.Q3_UNITS == per_cluster * units_in("epigap_core.spice", "xq3", "epigap_npn8")
+    assert model.QA_UNITS == per_cluster * units_in("epigap_replica.spice", "xqa", "epigap_npn8")
+    assert model.QB_UNITS == per_cluster * units_in("epigap_replica.spice", "xqb", "epigap_npn8")
+    assert model.R1_UNITS == units_in("epigap_core.spice", "xr1", "epigap_runit")
+    assert model.R3_UNITS == units_in("epigap_core.spice", "xr3", "epigap_runit")
+    assert model.R2_FIXED_UNITS == units_in("epigap_core.spice", "xr2f", "epigap_runit")
+    segments = tuple(units_in("epigap_core.spice", f"xr2t{units}", "epigap_runit")
+                     for units in (1, 2, 4))
+    assert segments == model.R2_SEGMENT_UNITS
+
+
+def test_trim_plan_steers_a_parabola_to_its_best_code():
+    temps = model.TEMPERATURES
+    curves = {code: 1.04 - 1.8e-7 * (temps - 42.5) ** 2 + (code - 4) * 2e-6 * (temps - 27)
+              for code in model.CODES}
+    plan = model.trim_plan(curves)
+    assert plan["curvature"] == pytest.approx(1.8e-7, rel=1e-6)
+
+    # A part whose chord at code 4 is 4.2 uV/K steeper than the model's needs two codes up
+    tilt = 4.2e-6
+    vref_27 = np.interp(27, temps, curves[4])
+    vref_100 = np.interp(100, temps, curves[4]) - tilt * 73
+    code = model.pick_code(curves, vref_27, vref_100)
+    boxes = {c: model.predicted_box_tc(curves, c, vref_27, vref_100) for c in model.CODES}
+    assert code == 6
+    assert code == min(boxes, key=boxes.get)
