@@ -9,20 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from benches import state
-from epigap import measure, spice
+from epigap import measure, model, spice, units
 
 CODES = range(8)
-
-# Bow of VREF(T) at tt, code 4: VREF = Vtop - CURVATURE (T - VERTEX)^2, in V/K^2, from a
-# parabola fitted to the -40 to 100 C sweep of this bench (doc/notes/trim.md, trim search). The search only sees 27 and 100 C, as a
-# production trim would, so the bow has to come from design data.
-CURVATURE = 1.84e-7
-VERTEX = 42.5
-
-
-def target_slope():
-    """Chord slope from 27 to 100 C of a parabola with its vertex at VERTEX."""
-    return -CURVATURE * ((100 - VERTEX) ** 2 - (27 - VERTEX) ** 2) / (100 - 27)
 
 
 def sweep_deck(paths, start):
@@ -72,15 +61,24 @@ def main():
         tcs[code] = measure.box_tc(temperature, vref)
         curves[code] = (temperature, vref)
 
-    target = target_slope()
-    code = min(CODES, key=lambda c: abs(slopes[c] - target))
+    # The search sees VREF at 27 and 100 C at code 4 alone, as a production trim would; the bow
+    # and the step of each code come from the model at this corner
+    units.make_blocks(macro=False)
+    blocks = model.read_blocks(folder, names=["npn", "rppd", "switch", "bias", "leak"])
+    predicted = model.predict(model.fit_corner(blocks))
+    plan = model.trim_plan(predicted)
+    trim = measure.read_wrdata(folder / "trim_4.txt")["v(vref)"]
+    code = model.pick_code(predicted, trim[0], trim[1])
 
     for c in CODES:
         print(f"tc_code{c} = {tcs[c]:.3f}")
         print(f"slope_code{c} = {slopes[c]*1e6:.3f}")
-    print(f"target_slope = {target*1e6:.3f}")
+    print(f"target_slope = {plan['target_slope']*1e6:.3f}")
+    print(f"model_curvature = {plan['curvature']*1e9:.3f}")
     print(f"code = {code}")
+    print(f"model_box_tc = {model.predicted_box_tc(predicted, code, trim[0], trim[1]):.3f}")
     print(f"box_tc = {tcs[code]:.3f}")
+    print(f"best_code = {min(tcs, key=tcs.get)}")
 
     temperature, vref = curves[code]
     rise = vref[np.isclose(temperature, 125)][0] - vref[np.isclose(temperature, 100)][0]
