@@ -25,5 +25,13 @@ setplot noise1
 let density_1k = onoise_spectrum*1e9
 print density_1k
 print all > noise_parts.txt
+
+* Density from 10 Hz to 10 MHz for the datasheet plot. The sweep leaves its integrated plot
+* current, so step back once to its spectrum.
+noise v(vref) vsup dec 10 10 10meg
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt onoise_spectrum
 .endc
 .end

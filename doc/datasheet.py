@@ -1,0 +1,541 @@
+"""Datasheet of epigap, doc/datasheet.md with its plots, from the last sign-off run."""
+
+import argparse
+import csv
+import datetime
+import hashlib
+import io
+import json
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+
+import matplotlib.pyplot as plt
+import numpy as np
+
+PROJECT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(PROJECT))
+
+from epigap import measure
+
+CONFIG = "signoff/epigap.toml"
+RUN = "build/signoff/epigap"
+LAYOUT_PNG = "epigap_core.png"
+MAX_PNG_BYTES = 80_000
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+UNIT_CELLS = {"epigap_npn8", "epigap_runit"}
+
+PINS = [
+    ("VDD", "supply", "2.7 to 3.6 V"),
+    ("VSS", "ground", "substrate and return of every cell"),
+    ("VREF", "output", "reference voltage, for 0 to 100 pF and no DC load"),
+    ("TRIM0", "input", "trim code bit 0, static CMOS level in the VDD domain"),
+    ("TRIM1", "input", "trim code bit 1, static CMOS level in the VDD domain"),
+    ("TRIM2", "input", "trim code bit 2, static CMOS level in the VDD domain"),
+]
+
+
+class DatasheetError(Exception):
+    """Input that the datasheet cannot be written from."""
+
+
+# Inputs
+
+def read_config(root):
+    path = root / CONFIG
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    config = tomllib.loads(path.read_text())
+    included = config.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        extra = tomllib.loads((root / name).read_text())
+        for key in ("spec", "corner", "bench"):
+            config[key] = extra.get(key, []) + config.get(key, [])
+    return config
+
+
+def read_report(run):
+    path = run / "report.json"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing: run signoff run {CONFIG} first")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path} is not JSON: {error}") from None
+    if "spec" not in report.get("checks", {}):
+        raise DatasheetError(f"{path} has no spec check")
+    return report
+
+
+def read_table(run):
+    """Rows of spec/table.md as dicts keyed by its header."""
+    path = run / "spec" / "table.md"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
+    if len(cells) < 2:
+        raise DatasheetError(f"{path} holds no table")
+    header = cells[0]
+    return [dict(zip(header, row)) for row in cells[2:]]
+
+
+def read_values(run):
+    path = run / "spec" / "values.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    values = {}
+    with path.open(newline="") as handle:
+        for line in csv.DictReader(handle):
+            values.setdefault(line["row"], []).append((line["where"], float(line["value"])))
+    return values
+
+
+def git(root, *command):
+    result = subprocess.run(["git", "-C", str(root), *command], capture_output=True)
+    return result.stdout if result.returncode == 0 else None
+
+
+def run_identity(root, run, report):
+    """Date, commit and a sentence on how the commit was found."""
+    finished = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime,
+                                               datetime.timezone.utc)
+    date = finished.strftime("%Y-%m-%d %H:%M UTC")
+    if report.get("commit"):
+        commit = str(report["commit"])
+        return date, commit, f"The report records commit {commit}."
+
+    head = git(root, "rev-parse", "--short", "HEAD")
+    if head is None:
+        return date, "unknown", ("The report records no commit, and the checkout is not a git "
+                                 "repository, so the commit is unknown.")
+    commit = head.decode().strip()
+    sentence = (f"The report records no commit, so {commit} is the checkout's HEAD when this "
+                "datasheet was generated.")
+
+    # Inputs that git tracks are compared with their hashes in the report
+    tracked = set((git(root, "ls-tree", "-r", "--name-only", "HEAD") or b"").decode().split())
+    inputs = {name: digest for name, digest in report.get("inputs", {}).items() if name in tracked}
+    changed = sorted(name for name, digest in inputs.items()
+                     if hashlib.sha256(git(root, "show", f"HEAD:{name}") or b"").hexdigest()
+                     != digest)
+    if changed:
+        sentence += (f" Of the {len(inputs)} tracked inputs that the report lists, "
+                     f"{len(changed)} differ from that commit: {', '.join(changed)}.")
+    elif inputs:
+        sentence += f" The {len(inputs)} tracked inputs that the report lists equal that commit's."
+    return date, commit, sentence
+
+
+# Sources
+
+def bench_cells(run, bench):
+    """Cells that a bench's runs held, split into extracted and schematic, or None."""
+    extracted, schematic = set(), set()
+    files = sorted((run / "spec" / bench).glob("*/cells.spice"))
+    for path in files:
+        for line in path.read_text().splitlines():
+            match = re.match(r"^\* (epigap\w*)(, extracted by \w+)?\s*$", line)
+            if match:
+                (extracted if match.group(2) else schematic).add(match.group(1))
+    return (extracted, schematic) if files else None
+
+
+def describe_source(bench, cells, library):
+    if cells is None:
+        return "model" if bench == "model" else f"no run of {bench}"
+    extracted, schematic = cells
+    parts = []
+    if extracted:
+        parts.append("extracted " + ", ".join(sorted(extracted)))
+    others = set(library) - UNIT_CELLS - extracted
+    if schematic and schematic == others and extracted:
+        parts.append("other cells schematic")
+    elif schematic:
+        parts.append("schematic " + ", ".join(sorted(schematic)))
+    if bench == "model":
+        return "model, against " + ", ".join(parts)
+    return ", ".join(parts)
+
+
+# Results table
+
+def number(value):
+    return f"{value:.5g}"
+
+
+def span(values):
+    if not values:
+        return ""
+    low, high = min(values), max(values)
+    return number(low) if low == high else f"{number(low)} to {number(high)}"
+
+
+def limit_text(limit):
+    both = re.fullmatch(r"at least (\S+), at most (\S+)", limit)
+    return f"{both.group(1)} to {both.group(2)}" if both else limit
+
+
+def row_status(item, table_status):
+    if item and item.get("pending"):
+        return "open (pending)"
+    if item and item["status"] == "fail":
+        return "failed"
+    text = table_status.replace(" on the schematic", "")
+    if text == "missed (stretch)":
+        return "missed (stretch, gates nothing)"
+    return text
+
+
+def results(config, report, run, values):
+    table = read_table(run)
+    rows = config.get("spec", [])
+    if len(table) != len(rows):
+        raise DatasheetError(f"spec/table.md has {len(table)} rows, {CONFIG} has {len(rows)}")
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    library = config.get("library", {}).get("cells", [])
+    sources = {}
+
+    lines = []
+    for row, shown in zip(rows, table):
+        if shown["Row"] != row.get("about", row["name"]):
+            raise DatasheetError(f"spec/table.md row {shown['Row']!r} is not {row['name']} "
+                                 f"of {CONFIG}: the configuration changed since the run")
+        bench = row["figure"].split(".")[0]
+        if bench not in sources:
+            sources[bench] = describe_source(bench, bench_cells(run, bench), library)
+        found = [value for _, value in values.get(row["name"], [])]
+        typical = [value for where, value in values.get(row["name"], [])
+                   if re.match(r"tt\b", where)]
+        item = items.get(row["name"])
+        lines.append({
+            "name": row["name"],
+            "about": shown["Row"],
+            "limit": limit_text(shown["Limit"]),
+            "unit": shown["Unit"],
+            "least": number(min(found)) if found else "",
+            "typical": span(typical) if found else "",
+            "greatest": number(max(found)) if found else "",
+            "status": row_status(item, shown["Status"]),
+            "source": sources[bench],
+            "note": item["text"] if item and not found else "",
+            "pending": item.get("pending", "") if item else "",
+        })
+    return lines
+
+
+def model_figures(report, run, rows):
+    """Figures named model_* as {(name, bench): {run: value}}, from the report and the run logs.
+
+    Rows of the results table are left out, since the table already shows them. A run is a
+    run folder's name, or "report" for a figure that only the report holds.
+    """
+    names = {row["name"] for row in rows}
+    found = {}
+    for key, value in report.get("figures", {}).items():
+        name = key.split(".")[-1]
+        if name.startswith("model_") and name not in names:
+            found.setdefault((name, key.split(".")[0]), {})["report"] = value
+    for log in sorted((run / "spec").glob("*/*/*.log")):
+        if log.name not in ("command.log", "post.log"):
+            continue
+        bench, folder = log.parent.parent.name, log.parent.name
+        for match in re.finditer(r"^(model_\w+)\s*=\s*(\S+)\s*$", log.read_text(), re.MULTILINE):
+            found.setdefault((match.group(1), bench), {})[folder] = float(match.group(2))
+    return found
+
+
+def model_lines(models):
+    if not models:
+        return ["The model figures were not in this run. The report and the run's logs hold no "
+                "figure of the model, so no model prediction is given here.", ""]
+    folders = {folder for values in models.values() for folder in values}
+    columns = [corner for corner in CORNERS if corner in folders]
+    columns += sorted(folders - set(CORNERS))
+    rows = [(f"`{name}`", bench, *(number(values[column]) if column in values else ""
+                                    for column in columns))
+            for (name, bench), values in models.items()]
+    return ["These figures are predictions of the Python model, fitted to block simulations "
+            "at each corner, and not circuit results. Each column is a run of the "
+            "bench that printed the figure, or the report where only the report holds it.", "",
+            *table_lines(["Figure", "Bench", *columns], rows), ""]
+
+
+# Plots
+
+def run_folder(run, bench, name):
+    folder = run / "spec" / bench / name
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder} is missing: the run has no {bench} run {name}")
+    return folder
+
+
+def data_file(folder, name, complex_names=None):
+    if not (folder / name).is_file():
+        raise DatasheetError(f"{folder / name} is missing")
+    try:
+        return measure.read_wrdata(folder / name, complex_names=complex_names)
+    except measure.MeasureError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def new_figure():
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    axes.grid(True, which="both", color="0.88", linewidth=0.6)
+    return figure, axes
+
+
+def png_bytes(figure, name):
+    figure.tight_layout()
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100, pil_kwargs={"optimize": True})
+    plt.close(figure)
+    data = buffer.getvalue()
+    if len(data) > MAX_PNG_BYTES:
+        raise DatasheetError(f"{name} would be {len(data)} bytes, over {MAX_PNG_BYTES}")
+    return data
+
+
+def plot_temperature(run, values):
+    figure, axes = new_figure()
+    codes = {}
+    for corner in CORNERS:
+        folder = run_folder(run, "tc", corner)
+        path = folder / "vref_trimmed.txt"
+        log = folder / "command.log"
+        if not path.is_file() or not log.is_file():
+            raise DatasheetError(f"{folder} lacks vref_trimmed.txt or command.log")
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+        if table.shape[0] < 3 or table.shape[1] != 2:
+            raise DatasheetError(f"{path} does not hold temperature and VREF columns")
+        code = re.findall(r"^code = (\d+)\s*$", log.read_text(), re.MULTILINE)
+        if len(code) != 1:
+            raise DatasheetError(f"{log} does not print the chosen code once")
+        codes[corner] = int(code[0])
+        axes.plot(table[:, 0], table[:, 1], color=COLOURS[corner], marker=".",
+                  label=f"{corner}, code {codes[corner]}")
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("VREF (V)")
+    axes.legend()
+    listed = ", ".join(f"{corner} (code {code})" for corner, code in codes.items())
+    return png_bytes(figure, "vref_temperature.png"), f"tc bench at {listed}"
+
+
+def plot_supply(run, values):
+    figure, axes = new_figure()
+    for corner in CORNERS:
+        sweep = data_file(run_folder(run, "psrr", corner), "psrr_dc.txt")
+        axes.plot(sweep["v(vdd)"], sweep["v(vref)"], color=COLOURS[corner], label=corner)
+    axes.axvspan(2.7, 3.6, color="0.94", zorder=0)
+    axes.set_xlabel("VDD (V)")
+    axes.set_ylabel("VREF (V)")
+    axes.legend()
+    return png_bytes(figure, "vref_supply.png"), f"psrr bench at {', '.join(CORNERS)} with 0 pF"
+
+
+def plot_rejection(run, values):
+    figure, axes = new_figure()
+    for corner in CORNERS:
+        ac = data_file(run_folder(run, "psrr", f"{corner}_cload_1e-11"), "psrr_ac.txt",
+                       complex_names=("v(vref)",))
+        axes.semilogx(ac["frequency"], -20 * np.log10(np.abs(ac["v(vref)"])),
+                      color=COLOURS[corner], label=corner)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Supply rejection (dB)")
+    axes.legend()
+    return png_bytes(figure, "rejection.png"), f"psrr bench at {', '.join(CORNERS)} with 10 pF"
+
+
+def plot_startup(run, values):
+    figure, axes = new_figure()
+    for cload, label, style in [("0", "0 pF", "-"), ("1e-10", "100 pF", "--")]:
+        ramp = data_file(run_folder(run, "startup", f"ss_cold_cload_{cload}_ramp_1e-06"),
+                         "startup.txt")
+        shown = ramp["time"] <= 50e-6
+        if cload == "0":
+            axes.plot(ramp["time"][shown] * 1e6, ramp["v(sup)"][shown], color="0.55",
+                      label="supply source")
+        axes.plot(ramp["time"][shown] * 1e6, ramp["v(vref)"][shown], color="tab:blue",
+                  linestyle=style, label=f"VREF, {label}")
+    axes.set_xlim(0, 50)
+    axes.set_xlabel("Time (us)")
+    axes.set_ylabel("Voltage (V)")
+    axes.legend(loc="center right")
+    return png_bytes(figure, "startup.png"), "startup bench at ss_cold with 0 and 100 pF"
+
+
+def plot_noise(run, values):
+    figure, axes = new_figure()
+    at_1k = dict(values.get("noise_1k", []))
+    corners = [corner for corner in CORNERS if (run / "spec" / "noise" / corner).is_dir()]
+    if not corners:
+        raise DatasheetError(f"{run / 'spec' / 'noise'} holds no run at {', '.join(CORNERS)}")
+    for corner in corners:
+        sweep = data_file(run_folder(run, "noise", corner), "noise_density.txt")
+        density = sweep["onoise_spectrum"] * 1e9
+
+        # The sweep must be the run that gave noise_1k, so its 1 kHz point is held to that row
+        point = np.interp(3.0, np.log10(sweep["frequency"]), density)
+        if corner not in at_1k or abs(point / at_1k[corner] - 1) > 0.01:
+            raise DatasheetError(f"noise sweep at {corner} gives {point:.4g} nV/rtHz at 1 kHz, "
+                                 f"noise_1k is {at_1k.get(corner)}")
+        axes.loglog(sweep["frequency"], density, color=COLOURS[corner], label=corner)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Output noise (nV/rtHz)")
+    axes.legend()
+    return png_bytes(figure, "noise.png"), f"noise bench at {', '.join(corners)} with 0 pF"
+
+
+PLOTS = [
+    ("vref_temperature.png", "VREF against temperature after trim", plot_temperature),
+    ("vref_supply.png", "VREF against supply", plot_supply),
+    ("rejection.png", "Supply rejection against frequency with 10 pF", plot_rejection),
+    ("startup.png", "Start-up from a 1 us supply ramp at ss_cold", plot_startup),
+    ("noise.png", "Output noise density", plot_noise),
+]
+
+
+# Document
+
+def table_lines(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return lines
+
+
+def corner_text(corner):
+    parts = [f"{corner['process']}", f"{corner['vdd']} V", f"{corner['temp']} C"]
+    passives = [f"{key} {corner[key]}" for key in ("res", "cap", "hbt") if key in corner]
+    return ", ".join(parts + passives)
+
+
+def document(config, report, run, identity, rows, models, captions):
+    date, commit, commit_sentence = identity
+    lines = [
+        "<!-- Generated by doc/datasheet.py from the last sign-off run. Do not edit by hand. -->",
+        "",
+        "# epigap datasheet",
+        "",
+        "epigap is a bandgap voltage reference macro for IHP SG13G2 that needs no operational "
+        "amplifier. Its core is three npn13G2 transistors with rppd resistors. Q3 holds VREF "
+        "at VBE3 + R2 IC2, where IC2 is the PTAT current that the VBE difference of Q1 and Q2 "
+        "(area ratio 1:10) drives through R3, so no amplifier offset enters VREF. A cascoded "
+        "hv PMOS source, biased "
+        "from a PTAT replica of the core, feeds VREF. A start-up cell kicks the replica out of "
+        "its zero-current state, a 3-bit trim on R2 sets the temperature coefficient, and a "
+        "leakage canceller returns Q2's collector-substrate current. VREF is near 1.04 V.",
+        "",
+        "## Pins",
+        "",
+        *table_lines(["Pin", "Direction", "Description"], PINS),
+        "",
+        "The TRIM pins must be tied or driven, never left open. Code 4 (TRIM2..0 = 100) is the "
+        "untrimmed default, and each code step moves the temperature coefficient by about "
+        "33 ppm/C.",
+        "",
+        "## Operating conditions",
+        "",
+        *table_lines(["Condition", "Range"], [
+            ("Supply VDD", "2.7 to 3.6 V"),
+            ("Temperature", "-40 to 125 C"),
+            ("Load on VREF", "0 to 100 pF, no DC load"),
+            ("Trim code", "0 to 7, static, 4 by default"),
+        ]),
+        "",
+        "The figures are simulated at three corners, in which MOS, HBT, resistor and capacitor "
+        "corners move together:",
+        "",
+        *table_lines(["Corner", "Conditions"],
+                     [(corner["name"], corner_text(corner)) for corner in config["corner"]]),
+        "",
+        "## Results",
+        "",
+        f"Every figure below is from the sign-off run (`signoff run {CONFIG}`, signoff "
+        f"{report.get('version', 'of unknown version')}) whose report was written at {date}. "
+        f"{commit_sentence} The run ended SIGNOFF {report.get('verdict', 'without a verdict')}.",
+        "",
+        "Min and max are over every corner and condition of the row, and typical is the tt "
+        "value (a range where a row has several conditions at tt). The source says what the "
+        "row's testbench simulated. signoff's own table says \"on the schematic\" for all of "
+        "these rows because each testbench also holds schematic cells.",
+        "",
+        *table_lines(
+            ["Row", "Parameter", "Limit", "Min", "Typical", "Max", "Unit", "Status", "Source"],
+            [(f"`{row['name']}`", row["about"], row["limit"], row["least"] or "none",
+              row["typical"] or ("not at tt" if row["least"] else "none"),
+              row["greatest"] or "none", row["unit"], row["status"], row["source"])
+             for row in rows]),
+        "",
+    ]
+    for row in rows:
+        if row["note"] or row["pending"]:
+            text = f"`{row['name']}` has no figure in this run ({row['note']})." if row["note"] \
+                else f"`{row['name']}` is open."
+            if row["pending"]:
+                text += f" signoff/pending lists it as {row['pending'].rstrip('.')}."
+            lines += [text, ""]
+
+    core = run / "cells" / "epigap_core" / "netgen.out"
+    if core.is_file() and "Circuits match uniquely" in core.read_text():
+        lines += ["In this run the core was extracted from build/gds/epigap_core.gds, and netgen "
+                  "matched the extracted netlist to cells/epigap_core.spice.", ""]
+
+    lines += ["## Model", "", *model_lines(models)]
+
+    lines += ["## Plots", ""]
+    for name, title, source in captions:
+        lines += [f"![{title}](img/{name})", "",
+                  f"{title}, from the {source} in the sign-off run of {date} "
+                  f"(commit {commit}).", ""]
+    lines += [f"![Drawn core](img/{LAYOUT_PNG})", "",
+              "Drawn core (Q1 to Q3, R1 to R3 and Cc), drawn by doc/layout_png.py from "
+              "build/gds/epigap_core.gds.", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--root", type=Path, default=Path.cwd(),
+                        help="checkout that made the run (configuration and git)")
+    parser.add_argument("--run", type=Path, help=f"sign-off run folder, ROOT/{RUN} by default")
+    parser.add_argument("--out", type=Path, default=PROJECT / "doc",
+                        help="folder of datasheet.md and img/")
+    args = parser.parse_args(argv)
+    run = args.run or args.root / RUN
+
+    try:
+        report = read_report(run)
+        config = read_config(args.root)
+        values = read_values(run)
+        rows = results(config, report, run, values)
+        identity = run_identity(args.root, run, report)
+        if not (args.out / "img" / LAYOUT_PNG).is_file():
+            raise DatasheetError(f"{args.out / 'img' / LAYOUT_PNG} is missing: "
+                                 "run doc/layout_png.py after make gds")
+
+        pictures, captions = {}, []
+        for name, title, plot in PLOTS:
+            pictures[name], where = plot(run, values)
+            captions.append((name, title, where))
+        models = model_figures(report, run, rows)
+        text = document(config, report, run, identity, rows, models, captions)
+    except (DatasheetError, OSError, ValueError, KeyError) as error:
+        sys.exit(f"datasheet: {error}; nothing was written")
+
+    # Nothing is written until every part is ready
+    (args.out / "img").mkdir(parents=True, exist_ok=True)
+    for name, data in pictures.items():
+        (args.out / "img" / name).write_bytes(data)
+    (args.out / "datasheet.md").write_text(text)
+    print(f"wrote {args.out / 'datasheet.md'} and {len(pictures)} plots")
+
+
+if __name__ == "__main__":
+    main()
