@@ -30,16 +30,16 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-sim: $(VENV)/ready
+sim: $(VENV)/ready gds
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER_NAME) $(AT) -j $(JOBS) --out build/sim/$(CORNER)
 
-corners: $(VENV)/ready
+corners: $(VENV)/ready gds
 	signoff sim $(CONFIG) $(BENCHES) -j $(JOBS) --out build/sim/corners
 
-mc: $(VENV)/ready
+mc: $(VENV)/ready gds
 	signoff sim $(CONFIG) spread --corner tt --samples $(SEEDS) -j $(JOBS) --out build/sim/mc
 
-startup: $(VENV)/ready
+startup: $(VENV)/ready gds
 	signoff sim $(CONFIG) startup --at ramp=1u,$(RAMP) -j $(JOBS) --out build/sim/startup
 
 gmid: $(VENV)/ready
@@ -64,8 +64,20 @@ gds:
 layout: gds
 	signoff run signoff/epigap_core.toml -j $(JOBS)
 
-model trim datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# Block data and the model against the macro at every corner; the logs hold the fitted parameters
+model: $(VENV)/ready gds
+	signoff sim $(CONFIG) model -j $(JOBS) --out build/sim/model
+	@for log in build/sim/model/spec/model/*/command.log; do echo "== $$log"; cat $$log; done
+
+# Code from VREF at 27 and 100 C at code 4, with the bow and code steps from the model
+trim: $(VENV)/ready gds
+	signoff sim $(CONFIG) tc --corner $(CORNER_NAME) $(AT) --out build/sim/trim
+	@grep -E "^(target_slope|model_curvature|code|model_box_tc|box_tc|best_code) =" \
+	  build/sim/trim/spec/tc/*/command.log
+
+# From the last signoff run of signoff/epigap.toml
+datasheet: $(VENV)/ready
+	$(PYTHON) doc/datasheet.py
 
 clean:
 	rm -rf build
