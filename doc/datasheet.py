@@ -231,41 +231,69 @@ def results(config, report, run, values):
     return lines
 
 
-def model_figures(report, run, rows):
-    """Figures named model_* as {(name, bench): {run: value}}, from the report and the run logs.
+# Model prediction, bench and figure of the prediction, then bench or row and figure of the circuit
+MODEL_PAIRS = [
+    ("VREF at 27 C, code 4 (V)", ("model", "model_vref_27"), ("model", "vref_27")),
+    ("Trim code, circuit's best code beside it", ("model", "model_code"), ("model", "best_code")),
+    ("Box TC after trim (ppm/C)", ("tc", "model_box_tc"), ("tc", "box_tc")),
+    ("VREF sigma/mean before trim", ("model", "model_spread"), ("row", "vref_spread")),
+    ("Noise at 1 kHz (nV/rtHz)", ("model", "model_noise_1k"), ("row", "noise_1k")),
+]
 
-    Rows of the results table are left out, since the table already shows them. A run is a
-    run folder's name, or "report" for a figure that only the report holds.
-    """
-    names = {row["name"] for row in rows}
+
+def bench_figures(run):
+    """Every 'name = number' line that the command benches printed, by bench and run folder."""
     found = {}
-    for key, value in report.get("figures", {}).items():
-        name = key.split(".")[-1]
-        if name.startswith("model_") and name not in names:
-            found.setdefault((name, key.split(".")[0]), {})["report"] = value
-    for log in sorted((run / "spec").glob("*/*/*.log")):
-        if log.name not in ("command.log", "post.log"):
-            continue
+    for log in sorted((run / "spec").glob("*/*/command.log")):
         bench, folder = log.parent.parent.name, log.parent.name
-        for match in re.finditer(r"^(model_\w+)\s*=\s*(\S+)\s*$", log.read_text(), re.MULTILINE):
-            found.setdefault((match.group(1), bench), {})[folder] = float(match.group(2))
+        for match in re.finditer(r"^(\w+)\s*=\s*(\S+)\s*$", log.read_text(), re.MULTILINE):
+            found.setdefault(bench, {}).setdefault(folder, {})[match.group(1)] = float(match.group(2))
     return found
+
+
+def model_figures(run, values):
+    """Rows of (quantity, {corner: (model, circuit)}) where the run holds the model's figure."""
+    printed = bench_figures(run)
+    rows = []
+    for quantity, (bench, name), (where, circuit_name) in MODEL_PAIRS:
+        cells = {}
+        for corner in CORNERS:
+            model = printed.get(bench, {}).get(corner, {}).get(name)
+            if model is None:
+                continue
+            if where == "row":
+                circuit = [value for place, value in values.get(circuit_name, [])
+                           if re.split(r"[\s,]", place)[0] == corner]
+                circuit = circuit[0] if len(circuit) == 1 else None
+            else:
+                circuit = printed.get(where, {}).get(corner, {}).get(circuit_name)
+            cells[corner] = (model, circuit)
+        if cells:
+            rows.append((quantity, cells))
+    return rows
 
 
 def model_lines(models):
     if not models:
-        return ["The model figures were not in this run. The report and the run's logs hold no "
-                "figure of the model, so no model prediction is given here.", ""]
-    folders = {folder for values in models.values() for folder in values}
-    columns = [corner for corner in CORNERS if corner in folders]
-    columns += sorted(folders - set(CORNERS))
-    rows = [(f"`{name}`", bench, *(number(values[column]) if column in values else ""
-                                    for column in columns))
-            for (name, bench), values in models.items()]
-    return ["These figures are predictions of the Python model, fitted to block simulations "
-            "at each corner, and not circuit results. Each column is a run of the "
-            "bench that printed the figure, or the report where only the report holds it.", "",
-            *table_lines(["Figure", "Bench", *columns], rows), ""]
+        return ["The model figures were not in this run. Its logs hold no figure of the model, "
+                "so no model prediction is given here.", ""]
+    rows = []
+    for quantity, cells in models:
+        shown = []
+        for corner in CORNERS:
+            if corner not in cells:
+                shown.append("")
+                continue
+            model, circuit = cells[corner]
+            shown.append(f"{number(model)} / " + (number(circuit) if circuit is not None
+                                                   else "no circuit figure"))
+        rows.append((quantity, *shown))
+    return ["The Python model is fitted at each corner to block simulations of the same run (one "
+            "npn13G2, one rppd unit, a closed trim switch, the bias cells and the leakage "
+            "canceller), and solves the core's node equations (doc/notes/model.md). Each cell "
+            "gives the model's prediction, then the circuit's figure from the same run. The "
+            "circuit's spread is the 30-sample row, at tt only, and the model's is at 25 C.", "",
+            *table_lines(["Quantity, model / circuit", *CORNERS], rows), ""]
 
 
 # Plots
@@ -524,7 +552,7 @@ def main(argv=None):
         for name, title, plot in PLOTS:
             pictures[name], where = plot(run, values)
             captions.append((name, title, where))
-        models = model_figures(report, run, rows)
+        models = model_figures(run, values)
         text = document(config, report, run, identity, rows, models, captions)
     except (DatasheetError, OSError, ValueError, KeyError) as error:
         sys.exit(f"datasheet: {error}; nothing was written")

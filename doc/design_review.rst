@@ -208,10 +208,12 @@ and ff corners.
      - A model that counts Q2's substrate current but not the canceller, or a drawn-core bench
        that leaves the cell out, is off by about 1.5 mV at 125 C and misses the 1 mV model row
      - medium
-     - The model is to take the cell as 80 times one unit's substrate current (within -0.8 to
-       +1.2 % in the reviewer's deck from 85 to 125 C at every corner). benches/core_op.sp and
-       benches/loop.sp include the cell
-     - core_vref in signoff/epigap_core.toml. The model comes next (signoff/pending, model)
+     - The reviewer proposed 80 times one unit's substrate current for the cell (within -0.8
+       to +1.2 % in the reviewer's deck from 85 to 125 C at every corner). The model takes the
+       cell's output from a block bench of the cell itself instead (leak.txt, B forced over 0.35
+       to 0.95 V), which also carries the mirror's error. benches/core_op.sp and benches/loop.sp
+       include the cell
+     - core_vref in signoff/epigap_core.toml, and model_agreement at every corner
    * - 20
      - A row on \|VREF(125 C) - VREF(100 C)\| would fail at ff_hot, where the normal bow already
        gives -0.48 mV
@@ -225,3 +227,54 @@ loop (1.6 fF added at B and 3 fF at VREF, under 1 degree of margin), on supply r
 change over 2.7 to 3.6 V at ff, 125 C), on mismatch (ratio to Q2's leakage 1.006 with 2.9 %
 sigma over 30 seeds at 125 C), on noise (116.20 against 116.21 nV/rtHz at 27 C) and on the VCE
 of every npn13G2 (the dummies have none, and X stays below VREF).
+
+Review of the model
+-------------------
+
+The model was checked against the extracted core at every corner while it was built, and its
+trim search over the 16 mismatch seeds of case 14.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The trim search that matched the 27/100 C chord at code 4, plus the model's code step, to
+       the chord of a centred parabola with the model's curvature chose code 4 where code 3 was
+       better in 3 of 16 seeds at tt (seeds 5, 8 and 11: 20.0, 20.8 and 21.1 ppm/C against 14.7,
+       14.4 and 14.3), because VREF(T) is not quite a parabola
+     - medium
+     - The search takes the code with the lowest predicted box TC: the model's curve at each code,
+       tilted by the difference between the measured and the model's chord at code 4. It uses
+       the same two measurements (doc/notes/trim.md)
+     - tc at tt over 16 fixed seeds (``signoff sim signoff/epigap.toml tc --corner tt --samples
+       16``): the search picked each seed's best code in all 16 (code 3 in 4 seeds), and its
+       predicted box TC was within 0.8 ppm/C of the circuit's in every seed
+   * - 22
+     - I0 interpolated towards a bias block point at the supply made the model 0.66 mV off at
+       ss_cold, code 7, 125 C, the only case with VREF above 1.08 V
+     - medium
+     - The bias block sweeps VREF over 0.94 to 1.14 V, block curves are parabolas through their
+       points, and the model refuses an operating point outside a sweep
+       (doc/failures/model-bias-table.md)
+     - model_agreement at every corner, all eight codes
+   * - 23
+     - A model that took its unit counts from the netlist would follow a slip in the drawn core
+       and agree with it
+     - medium
+     - The counts are constants of the model, and tests/test_model.py checks them against the
+       schematic
+     - Planted fault r3_short_tap, a VSS tap drawn two units early on R3 (built by ``make gds``):
+       model_agreement 72.4 to 75.3 mV at the three corners (``signoff run
+       signoff/epigap.toml --only faults`` while the model was built)
+   * - 24
+     - At ff_hot the solver reported poor progress on a sensitivity step although its residual
+       was 2e-15 V, and the bench stopped
+     - low
+     - The residual decides, at 1e-9 in V and uA
+     - model at ff_hot

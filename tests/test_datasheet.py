@@ -146,26 +146,22 @@ def test_no_model_figures_said_plainly(run, out):
     assert "The model figures were not in this run." in text
 
 
-def test_model_figures_shown_as_model(run, out):
+def test_model_figures_shown_beside_the_circuit(run, out):
     for corner, vref in [("tt", 1.0431), ("ff_hot", 1.0376)]:
         log = run / "spec" / "model" / corner / "command.log"
         log.parent.mkdir(parents=True)
-        log.write_text(f"vref_error = 0.4\nmodel_vref_27 = {vref}\nmodel_code = 4\n")
+        log.write_text(f"vref_error = 0.4\nmodel_vref_27 = {vref}\nvref_27 = 1.043\n"
+                       "model_code = 4\nbest_code = 3\nmodel_noise_1k = 155.5\n")
     (run / "spec" / "tc" / "tt" / "command.log").write_text("code = 3\nmodel_box_tc = 9.1\n")
-    report = json.loads((run / "report.json").read_text())
-    report["figures"]["spec.model_spread"] = 0.0031
-    (run / "report.json").write_text(json.dumps(report))
 
     text = generate(run, out)
     assert "The model figures were not in this run." not in text
-    assert "predictions of the Python model" in text
     lines = text.splitlines()
-    assert "| Figure | Bench | tt | ff_hot | report |" in lines
-    assert "| `model_spread` | spec |  |  | 0.0031 |" in lines
-    assert "| `model_box_tc` | tc | 9.1 |  |  |" in lines
-    assert "| `model_vref_27` | model | 1.0431 | 1.0376 |  |" in lines
-    assert "| `model_code` | model | 4 | 4 |  |" in lines
-    assert "vref_error" not in text
+    assert "| Quantity, model / circuit | tt | ss_cold | ff_hot |" in lines
+    assert "| VREF at 27 C, code 4 (V) | 1.0431 / 1.043 |  | 1.0376 / 1.043 |" in lines
+    assert "| Trim code, circuit's best code beside it | 4 / 3 |  | 4 / 3 |" in lines
+    assert "| Box TC after trim (ppm/C) | 9.1 / no circuit figure |  |  |" in lines
+    assert "| Noise at 1 kHz (nV/rtHz) | 155.5 / 160 |  | 155.5 / 210 |" in lines
 
 
 def assert_nothing_written(out):

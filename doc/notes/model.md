@@ -87,3 +87,24 @@ of R1, R2 and R3, and I0's current noise from bias_noise.txt, each through its D
 VREF from the model. Flicker noise of the npn13G2 and the rppd units is not in the model.
 
 ## Results
+
+The figures are from the model and tc benches of `signoff run signoff/epigap.toml` in the CI run
+of commit 6cab193, against the extracted core. The error is the largest over all eight codes and
+all 34 temperatures.
+
+| Corner | Largest error | Code, model / best | Box TC, predicted / circuit | Spread, model | Noise 1 kHz, model / circuit |
+|---|---|---|---|---|---|
+| tt | 0.348 mV | 4 / 4 | 9.71 / 9.75 ppm/C | 0.00309 | 160.0 / 162.5 nV/rtHz |
+| ss_cold | 0.306 mV | 3 / 3 | 6.51 / 6.46 ppm/C | 0.00310 | 144.4 / 145.9 nV/rtHz |
+| ff_hot | 0.350 mV | 4 / 4 | 10.69 / 11.16 ppm/C | 0.00309 | 180.5 / 184.0 nV/rtHz |
+
+The circuit's spread in the same run is 0.00303 (30 samples at tt), and 0.00310 over 100 samples
+(`make mc SEEDS=100`). At tt the model puts 2.36 mV of sigma on Q1, 1.84 mV on I0 through the
+replica, 0.89 mV on Q3, 0.74 mV on Q2 and 0.3 mV on the resistors. The model's VREF is 0.13 to
+0.35 mV above the circuit at every code, and the error grows with the code and the temperature.
+We have not traced it further; it is within the 1 mV of the model_agreement row at every corner.
+
+The fitted unit at tt has NF 1.012 at -40 C and 1.040 at 125 C, RE near 30 ohm, VAF 114 V at
+-40 C falling to 84 V at 125 C, and a substrate current of 85 pA a unit at 125 C. Below about
+60 C the substrate current is ngspice's gmin floor (0.7 pA at 0.7 V), which the macro's own runs
+carry as well.

@@ -105,13 +105,19 @@ extracted cell and must fit in the 15 ohm left at ss, 2.7 V and 125 C.
 
 ## Trim search
 
-The tc bench picks the code the way a production trim would, from VREF at 27 and 100 C alone.
-It takes the chord slope between those two temperatures for every code and chooses the code whose
-slope is nearest that of a parabola with its vertex at 42.5 C. The parabola's curvature is a
-design constant in benches/tc.py, -1.84e-7 V/K^2, fitted to VREF(T) from -40 to 100 C at tt and
-code 4 in an early tc run, so the target slope is -7.7 uV/K. Until the model supplies the
-curvature and the code step at each corner, this constant stands in for it (signoff/pending,
-trim_by_model).
+The code is chosen the way a production trim would choose it, from VREF at 27 and 100 C at code 4
+alone. The tc bench and `make trim` run the model's block benches at the same corner, solve the
+model's VREF(T) at every code, tilt each curve by the difference between the measured chord and
+the model's chord at code 4, and take the code whose tilted curve has the lowest box TC. The
+predicted box TC is printed beside the circuit's own (doc/notes/model.md).
+
+A first search matched the measured chord plus the model's code step to the chord of a parabola
+with the model's curvature, centred at 42.5 C. Over 16 fixed mismatch seeds at tt it chose
+code 4 where code 3 was better in 3 seeds (about 20 ppm/C against 14.5), because VREF(T) is not
+quite a parabola. The search by predicted box TC picked each seed's best code in all 16 (code 3
+in 4 seeds, code 4 in 12), and its prediction was within 0.8 ppm/C of the circuit's box TC in
+every seed (doc/design_review.rst, case 21). Both runs were `signoff sim signoff/epigap.toml tc
+--corner tt --samples 16` on the extracted core.
 
 The first circuit turned up by 1.3 mV from 105 to 125 C, which the chord cannot see. That was Q2's
 collector leakage (doc/failures/q2-collector-leakage.md), and the leakage canceller has removed
