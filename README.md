@@ -6,7 +6,11 @@ three-transistor bipolar cell (Q1, Q2, Q3 in npn13G2 with rppd resistors), so no
 enters VREF. A cascoded hv PMOS source, self-biased from a PTAT replica of the core, feeds VREF.
 A start-up cell kicks the replica out of its zero-current state, a 3-bit trim on R2 sets the
 temperature coefficient, and a leakage canceller returns Q2's collector-substrate current into B.
-The core is drawn (layout/epigap_core.py), and every bench simulates its extracted netlist.
+The core is drawn (layout/epigap_core.py), and every bench simulates its extracted netlist. A
+Python model of the core (epigap/model.py), fitted at every corner to block simulations of the
+same run, predicts VREF(T) within 0.35 mV of the extracted core and picks the trim code. The
+trim pins are static and decoded by the transistor-level inverters of epigap_trim, so the macro
+has no logic block and no OpenROAD flow. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 The core is the circuit of the lecture notes "Voltage reference sources: basic ideas", third
 figure (voltage reference source with bipolar transistors).
@@ -46,49 +50,61 @@ default and the zero-TC code at tt. Each code step moves the TC by about 33 ppm/
 
 ## Results
 
-Every figure below is from one `.ci/run` in a fresh clone of commit 13c3867 (18 min 46 s on
+Every figure below is from one `.ci/run` in a fresh clone of commit 6cab193 (15 min 28 s on
 8 cores), that is `signoff run signoff/epigap.toml` and `signoff run signoff/epigap_core.toml`, at
 tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C) and ff_hot (ff, 3.6 V, 125 C), code 4 unless the trim
 chose another. In every bench the core (Q1 to Q3, R1 to R3, Cc) is the netlist that signoff
 extracts from the drawn cell, with 781 fF of wiring capacitance and no wiring resistance. The
 other cells are schematics with estimated wire loads. signoff's own table says "met on the
 schematic" for these rows, because each bench also holds the schematic cells. Its notes name
-those cells, and epigap_core is not among them.
+those cells, and epigap_core is not among them. Model figures come from the Python model.
 
-| Row | Limit | Worst | At | Status |
-|---|---|---|---|---|
-| VREF, typical | 0.98 to 1.2 V | 1.0430 V | tt | met |
-| VREF, every corner | 0.95 to 1.25 V | 1.0375 to 1.0459 V | ff_hot, ss_cold | met |
-| Supply current | 40 uA at most | 25.9 uA | tt | met |
-| Box TC after trim, -40 to 125 C | 50 ppm/C at most | 11.16 ppm/C (code 4) | ff_hot | met |
-| VREF sigma/mean, 30 samples | 0.005 at most | 0.0030 | tt | met |
-| DC supply rejection | 45 dB at least | 84.5 dB | ff_hot | met |
-| Rejection at 100 kHz, 10 pF (stretch) | 30 dB at least | 32.3 dB | ss_cold | met |
-| Q3 loop phase margin, 0 to 100 pF | 45 deg at least | 73.8 deg | ff_hot, 10 pF | met |
-| Bias loop phase margin, 0 to 100 pF | 45 deg at least | 87.3 deg | ss_cold, 0 pF | met |
-| Start-up settling, 1 us and 1 ms ramps | 50 us at most | 20.8 us | ss_cold, 100 pF, 1 us | met |
-| Collector peak of Q1 to Q3 | 1.5 V at most | 1.046 V | ss_cold | met |
-| Model against extracted core | 1 mV at most | | | model not built yet |
-| Output noise at 1 kHz (stretch) | 200 nV/rtHz at most | 184.0 nV/rtHz | ff_hot | met |
-| Highest npn13G2 VCE, hold and ramps (own row) | 1.5 V at most | 1.046 V | ss_cold | met |
-| Kick off and VREF in window at the op, psrr, loop and noise operating points (own rows) | 0.5 V, 0.95 to 1.25 V | 0.014 V, 1.0375 to 1.0459 V | ff_hot, ss_cold | met |
-| VREF(125 C) - VREF(100 C) at the trimmed code (own row) | 0.5 mV at most | -0.02 mV | tt | met |
-| Supply at which VREF first comes within 1 %, 1 ms ramp (own row) | 2.5 V at most | 2.408 V | ss_cold, 100 pF | met |
-| Trim switch Ron at ss, 2.7 V, 125 C (own row) | 100 ohm at most | 84.9 ohm | ss_cold at 125 C | met |
-| Noise at 1 kHz at ss, 2.7 V, 125 C (own stretch row) | 200 nV/rtHz at most | 223.5 nV/rtHz | ss_cold at 125 C | missed, gates nothing |
-| Drawn core: DRC, LVS | 0 errors, match | 0, 155 devices and 8 ports match | | met |
-| Drawn core fed by the real bias cells (own row) | 0.95 to 1.25 V | 1.0375 to 1.0459 V | ff_hot, ss_cold | met |
+| Row | Limit | Worst | At | Source | Status |
+|---|---|---|---|---|---|
+| VREF, typical | 0.98 to 1.2 V | 1.0430 V | tt | extracted core | met |
+| VREF, every corner | 0.95 to 1.25 V | 1.0375 to 1.0459 V | ff_hot, ss_cold | extracted core | met |
+| Supply current | 40 uA at most | 25.9 uA | tt | extracted core | met |
+| Box TC after trim, -40 to 125 C | 50 ppm/C at most | 11.16 ppm/C (code 4) | ff_hot | extracted core | met |
+| VREF sigma/mean, 30 samples | 0.005 at most | 0.0030 | tt | extracted core | met |
+| DC supply rejection | 45 dB at least | 84.5 dB | ff_hot | extracted core | met |
+| Rejection at 100 kHz, 10 pF (stretch) | 30 dB at least | 32.3 dB | ss_cold | extracted core | met |
+| Q3 loop phase margin, 0 to 100 pF | 45 deg at least | 73.8 deg | ff_hot, 10 pF | extracted core | met |
+| Bias loop phase margin, 0 to 100 pF | 45 deg at least | 87.3 deg | ss_cold, 0 pF | extracted core | met |
+| Start-up settling, 1 us and 1 ms ramps | 50 us at most | 20.8 us | ss_cold, 100 pF, 1 us | extracted core | met |
+| Collector peak of Q1 to Q3 | 1.5 V at most | 1.046 V | ss_cold | extracted core | met |
+| Model against extracted core, every code and 5 C step | 1 mV at most | 0.35 mV | ff_hot | model against extracted core | met |
+| Output noise at 1 kHz (stretch) | 200 nV/rtHz at most | 184.0 nV/rtHz | ff_hot | extracted core | met |
+| Highest npn13G2 VCE, hold and ramps (own row) | 1.5 V at most | 1.046 V | ss_cold | extracted core | met |
+| Kick off and VREF in window at the op, psrr, loop and noise operating points (own rows) | 0.5 V, 0.95 to 1.25 V | 0.014 V, 1.0375 to 1.0459 V | ff_hot, ss_cold | extracted core | met |
+| VREF(125 C) - VREF(100 C) at the trimmed code (own row) | 0.5 mV at most | -0.02 mV | tt | extracted core | met |
+| Supply at which VREF first comes within 1 %, 1 ms ramp (own row) | 2.5 V at most | 2.408 V | ss_cold, 100 pF | extracted core | met |
+| Trim switch Ron at ss, 2.7 V, 125 C (own row) | 100 ohm at most | 84.9 ohm | ss_cold at 125 C | schematic epigap_trim | met |
+| Noise at 1 kHz at ss, 2.7 V, 125 C (own stretch row) | 200 nV/rtHz at most | 223.5 nV/rtHz | ss_cold at 125 C | extracted core | missed, gates nothing |
+| Drawn core: DRC, LVS | 0 errors, match | 0, 155 devices and 8 ports match | | drawn core | met |
+| Drawn core fed by the real bias cells (own row) | 0.95 to 1.25 V | 1.0375 to 1.0459 V | ff_hot, ss_cold | extracted core | met |
 
-The trim search chose code 4 at tt and ff_hot (9.75 and 11.16 ppm/C) and code 3 at ss_cold
-(6.46 ppm/C, against 31.0 at code 4). The planted faults were all caught: kick_stuck by
-op_kick_released (3.60 V at ff_hot), leak_to_vref by hot_end_rise (+1.39 mV at tt) and
-layout_missing_via by LVS. The last line for epigap is SIGNOFF OPEN, because model_agreement is
-still open, and for epigap_core SIGNOFF PASS. Everything not yet met or not yet built is in
-[signoff/pending](signoff/pending), which CI prints. Only SIGNOFF PASS means signed off.
+The model's predictions in the same run, beside the circuit's figures:
+
+| Figure | tt, model / circuit | ss_cold | ff_hot |
+|---|---|---|---|
+| Trim code, model / circuit's best | 4 / 4 | 3 / 3 | 4 / 4 |
+| Box TC after trim (ppm/C) | 9.71 / 9.75 | 6.51 / 6.46 | 10.69 / 11.16 |
+| VREF sigma/mean before trim | 0.00309 / 0.00303 | 0.00310 / | 0.00309 / |
+| Noise at 1 kHz (nV/rtHz) | 160.0 / 162.5 | 144.4 / 145.9 | 180.5 / 184.0 |
+
+The circuit's spread is judged at tt only. The trim chose code 4 at tt and ff_hot and code 3 at
+ss_cold, each the best code of the full sweep. The planted faults were all caught: kick_stuck by
+op_kick_released (3.60 V at ff_hot), leak_to_vref by hot_end_rise (+1.39 mV at tt), r3_short_tap
+(a VSS tap drawn two units early on R3, built by `make gds`) by model_agreement (75.3 mV at
+ff_hot), and layout_missing_via by LVS. The last line is SIGNOFF PASS for both epigap and
+epigap_core. Only SIGNOFF PASS means signed off. [signoff/pending](signoff/pending), which CI
+prints, still lists the specification's own rule script (see below), two crossings of the
+corners that need corners the locked limits do not have, and the coarser time step of the 1 ms
+ramps.
 
 Runs outside CI, recorded once: `make mc SEEDS=100` gave 100 values with sigma/mean 0.00310
-(doc/failures/mismatch-powerup-stall.md), tc at tt over 16 seeds picked each seed's best code in
-all 16 (doc/design_review.rst, case 14), and the crossings of the corners are in
+(doc/failures/mismatch-powerup-stall.md), the trim search at tt over 16 seeds picked each seed's
+best code in all 16 (doc/notes/trim.md), and the crossings of the corners are in
 doc/notes/corners.md.
 
 ![Drawn core](doc/img/epigap_core.png)
@@ -109,13 +125,16 @@ every corner, `make mc SEEDS=30` the fixed-seed mismatch set, and `make startup 
 ramp from zero together with the 1 us ramp. `make gmid` regenerates the gm/ID table in char/.
 `make gds` draws the core into build/gds and checks its centroids, and `make layout` also runs
 its DRC, LVS and extraction through signoff (signoff/epigap_core.toml) and simulates the
-extracted core fed by the real bias cells. `make model`, `make trim` and `make datasheet` are
-not built yet and say so. The kit's DRC deck that signoff runs on the drawn core executes
+extracted core fed by the real bias cells. `make model` simulates the block benches and the
+macro at every corner and prints the fitted parameters and the model's VREF beside the circuit's.
+`make trim CORNER=ss` prints the code that the model picks from VREF at 27 and 100 C at code 4,
+with the predicted and the simulated box TC. `make datasheet` writes doc/datasheet.md and its
+plots from the last `make test` or `signoff run signoff/epigap.toml`. The kit's DRC deck that signoff runs on the drawn core executes
 LU.b and the wide-line spacing rules of Metal1 to Metal5 (M1.e to M5.f), with no violation. The
 core has no TopMetal2, and the deck's log of that run shows no execution of TM2.bR. The
 specification asks for a script of the project's own that measures these rules as well; it is not
 written, because it would repeat a check of the sign-off (signoff/pending, rule_script).
-On first use, make puts the Python packages of requirements.txt (numpy, scipy, pytest) into a virtual
+On first use, make puts the Python packages of requirements.txt (numpy, scipy, pytest, matplotlib) into a virtual
 environment in build/venv. CI (`.ci/run`) installs make and Python's venv where they are missing,
 checks that ngspice, signoff, Python with the klayout module and the kit are there, and runs `make test`.
 
@@ -123,19 +142,20 @@ checks that ngspice, signoff, Python with the klayout module and the kit are the
 
 | Bench | What it does | Runs | Longest run |
 |---|---|---|---|
-| op | power-up from 0 V in 10 us, VREF and supply current averaged over 180 to 200 us | 3 | 24 s |
-| tc | trim search from 27 and 100 C, then -40 to 125 C in 5 C steps for every code | 3 | 100 s |
-| spread | VREF at 27 C after power-up, one sample a run | 30 | 11 s |
-| psrr | DC sweep of the supply and AC transfer to VREF | 6 | 9 s |
-| loop | Tian probes in the Q3 loop (B to Q3B) and the bias loop (PD to PG) | 12 | 13 s |
-| startup | supply ramp from zero in 1 us or 1 ms through 10 ohm | 12 | 602 s |
-| noise | .noise at 1 kHz, with the rppd share listed | 4 | 6 s |
+| op | power-up from 0 V in 10 us, VREF and supply current averaged over 180 to 200 us | 3 | 17 s |
+| tc | -40 to 125 C in 5 C steps for every code, the model's block benches, and the trim search from 27 and 100 C at code 4 | 3 | 91 s |
+| spread | VREF at 27 C after power-up, one sample a run | 30 | 8 s |
+| psrr | DC sweep of the supply and AC transfer to VREF | 6 | 6 s |
+| loop | Tian probes in the Q3 loop (B to Q3B) and the bias loop (PD to PG) | 12 | 8 s |
+| startup | supply ramp from zero in 1 us or 1 ms through 10 ohm | 12 | 416 s |
+| noise | .noise from 10 Hz to 10 MHz, density at 1 kHz, with the rppd share listed | 4 | 4 s |
 | trim_ron | on-resistance and leakage of the trim switches | 1 | 1 s |
+| model | block benches of the model (npn13G2, rppd, switch, bias, canceller), the macro at every code from -40 to 125 C, then the model against it | 3 | 72 s |
 | core_op | the drawn core alone with the schematic bias, start-up, trim and leakage cells (signoff/epigap_core.toml) | 3 | |
 
-Times are from the run above, read from the run folders' file times. In that run the spec check
-of epigap took 994 s, its two faults 90 s, and the whole epigap_core configuration under a
-minute. The 1 ms ramps on the extracted core are the longest runs.
+Times are from the run above, read from the run folders' file times, which leave out each run's
+start. In that run the spec check of epigap took 709 s, its three faults 170 s, and the whole
+epigap_core configuration under a minute. The 1 ms ramps on the extracted core are the longest runs.
 The small-signal benches and tc refuse a solution that is not the running state (VREF outside
 0.95 to 1.25 V, kick still on, or supply current under 5 uA), because the replica also has a
 zero-current solution.
@@ -146,9 +166,9 @@ zero-current solution.
 |---|---|
 | cells/ | one SPICE subcircuit a cell, and epigap.spice with the two parents |
 | benches/ | ngspice decks, their post scripts and the tc command |
-| epigap/ | measurement code (box TC, settling, phase margin, rejection) and the ngspice runner |
+| epigap/ | the core model, its block benches, measurement code (box TC, settling, phase margin, rejection) and the ngspice runner |
 | char/ | gm/ID sweep of the hv devices, the mirror-matching run and the crossings of the corners |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | the KLayout script of the drawn core |
-| doc/ | design review, design notes, one note for each design failure, and the layout picture with its script |
+| doc/ | datasheet with its generator and plots, design review, design notes, one note for each design failure, and the layout picture with its script |
 | tests/ | pytest tests of the measurement code, inputs in tests/cases/, planted faults in tests/faults/ |
