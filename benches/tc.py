@@ -11,7 +11,7 @@ import numpy as np
 from benches import state
 from epigap import measure, model, spice, units
 
-CODES = range(8)
+CODES = model.CODES
 
 
 def sweep_deck(paths, start):
@@ -40,7 +40,7 @@ def main():
     start = spice.powerup_state(paths, folder, code=4, temp=25)
     spice.run(sweep_deck(paths, start), "sweeps", folder)
 
-    slopes, tcs, curves = {}, {}, {}
+    slopes, tcs, curves, chords = {}, {}, {}, {}
     for code in CODES:
         trim = measure.read_wrdata(folder / f"trim_{code}.txt")
         hot = measure.read_wrdata(folder / f"hot_{code}.txt")
@@ -52,6 +52,7 @@ def main():
         sweep = trim["temp-sweep"]
         if not np.allclose(sweep, [27, 100]):
             raise spice.SimulationError(f"trim sweep has temperatures {sweep}")
+        chords[code] = trim["v(vref)"]
         slopes[code] = (trim["v(vref)"][1] - trim["v(vref)"][0]) / 73
         temperature = np.concatenate([cold["temp-sweep"][::-1], hot["temp-sweep"][1:]])
         vref = np.concatenate([cold["v(vref)"][::-1], hot["v(vref)"][1:]])
@@ -67,8 +68,8 @@ def main():
     blocks = model.read_blocks(folder, names=["npn", "rppd", "switch", "bias", "leak"])
     predicted = model.predict(model.fit_corner(blocks))
     plan = model.trim_plan(predicted)
-    trim = measure.read_wrdata(folder / "trim_4.txt")["v(vref)"]
-    code = model.pick_code(predicted, trim[0], trim[1])
+    vref_27, vref_100 = chords[4]
+    code = model.pick_code(predicted, vref_27, vref_100)
 
     for c in CODES:
         print(f"tc_code{c} = {tcs[c]:.3f}")
@@ -76,7 +77,7 @@ def main():
     print(f"target_slope = {plan['target_slope']*1e6:.3f}")
     print(f"model_curvature = {plan['curvature']*1e9:.3f}")
     print(f"code = {code}")
-    print(f"model_box_tc = {model.predicted_box_tc(predicted, code, trim[0], trim[1]):.3f}")
+    print(f"model_box_tc = {model.predicted_box_tc(predicted, code, vref_27, vref_100):.3f}")
     print(f"box_tc = {tcs[code]:.3f}")
     print(f"best_code = {min(tcs, key=tcs.get)}")
 

@@ -31,6 +31,7 @@ CODES = range(8)
 # Per-unit collector current window of the fits. Q2 runs near 20 nA a unit and Q1 near 2 uA.
 FIT_WINDOW = (1e-9, 1e-5)
 
+BLOCK_TITLE = "# epigap block data: "
 BLOCKS = {
     "npn": ["temp", "vce", "vbe", "ic", "ib", "ie", "is"],
     "rppd": ["temp", "vcm", "r"],
@@ -57,7 +58,7 @@ def read_block(folder, name):
     if not path.is_file():
         raise BlockError(f"{path}: missing")
     lines = path.read_text().splitlines()
-    if len(lines) < 3 or lines[0].strip() != f"# epigap block data: {name}":
+    if len(lines) < 3 or lines[0].strip() != BLOCK_TITLE + name:
         raise BlockError(f"{path}: no block header")
     columns = lines[1].split()
     if columns != BLOCKS[name]:

@@ -8,10 +8,9 @@ import numpy as np
 
 from benches import state
 from epigap import measure, spice
+from epigap.model import BLOCK_TITLE, CODES, TEMPERATURES
 
 ROOT = Path(__file__).resolve().parent.parent
-TEMPERATURES = np.arange(-40, 126, 5)
-TITLE = "# epigap block data: "
 
 # Sweep points
 NPN_VCE = [0.0, 0.3, 0.6, 0.9, 1.2]
@@ -24,7 +23,6 @@ BIAS_VREF = [0.94, 0.98, 1.02, 1.06, 1.10, 1.14]
 NOISE_VREF = 1.04
 NOISE_RESISTOR = 1.0
 LEAK_VB = [0.35, 0.5, 0.65, 0.8, 0.95]
-CODES = range(8)
 
 # Bias nets set from the block's own power-up
 BIAS_NETS = ["kick", "sense", "a", "xbias.pg", "xbias.pc", "xbias.xreplica.xa",
@@ -41,7 +39,7 @@ def write_block(folder, name, columns):
     table = np.column_stack([np.asarray(columns[column], dtype=float) for column in names])
     if not np.all(np.isfinite(table)):
         raise spice.SimulationError(f"{name}: NaN or inf in the block data")
-    lines = [TITLE + name, " ".join(names)]
+    lines = [BLOCK_TITLE + name, " ".join(names)]
     lines += [" ".join(f"{value:.9e}" for value in row) for row in table]
     path = Path(folder) / f"{name}.txt"
     path.write_text("\n".join(lines) + "\n")
