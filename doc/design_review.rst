@@ -251,9 +251,9 @@ trim search over the 16 mismatch seeds of case 14.
      - medium
      - The search takes the code with the lowest predicted box TC: the model's curve at each code,
        tilted by the difference between the measured and the model's chord at code 4. It uses
-       the same two measurements (doc/notes/trim.md)
-     - tc at tt over 16 fixed seeds (``signoff sim signoff/epigap.toml tc --corner tt --samples
-       16``): the search picked each seed's best code in all 16 (code 3 in 4 seeds), and its
+       the same two measurements (doc/notes/trim.md, doc/failures/trim-search-parabola.md)
+     - tc at tt over 16 fixed seeds on the extracted core (``signoff sim signoff/epigap.toml tc
+       --corner tt --samples 16``): the search picked each seed's best code in all 16 (code 3 in 4 seeds), and its
        predicted box TC was within 0.8 ppm/C of the circuit's in every seed
    * - 22
      - I0 interpolated towards a bias block point at the supply made the model 0.66 mV off at
@@ -262,7 +262,7 @@ trim search over the 16 mismatch seeds of case 14.
      - The bias block sweeps VREF over 0.94 to 1.14 V, block curves are parabolas through their
        points, and the model refuses an operating point outside a sweep
        (doc/failures/model-bias-table.md)
-     - model_agreement at every corner, all eight codes
+     - model_agreement at every corner, all eight codes, against the extracted core
    * - 23
      - A model that took its unit counts from the netlist would follow a slip in the drawn core
        and agree with it
@@ -270,11 +270,11 @@ trim search over the 16 mismatch seeds of case 14.
      - The counts are constants of the model, and tests/test_model.py checks them against the
        schematic
      - Planted fault r3_short_tap, a VSS tap drawn two units early on R3 (built by ``make gds``):
-       model_agreement 72.4 to 75.3 mV at the three corners (``signoff run
-       signoff/epigap.toml --only faults`` while the model was built)
+       model_agreement 72.4 to 75.3 mV at the three corners, model against the patched extracted
+       core (faults of ``signoff run signoff/epigap.toml`` in the CI run of commit 6cab193)
    * - 24
      - At ff_hot the solver reported poor progress on a sensitivity step although its residual
        was 2e-15 V, and the bench stopped
      - low
-     - The residual decides, at 1e-9 in V and uA
+     - The residual decides, at 1e-9 in V and uA (doc/failures/model-solver-stop.md)
      - model at ff_hot

@@ -130,5 +130,5 @@ it. VREF(125 C) - VREF(100 C) at the chosen code is now a project row, hot_end_r
 | ff_hot | 4 | 11.16 ppm/C | 11.16 ppm/C | -0.49 mV |
 
 These figures are from the tc bench of `signoff run signoff/epigap.toml` in the CI run of commit
-13c3867, on the extracted core. Over 16 fixed mismatch seeds at tt the search picked each seed's
-best code in all 16 (doc/design_review.rst, case 14).
+6cab193, on the extracted core. The search by the model chose the same codes there, and its
+predicted box TC was 9.71, 6.51 and 10.69 ppm/C at tt, ss_cold and ff_hot.
