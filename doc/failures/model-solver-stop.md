@@ -5,7 +5,7 @@
 raised an error. At tt and ss_cold the same step passed.
 
 **Cause.** The step started from the unperturbed solution, and hybr reached a residual of 2e-15
-(in V and uA) within a few iterations. The tolerance asked of it, xtol = 1e-13 on the unknowns,
+(in V and uA). The tolerance asked of it, xtol = 1e-13 on the unknowns,
 lay below what rounding allows there, so hybr reported poor progress although it had solved the
 equations.
 
