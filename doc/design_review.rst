@@ -259,8 +259,8 @@ trim search over the 16 mismatch seeds of case 14.
      - I0 interpolated towards a bias block point at the supply made the model 0.66 mV off at
        ss_cold, code 7, 125 C, the only case with VREF above 1.08 V
      - medium
-     - The bias block sweeps VREF over 0.94 to 1.14 V, block curves are parabolas through their
-       points, and the model refuses an operating point outside a sweep
+     - The bias block sweeps VREF over 0.94 to 1.14 V, and the model refuses an operating point
+       outside a sweep
        (doc/failures/model-bias-table.md)
      - model_agreement at every corner, all eight codes, against the extracted core
    * - 23

@@ -137,8 +137,7 @@ def fit_npn(block, temp):
         saturation.append(np.exp(np.mean(np.log(transport[points]) - excess / (params["nf"] * vt))))
     params.update(fit_early(levels, np.array(saturation)))
 
-    base = window & np.isclose(vce, 0)
-    params.update(fit_base(vbe[base], block["ib"][rows][base], temp))
+    params.update(fit_base(vbe[diode], block["ib"][rows][diode], temp))
 
     # Collector-substrate leakage, a straight line in the collector voltage below high injection
     leak = transport < 1e-6
@@ -148,11 +147,8 @@ def fit_npn(block, temp):
 
 
 def table(x, y):
-    """A smooth curve through block points: a parabola, valid over the points' span.
-
-    Piecewise-linear interpolation would put kinks into the node equations, which stall the
-    solver when an operating point sits on one.
-    """
+    """A parabola through block points, valid over the points' span, so the node equations
+    stay smooth between the few points of a sweep."""
     order = np.argsort(x)
     x, y = np.asarray(x, dtype=float)[order], np.asarray(y, dtype=float)[order]
     return {"low": x[0], "high": x[-1], "poly": np.polyfit(x, y, min(2, x.size - 1))}

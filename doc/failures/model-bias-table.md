@@ -10,6 +10,7 @@ and the supply point, so above 1.08 V the mirror looked as if it had an output c
 about 9 uA/V. Only code 7 at ss_cold takes VREF above 1.08 V (1.087 V at 125 C).
 
 **Fix.** The bias block sweeps VREF from 0.94 to 1.14 V in 40 mV steps and has no point at the
-supply, and the canceller's B from 0.35 to 0.95 V. I0, Icancel, Ron and the rppd unit are now
-parabolas through their points, and the model refuses an operating point outside a block's
-sweep instead of extrapolating. The ss_cold error at code 7 is within the other codes' since.
+supply, and the canceller's B from 0.35 to 0.95 V. The model refuses an operating point outside a
+block's sweep instead of extrapolating. The ss_cold error at code 7 is within the other codes'
+since (0.306 mV at most). In the same change I0, Icancel, Ron and the rppd unit became parabolas
+through their points in place of straight lines between them.
