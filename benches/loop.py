@@ -8,8 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from benches import state
-from epigap import measure
+from epigap import measure, state
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 state.operating_point()

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import state
+from epigap import state
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 state.operating_point()

@@ -6,8 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import state
-from epigap import measure
+from epigap import measure, state
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 

@@ -8,8 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from benches import state
-from epigap import measure, spice
+from epigap import measure, spice, state
 
 
 def band_entry(time, value, final, band=0.01):

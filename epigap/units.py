@@ -6,8 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import state
-from epigap import measure, spice
+from epigap import measure, spice, state
 from epigap.model import BLOCK_TITLE, CODES, TEMPERATURES
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import state
+from epigap import state
 
 
 @pytest.fixture(autouse=True)
