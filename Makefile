@@ -13,7 +13,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-BENCHES := op tc psrr loop startup noise trim_ron
+BENCHES := op tc psrr loop startup noise trim_ron wake
 
 # CORNER names a process; the corner of the specification with that process is run
 corner_tt := tt
@@ -23,7 +23,7 @@ CORNER_NAME = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
 
 AT = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: sim corners mc startup test pytest signoff gmid gds layout model trim datasheet clean
+.PHONY: sim corners mc startup crossings test pytest signoff gmid gds layout model trim datasheet clean
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -41,6 +41,10 @@ mc: $(VENV)/ready gds
 
 startup: $(VENV)/ready gds
 	signoff sim $(CONFIG) startup --at ramp=1u,$(RAMP) -j $(JOBS) --out build/sim/startup
+
+# Shortest benches at the crossings of the corners, run once outside CI (doc/notes/corners.md)
+crossings: $(VENV)/ready gds
+	$(PYTHON) char/crossings.py
 
 gmid: $(VENV)/ready
 	$(PYTHON) char/gmid.py

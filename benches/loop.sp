@@ -12,10 +12,11 @@ et1 t1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
 et2 t2 0 vdd 0 {floor(code/4)}
 
 * epigap and epigap_bias, with a probe where each loop is opened
-xmirror vdd kick pd pg pc vref epigap_mirror
+rpwrdn pwrdn vss 1k
+xmirror vdd vss kick pd pg pc vref pwrdn epigap_mirror
 xreplica vss kick pd pc sense epigap_replica
 xcore vref vss a b q3b s0 s1 s2 epigap_core
-xstartup vdd vss kick a sense epigap_startup
+xstartup vdd vss kick a sense pwrdn epigap_startup
 xtrim vdd vss t0 t1 t2 s0 s1 s2 b epigap_trim
 xleak vdd vss vref b epigap_leak
 cl vref vss {cload}

@@ -2,6 +2,8 @@
 
 .include cells/epigap.spice
 .param cload=0 code=4 ramp=1u
+.param slowstep=20n
+.csparam slowstep={slowstep}
 .option reltol=1e-4
 
 * 10 ohm source with the ramp from zero
@@ -16,12 +18,13 @@ save v(vref) v(sup) v(xdut.a) v(xdut.b) v(xdut.xstartup.en) i(vsup) v(xdut.xcore
 + v(xdut.xbias.xreplica.xa) v(xdut.sense) v(xdut.xbias.xreplica.eb) v(xdut.xbias.xreplica.xc)
 
 * Run to 100 us past the end of the ramp. Steps are 2 ns at most for the 1 us ramp. The 1 ms
-* ramp runs at 20 ns, because 2 ns there costs about 20 minutes a run (see doc/notes/startup.md).
+* ramp runs at slowstep (20 ns), because 2 ns there costs about 20 minutes a run; the two were
+* compared at every corner (doc/notes/startup.md).
 let ramp_time = @vsup[pwl][2]
 let stop = ramp_time + 100u
 let step_limit = 2n
 if ramp_time > 10u
-  let step_limit = 20n
+  let step_limit = slowstep
 end
 tran 50n $&stop 0 $&step_limit
 

@@ -1,6 +1,6 @@
 * epigap_mirror: cascoded hv PMOS source from the replica into VREF
 
-.subckt epigap_mirror VDD NA PD PG PC VREF
+.subckt epigap_mirror VDD VSS NA PD PG PC VREF PWRDN
 
 * Mirror unit 12.8u/5.6u, gm/ID near 8 at the replica current. The 9.1u/4u unit that the gm/ID
 * table gives met matching but put 159 nV/rtHz of flicker noise on VREF at ff_hot, so the area
@@ -38,8 +38,22 @@ xmpc PC PC VDD VDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 * Holds PG to VDD so the gates follow a fast supply ramp
 xcpg VDD PG cap_cmim w=10u l=10u
 
+* Power-down: gate line to VDD, VREF to VSS
+* The inverter is near the smallest sizes, because PWRDN is static or slow and should see
+* only about 2 fF.
+xinp RUN PWRDN VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinn RUN PWRDN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* PG switch, a few kohm on: it must hold PG within a few mV of VDD against QB's branch while
+* the replica collapses during a short pulse.
+xmpg PG RUN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* VREF pull-down. Its off current is a DC load on VREF in run mode, so it is long and narrow.
+xmdown VREF PWRDN VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * Estimated wire loads
 xwpg PG VDD cparasitic c=20f
 xwvoc VOC VDD cparasitic c=15f
+xwrun RUN VSS cparasitic c=5f
 
 .ends epigap_mirror

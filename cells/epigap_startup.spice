@@ -1,13 +1,20 @@
 * epigap_startup: kick into the replica until the core and the replica conduct
 
-.subckt epigap_startup VDD VSS KICK A SENSE
+.subckt epigap_startup VDD VSS KICK A SENSE PWRDN
 
-* Weak pull-up on the enable node, about 0.1 uA: five long PMOS in series, gates at VSS
+* Weak pull-up on the enable node, about 0.1 uA: five long PMOS in series, gates at VSS, and
+* the power-down series device
 xmu1 U1 VSS VDD VDD sg13_hv_pmos w=0.3u l=50u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmu2 U2 VSS U1 VDD sg13_hv_pmos w=0.3u l=50u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmu3 U3 VSS U2 VDD sg13_hv_pmos w=0.3u l=50u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmu4 U4 VSS U3 VDD sg13_hv_pmos w=0.3u l=50u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xmu5 EN VSS U4 VDD sg13_hv_pmos w=0.3u l=50u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmu5 U5 VSS U4 VDD sg13_hv_pmos w=0.3u l=50u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* Power-down opens the pull-up at EN and clamps EN, so the kick stays off while PWRDN is high.
+* The series device sits at EN rather than at VDD, so only its own off current flows into the
+* clamp and the chain above it stays charged to VDD for the wake-up.
+xmus EN PWRDN U5 VDD sg13_hv_pmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmclamp EN PWRDN VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Release: both sense devices on pull EN low. Their gates sit at one VBE, so they
 * are wide enough to beat the pull-up in weak inversion at ss and -40 C.

@@ -38,7 +38,7 @@ CASES = [
     ("ff_res_wcs", "build/crossings/passives.toml", "ff_res_wcs", []),
 ]
 
-BENCHES = ["op", "loop", "psrr", "noise", "trim_ron", "tc"]
+BENCHES = ["op", "loop", "psrr", "noise", "trim_ron", "tc", "wake"]
 
 
 def passives_config():
@@ -46,6 +46,11 @@ def passives_config():
     lines = [line for line in text.splitlines() if not line.startswith("include")]
     head = 'kind = "models"\nkit = "ihp-sg13g2"\n\n[models]\nno_liberty = "analog macro"\n\n'
     body = "\n".join(lines).replace('corners = ["ss_cold"]', 'corners = ["ss_res_bcs"]')
+    body = body.replace('corners = ["ff_hot"]', 'corners = ["ff_res_wcs"]')
+
+    # Rows held at tt alone have no crossing
+    blocks = body.split("\n[[")
+    body = "\n[[".join(block for block in blocks if 'corners = ["tt"]' not in block)
     path = OUT / "passives.toml"
     path.write_text(head + EXTRA_CORNERS + "\n" + body + "\n")
 

@@ -424,10 +424,18 @@ def plot_noise(run, values):
 PLOTS = [
     ("vref_temperature.png", "VREF against temperature after trim", plot_temperature),
     ("vref_supply.png", "VREF against supply", plot_supply),
-    ("rejection.png", "Supply rejection against frequency with 10 pF", plot_rejection),
+    ("rejection.png", "Small-signal supply rejection against frequency with 10 pF", plot_rejection),
     ("startup.png", "Start-up from a 1 us supply ramp at ss_cold", plot_startup),
     ("noise.png", "Output noise density", plot_noise),
 ]
+
+# What a plot shows that its caption alone would not
+NOTES = {
+    "rejection.png": "Each curve is the AC transfer at its corner's own supply, so its "
+                     "low-frequency end is the slope of VREF against VDD there. The DC supply "
+                     "rejection row instead takes the span of VREF over 2.7 to 3.6 V, which is "
+                     "why the two differ at ff_hot.",
+}
 
 
 # Document
@@ -521,7 +529,7 @@ def document(config, report, run, identity, rows, models, captions):
     for name, title, source in captions:
         lines += [f"![{title}](img/{name})", "",
                   f"{title}, from the {source} in the sign-off run of {date} "
-                  f"(commit {commit}).", ""]
+                  f"(commit {commit})." + (f" {NOTES[name]}" if name in NOTES else ""), ""]
     lines += [f"![Drawn core](img/{LAYOUT_PNG})", "",
               "Drawn core (Q1 to Q3, R1 to R3 and Cc), drawn by doc/layout_png.py from "
               "build/gds/epigap_core.gds.", ""]

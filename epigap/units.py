@@ -242,8 +242,9 @@ def bias_circuit(supply="dc {vdd}", resistor=None):
         deck += f"vforce vref 0 {NOISE_VREF}\n"
     else:
         deck += f"vforce hold 0 {NOISE_VREF} ac 1\nrsense hold vref {resistor} noisy=0\n"
-    deck += "xbias vdd 0 vref kick sense epigap_bias\n"
-    deck += "xstartup vdd 0 kick a sense epigap_startup\n"
+    deck += "rpwrdn pwrdn 0 1k\n"
+    deck += "xbias vdd 0 vref kick sense pwrdn epigap_bias\n"
+    deck += "xstartup vdd 0 kick a sense pwrdn epigap_startup\n"
     deck += f"vfeed feed 0 {NOISE_VREF}\n"
     deck += "xr1a feed r1m1 0 epigap_runit\nxr1b r1m1 r1m2 0 epigap_runit\n"
     deck += "xr1c r1m2 r1m3 0 epigap_runit\nxr1d r1m3 a 0 epigap_runit\n"

@@ -156,7 +156,7 @@ def test_bias_deck_forces_vref_over_the_range_of_the_corners():
     deck = units.bias_deck(PATHS, start, 3.3)
     assert ".nodeset v(kick)=1.45 v(xbias.pg)=2.4\n" in deck
     assert f".include {PATHS['cells']}\n" in deck
-    assert "xstartup vdd 0 kick a sense epigap_startup\n" in deck
+    assert "xstartup vdd 0 kick a sense pwrdn epigap_startup\n" in deck
     assert [line for line in sweep_lines(deck) if line.startswith("alter")] == [
         "alter vforce dc = 0.94", "alter vforce dc = 0.98", "alter vforce dc = 1.02",
         "alter vforce dc = 1.06", "alter vforce dc = 1.1", "alter vforce dc = 1.14"]

@@ -1,0 +1,43 @@
+* epigap wake: power-down through the supply ramp, wake-up, then a 1 us PWRDN pulse
+
+.include cells/epigap.spice
+.param cload=0 code=4
+.param twake=50u tpulse=120u
+.param step=5n
+.csparam step={step}
+.option reltol=1e-4
+
+* Supply through 10 ohm, 1 us ramp from zero
+vsup sup 0 pwl(0 0 1u {vdd})
+rsup sup vdd 10
+vss vss 0 0
+
+* PWRDN through 1 kohm with 10 ns edges: high with the supply, falls at twake, then one pulse
+vpwrdn drive 0 pwl(0 0 1u {vdd} {twake} {vdd} {twake+10n} 0 {tpulse} 0 {tpulse+10n} {vdd}
++ {tpulse+1u} {vdd} {tpulse+1.01u} 0)
+rpwrdn drive pwrdn 1k
+
+* Trim pins tied by the code, VREF loaded by cload
+et0 t0 0 vdd 0 {code-2*floor(code/2)}
+et1 t1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
+et2 t2 0 vdd 0 {floor(code/4)}
+xdut vdd vss vref t0 t1 t2 pwrdn epigap
+cl vref vss {cload}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vref) v(sup) v(drive) v(xdut.a) v(xdut.b) v(xdut.xstartup.en) i(vsup)
++ @n.xdut.xbias.xmirror.xmdown.nsg13_hv_nmos[ide]
+
+* 5 ns steps at most; every edge of the sources is a breakpoint (doc/notes/wake.md)
+tran 20n 190u 0 $&step
+
+* Off current of the VREF pull-down, a DC load on VREF while running
+meas tran pulldown_amps avg @n.xdut.xbias.xmirror.xmdown.nsg13_hv_nmos[ide] from=115u to=120u
+let pulldown_leakage = pulldown_amps*1e9
+print pulldown_leakage
+
+wrdata wake.txt v(vref) v(sup) v(drive) v(xdut.a) v(xdut.b) v(xdut.xstartup.en) i(vsup)
+.endc
+.end
