@@ -39,6 +39,7 @@ PINS = [
     ("TRIM0", "input", "trim code bit 0, static CMOS level in the VDD domain"),
     ("TRIM1", "input", "trim code bit 1, static CMOS level in the VDD domain"),
     ("TRIM2", "input", "trim code bit 2, static CMOS level in the VDD domain"),
+    ("PWRDN", "input", "power-down when high, static or driven CMOS level in the VDD domain"),
 ]
 
 
@@ -399,6 +400,19 @@ def plot_startup(run, values):
     return png_bytes(figure, "startup.png"), "startup bench at ss_cold with 0 and 100 pF"
 
 
+def plot_wake(run, values):
+    figure, axes = new_figure()
+    wake = data_file(run_folder(run, "wake", "ss_cold_cload_1e-10"), "wake.txt")
+    time = wake["time"] * 1e6
+    axes.plot(time, wake["v(drive)"], color="0.55", label="PWRDN source")
+    axes.plot(time, wake["v(xdut.xstartup.en)"], color="tab:orange", label="start-up enable")
+    axes.plot(time, wake["v(vref)"], color="tab:blue", label="VREF")
+    axes.set_xlabel("Time (us)")
+    axes.set_ylabel("Voltage (V)")
+    axes.legend(loc="upper right")
+    return png_bytes(figure, "wake.png"), "wake bench at ss_cold with 100 pF"
+
+
 def plot_noise(run, values):
     figure, axes = new_figure()
     at_1k = dict(values.get("noise_1k", []))
@@ -426,6 +440,8 @@ PLOTS = [
     ("vref_supply.png", "VREF against supply", plot_supply),
     ("rejection.png", "Small-signal supply rejection against frequency with 10 pF", plot_rejection),
     ("startup.png", "Start-up from a 1 us supply ramp at ss_cold", plot_startup),
+    ("wake.png", "Power-down through the supply ramp, wake-up at 50 us and a 1 us PWRDN pulse "
+                 "at 120 us", plot_wake),
     ("noise.png", "Output noise density", plot_noise),
 ]
 
@@ -475,6 +491,11 @@ def document(config, report, run, identity, rows, models, captions):
         "The TRIM pins must be tied or driven, never left open. Code 4 (TRIM2..0 = 100) is the "
         "untrimmed default, and each code step moves the temperature coefficient by about "
         "33 ppm/C.",
+        "",
+        "With PWRDN high the mirror's gate line is held at VDD, the start-up kick is clamped "
+        "off, VREF is pulled to VSS and the macro draws only leakage. When PWRDN falls, the "
+        "start-up cell starts the replica as it does after a supply ramp. PWRDN may be tied to "
+        "VDD while the supply ramps, and tied low the macro runs as without the pin.",
         "",
         "## Operating conditions",
         "",

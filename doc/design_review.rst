@@ -55,8 +55,10 @@ signoff/epigap.toml`` unless stated otherwise, and every figure there is from th
        which a model without it misses by more than 1 mV
      - medium
      - The model takes the substrate current from a unit bench, and the TC budget carries it
-     - Not built yet: the model and its unit bench (signoff/pending). The tc sweep at tt shows
-       VREF rising 1.3 mV from 100 to 125 C at code 4, not yet traced to the leakage alone
+     - The model's npn13G2 block bench prints the substrate current, and its canceller block
+       gives the current returned into B (case 19). model_agreement holds the model within 1 mV
+       of the extracted core at every 5 C step up to 125 C at every corner, and hot_end_rise
+       holds the rise from 100 to 125 C to 0.5 mV. Case 11 has the measured leakage
    * - 6
      - A 500 ohm trim switch drifts 6 ppm/C and moves the code step away from the model's
      - medium
@@ -74,7 +76,9 @@ signoff/epigap.toml`` unless stated otherwise, and every figure there is from th
        VREF formula misses by 1.6 to 3.4 mV
      - medium
      - The model solves the node equations
-     - Not built yet: the model (signoff/pending)
+     - tests/test_model.py solves a core by hand with unequal densities and checks the
+       model's solver against it. model_agreement compares the model with the extracted core
+       at every code and 5 C step at every corner
    * - 9
      - The loop, psrr and noise benches solve a DC point that may be the replica's zero-current
        state, where Q3 has no gain, the loop never crosses 0 dB and the figures look good

@@ -17,7 +17,8 @@ from doc import datasheet
 CASE = Path(__file__).resolve().parent / "cases" / "datasheet"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 NOISE_1K = {"tt": 160e-9, "ss_cold": 150e-9, "ff_hot": 210e-9}
-PLOTS = ["vref_temperature.png", "vref_supply.png", "rejection.png", "startup.png", "noise.png"]
+PLOTS = ["vref_temperature.png", "vref_supply.png", "rejection.png", "startup.png", "wake.png",
+         "noise.png"]
 
 
 def write_columns(path, names, columns):
@@ -60,6 +61,12 @@ def write_curves(spec):
                       ["time", "v(vref)", "v(sup)", "v(xdut.xstartup.en)", "i(vsup)"],
                       [time, 1.04 * (time > 12e-6), np.minimum(time / 1e-6, 1) * 2.7,
                        0 * time, -25e-6 + 0 * time])
+
+    time = np.linspace(0, 190e-6, 1901)
+    drive = 2.7 * ((time < 50e-6) | ((time >= 120e-6) & (time < 121e-6)))
+    write_columns(spec / "wake" / "ss_cold_cload_1e-10" / "wake.txt",
+                  ["time", "v(vref)", "v(drive)", "v(xdut.xstartup.en)"],
+                  [time, 1.04 * (drive == 0) * (time > 60e-6), drive, 0 * time])
 
 
 @pytest.fixture
