@@ -6,6 +6,7 @@ three-transistor bipolar cell (Q1, Q2, Q3 in npn13G2 with rppd resistors), so no
 enters VREF. A cascoded hv PMOS source, self-biased from a PTAT replica of the core, feeds VREF.
 A start-up cell kicks the replica out of its zero-current state, a 3-bit trim on R2 sets the
 temperature coefficient, and a leakage canceller returns Q2's collector-substrate current into B.
+With PWRDN high the macro is off, VREF is held at VSS and only leakage flows.
 The core is drawn (layout/epigap_core.py), and every bench simulates its extracted netlist. A
 Python model of the core (epigap/model.py), fitted at every corner to block simulations of the
 same run, predicts VREF(T) within 0.35 mV of the extracted core and picks the trim code. The
@@ -20,6 +21,7 @@ figure (voltage reference source with bipolar transistors).
 ## Block diagram
 
 ```
+   PWRDN ── power-down: epigap_mirror (PG to VDD, VREF to VSS) and epigap_startup (EN clamped)
      VDD ──┬───────────────────────────────┬─────────────────┬──────────────┬──────────────┐
            │                               │                 │              │              │
    ┌───────┴───────── epigap_bias ───────┐ │          epigap_startup   epigap_trim    epigap_leak
@@ -35,18 +37,27 @@ figure (voltage reference source with bipolar transistors).
 
 | Cell | Contents | Ports |
 |---|---|---|
-| epigap | top level | VDD VSS VREF TRIM0 TRIM1 TRIM2 |
-| epigap_bias | mirror and replica, PD tied to PG | VDD VSS VREF KICK SENSE |
+| epigap | top level | VDD VSS VREF TRIM0 TRIM1 TRIM2 PWRDN |
+| epigap_bias | mirror and replica, PD tied to PG | VDD VSS VREF KICK SENSE PWRDN |
 | epigap_core | Q1, Q2, Q3, R1, R2 with trim taps, R3, Cc | VREF VSS A B Q3B S0 S1 S2 |
 | epigap_replica | QA, QB, RB, collector cascodes, cascode-bias sink | VSS NA NB PC SENSE |
-| epigap_mirror | PMOS diode, 1:1 copy, 13:1 cascoded output, wide-swing bias, PG hold capacitor | VDD NA PD PG PC VREF |
-| epigap_startup | weak pull-up with its inner nodes held to VDD, two series sense devices, kick follower | VDD VSS KICK A SENSE |
+| epigap_mirror | PMOS diode, 1:1 copy, 13:1 cascoded output, wide-swing bias, PG hold capacitor, power-down inverter, PG switch and VREF pull-down | VDD VSS NA PD PG PC VREF PWRDN |
+| epigap_startup | weak pull-up with its inner nodes held to VDD, two series sense devices, kick follower, power-down clamp | VDD VSS KICK A SENSE PWRDN |
 | epigap_trim | three inverters, three switches | VDD VSS TRIM0 TRIM1 TRIM2 S0 S1 S2 B |
 | epigap_leak | 20 leakage dummies behind an hv NMOS cascode, hv PMOS 1:4 mirror into B | VDD VSS VREF B |
 | epigap_npn8, epigap_runit | matched units: eight npn13G2, one rppd of 1 um by 23 um | |
 
-TRIM2..0 are static inputs in the VDD domain, tied or driven. Code 4 (100) is the untrimmed
-default and the zero-TC code at tt. Each code step moves the TC by about 33 ppm/C.
+| Pin | Direction | Use |
+|---|---|---|
+| VDD, VSS | supply | 2.7 to 3.6 V |
+| VREF | output | near 1.04 V, 0 to 100 pF and no DC load |
+| TRIM2..0 | input | trim code, static CMOS levels in the VDD domain, tied or driven |
+| PWRDN | input | power-down when high, CMOS level in the VDD domain, tied or driven |
+
+Code 4 (100) is the untrimmed default and the zero-TC code at tt. Each code step moves the TC by
+about 33 ppm/C. With PWRDN high the mirror's gate line is held at VDD, the start-up kick is
+clamped off and VREF is pulled to VSS. When PWRDN falls, the start-up cell starts the macro as
+after a supply ramp (doc/notes/wake.md). PWRDN tied low gives the macro as it was without the pin.
 
 ## Results
 

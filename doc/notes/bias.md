@@ -29,7 +29,8 @@ At power-up the enable node EN follows VDD through a small MIM capacitor and a w
 (0.5/10 um) drives current from VDD into NA. That lifts MNA and QA, opens MNB, and QB pulls
 current through MD, so the mirror starts. Two 4/1 um NMOS in series, with their gates on the
 core's node A and on SENSE, pull EN low once both the core and the replica conduct, and the kick
-turns off. The kick never passes through the mirror, so it is not multiplied into VREF.
+turns off. The kick never passes through the mirror, so it is not multiplied into VREF. A sixth PMOS in series at EN and a clamp from EN to VSS, both gated by PWRDN,
+hold the kick off in power-down (doc/notes/wake.md).
 
 ## Ports that differ from the first plan
 
@@ -39,6 +40,8 @@ turns off. The kick never passes through the mirror, so it is not multiplied int
 | epigap_replica | no VDD port | nothing in the replica connects to VDD |
 | epigap_replica, epigap_mirror | PC port added | the wide-swing cascode bias needs a current sink, which is an npn copy in the replica |
 | epigap_mirror | no NB port | the diode device's drain PD is the replica's NB, joined in epigap_bias |
+| epigap_mirror | VSS and PWRDN ports added | the power-down inverter, the PG switch and the VREF pull-down (doc/notes/wake.md) |
+| epigap_startup | PWRDN port added | the EN clamp and the pull-up's series device |
 
 ## Operating point at tt
 
