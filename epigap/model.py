@@ -24,6 +24,14 @@ R3_UNITS = 12
 R2_FIXED_UNITS = 35
 # R2 trim segments in units, bit 0 to bit 2; a segment is shorted by its switch when the bit is 0
 R2_SEGMENT_UNITS = (1, 2, 4)
+RB_UNITS = 6
+
+# Resistors of the macro that make noise at VREF, by the kit's model
+RESISTOR_UNITS = {
+    "res_rppd": R1_UNITS + R3_UNITS + R2_FIXED_UNITS + sum(R2_SEGMENT_UNITS) + RB_UNITS,
+    "rmod_rhigh": 0,
+    "rmod_rsil": 0,
+}
 
 TEMPERATURES = np.arange(-40, 126, 5.0)
 CODES = range(8)

@@ -135,6 +135,7 @@ def test_unit_counts_equal_the_schematic():
     segments = tuple(units_in("epigap_core.spice", f"xr2t{units}", "epigap_runit")
                      for units in (1, 2, 4))
     assert segments == model.R2_SEGMENT_UNITS
+    assert model.RB_UNITS == units_in("epigap_replica.spice", "xrb", "epigap_runit")
 
 
 def test_trim_plan_steers_a_parabola_to_its_best_code():
