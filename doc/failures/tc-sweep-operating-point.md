@@ -1,0 +1,77 @@
+# A tc sweep that still missed its operating point under mismatch
+
+**Seen.** With the nodesets of doc/failures/tc-sweep-nodeset.md in place, mismatch draws outside
+the project's seeds still stopped the tc command:
+
+| Command | Sample | Where | What |
+|---|---|---|---|
+| `signoff sim signoff/epigap.toml tc --corner tt --samples 16 --seed 2` | 20014 | code 6, first point (25 C) of the 25 to 125 C and 25 to -40 C sweeps | gmin and source stepping failed, then the transient op stopped with "Timestep too small" in xqa.xq1 |
+| `signoff sim signoff/epigap.toml tc --corner ss_cold --samples 16 --seed 2` | 20009 | code 5, 25 to 125 C | gmin and source stepping failed, and the 10 us transient op ended with the kick still on, which the state check refused |
+
+The other 30 samples ran. In every log of both runs, Newton from the nodesets failed at the first
+point of each of the 24 sweeps, and dynamic gmin stepping took over.
+
+**Cause.** Newton from the nodesets cannot converge in this netlist, so the nodesets only steer gmin
+stepping, and where the stepping lands is close to chance. We ran the decks by hand with ngspice to
+show this:
+
+- At tt, code 4 and 27 C, with the DC solution itself given as nodeset on every node and gmin
+  stepping, source stepping and the transient op switched off, `op` stopped after its iteration
+  limit although no node moved between the last two iterations. With the 20 leakage dummies of
+  epigap_leak deleted (a diagnostic only) it converged at once.
+- A lone npn13G2 (selft=0) that is off fails the same way: collector, base and emitter joined on a
+  source at 0, 0.56 or 1 V, or the collector at 0.3 V with base and emitter at 0 V. A diode-connected
+  unit converges. Dynamic gmin stepping solves the off unit, while gshunt up to 1e-4 S and spice3
+  gmin stepping do not. Why ngspice's VBIC does this was not isolated.
+- Dynamic gmin stepping sets every node to 0 V and starts with 1e-3 S from every node to ground
+  (ngspice's source and its debug trace). The nodesets act only in its first steps, and its later
+  step sizes depend on iteration counts, so a small change of the start changes the path.
+
+One sweep of each failing sample, rerun alone with a single change of the nodesets:
+
+| Sample and sweep | Nodesets | Result |
+|---|---|---|
+| 20014, code 6, 25 to 125 C | the 20 nets of the bench, code-4 power-up (as before) | failed as in the run, after 5 minutes |
+| | the 20 nets, code-6 power-up | ran |
+| | every node, code-4 power-up | ran |
+| | every node, code-6 power-up | ran |
+| | every node above 1 mV, code-6 power-up, noopiter | failed |
+| | every node above 1 mV, code-4 power-up, noopiter | ran |
+| 20009, code 5, 25 to 125 C | the 20 nets, code-4 power-up (as before) | failed as in the run |
+| | the 20 nets, code-5 power-up | failed |
+| | every node, code-4 power-up | ran |
+| | every node, code-5 power-up | ran |
+| | the 20 nets and every npn13G2 substrate node (code 4) | ran |
+| | the 20 nets and every npn13G2 thermal node (code 4) | ran |
+| | the 20 nets and every rppd thermal node (code 4) | failed |
+
+No set of nodes explains both samples, and the history of the deck matters as well: with the fix
+below, the cold sweep of code 5 in sample 20009, run after the trim and hot sweeps of the same deck,
+ended with VREF at 1.29 V and the kick on.
+
+Sample 20009 shows a second problem at code 5. In the run and by hand, the 25 to 125 C sweep went on
+from its first point with VREF alternating between about 1.063 and 1.084 V from one point to the
+next, and the leakage mirror's Y node between 2.13 and 2.08 V, while EN stayed low. The state check
+passes such a sweep. The cause was not isolated.
+
+**Fix.** The tc command now powers up every code on its own (40 us from 0 V at 25 C, after which
+only the leakage canceller's X and Y still move, by tens of mV), writes every node with `wrnodev`,
+and runs the three sweeps of each code in a deck of its own with every node as nodeset. The list
+of nets is gone, so new nets get a nodeset without a change to the bench. The sweeps skip the
+plain Newton attempt (`.option noopiter`), which cannot converge here. With every node set, one
+code-4 trim sweep then took 9.4 s in place of 13.0 s and gave the same VREF.
+
+| Run | Before | After |
+|---|---|---|
+| `signoff sim signoff/epigap.toml tc --corner tt`, figures | code 4, box_tc 9.748, tc_code7 97.477 | the same, except tc_code7 97.478 |
+| the same, time | 99 s | 239 s |
+| sample 20014 at tt, by hand | failed | ran: code 4, box_tc 12.691, model_box_tc 13.488, hot_rise 0.0904 |
+| sample 20009 at ss_cold, by hand | failed | failed, code 5, 25 to -40 C, VREF 1.29 to 1.37 V with the kick on |
+
+Every nodeset slows the start of each sweep, because ngspice clears the matrix row of each set node
+in every load of the nodeset phase. In that code-4 trim sweep the matrix load time grew from 0.8 s
+with the 20 nets to 12.2 s with every node, so the 24 sweep starts take most of the added time.
+
+This is a first cut, and it is not robust at ss_cold. A netlist in which Newton converges from the
+nodesets, for example with leakage dummies that are not off npn13G2 units, would let each sweep
+start from its own power-up state instead of from gmin stepping.
