@@ -13,21 +13,19 @@ from epigap import measure, model, spice, state, units
 CODES = model.CODES
 
 
-def sweep_deck(paths, code, start):
-    deck = spice.deck_head(f"epigap tc code {code}",
-                           [paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], paths["cells"]])
-    # Newton from the nodesets never converges here, because the leakage dummies are npn13G2
-    # units that are off, and such a unit alone fails it too. Every sweep starts in gmin
-    # stepping anyway, so the plain attempt is skipped; each nodeset makes it slower.
-    deck += ".option noopiter\n"
-    deck += f".param code={code} cload=0\n"
+def sweep_deck(paths, start):
+    deck = spice.deck_head("epigap tc", [paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"],
+                                         paths["cells"]])
+    deck += ".param code=4 cload=0\n"
     deck += spice.TESTBENCH.format(supply="dc {vdd}", macro=paths["macro"])
     deck += spice.nodeset(start)
     deck += ".control\nsave v(vref) v(xdut.xstartup.en) i(vsup)\n"
     deck += "set wr_singlescale\nset wr_vecnames\n"
-    for part, sweep in [("trim", "27 100 73"), ("hot", "25 125 5"), ("cold", "25 -40 -5")]:
-        deck += f"dc temp {sweep}\n"
-        deck += f"wrdata {part}_{code}.txt v(vref) v(xdut.xstartup.en) i(vsup)\n"
+    for code in CODES:
+        deck += f"alterparam code={code}\nreset\n"
+        for part, sweep in [("trim", "27 100 73"), ("hot", "25 125 5"), ("cold", "25 -40 -5")]:
+            deck += f"dc temp {sweep}\n"
+            deck += f"wrdata {part}_{code}.txt v(vref) v(xdut.xstartup.en) i(vsup)\n"
     deck += ".endc\n.end\n"
     return deck
 
@@ -38,12 +36,8 @@ def main():
     paths["macro"] = Path.cwd() / "benches" / "macro.inc"
     folder = paths["SIGNOFF_DIR"]
     spice.write_spiceinit(folder)
-
-    # Gmin stepping lands in the running state or not depending on where it starts, so each
-    # code starts from every node of a power-up of its own (doc/failures/tc-sweep-operating-point.md)
-    starts = spice.powerup_nodes(paths, folder, CODES, temp=25)
-    for code in CODES:
-        spice.run(sweep_deck(paths, code, starts[code]), f"sweeps_{code}", folder)
+    start = spice.powerup_state(paths, folder, code=4, temp=25)
+    spice.run(sweep_deck(paths, start), "sweeps", folder)
 
     slopes, tcs, curves, chords = {}, {}, {}, {}
     for code in CODES:

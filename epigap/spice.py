@@ -15,7 +15,7 @@ rsup sup vdd 10
 # Nets that fix the macro's state, for nodesets taken from a power-up transient. The inner
 # nodes of the start-up pull-up and of the leakage mirror carry only nA, so a DC solve that
 # starts them from 0 V can fail under mismatch; they are set as well
-# (doc/failures/tc-sweep-nodeset.md). The tc bench sets every node instead (powerup_nodes).
+# (doc/failures/tc-sweep-nodeset.md).
 STATE_NETS = [
     "vref", "xdut.a", "xdut.b", "xdut.kick", "xdut.sense", "xdut.xbias.pg",
     "xdut.xbias.pc", "xdut.xstartup.en", "xdut.xbias.xreplica.xa",
@@ -104,44 +104,6 @@ def powerup_state(paths, folder, code, temp=None, name="powerup"):
     output = run(deck, name, folder)
     values = read_values(output, [f"state{index}" for index in range(len(STATE_NETS))])
     return {net: values[f"state{index}"] for index, net in enumerate(STATE_NETS)}
-
-
-def powerup_nodes(paths, folder, codes, temp, name="powerup_nodes", settle="40u"):
-    """Every node voltage after a power-up from 0 V at each code, for nodesets of a DC run.
-
-    Only the leakage canceller's two nodes are still moving by 40 us, and by tens of mV.
-    """
-    deck = deck_head("epigap power-up of every code",
-                     [paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], paths["cells"]])
-    deck += f".temp {temp}\n.param code={codes[0]} cload=0\n"
-    deck += TESTBENCH.format(supply="pwl(0 0 10u {vdd})", macro=paths["macro"])
-    deck += ".control\nsave v(vref)\n"
-    for code in codes:
-        deck += f"alterparam code={code}\nreset\ntran 20n {settle} 0 100n\n"
-        deck += f"wrnodev {name}_{code}.txt\n"
-    deck += ".endc\n.end\n"
-    run(deck, name, folder)
-    return {code: read_nodes(Path(folder) / f"{name}_{code}.txt") for code in codes}
-
-
-def read_nodes(path):
-    """Node voltages of a wrnodev file, which writes one '.ic v(node) = value' line a node."""
-    if not Path(path).is_file():
-        raise SimulationError(f"{path}: missing, so ngspice wrote no node voltages")
-    nodes = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("*"):
-            continue
-        match = re.fullmatch(r"\.ic v\(([^()\s]+)\) = ([-+0-9.eE]+)", line.strip())
-        if not match:
-            raise SimulationError(f"{path}:{number}: not a node voltage: {line!r}")
-        try:
-            nodes[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise SimulationError(f"{path}:{number}: bad number {match.group(2)!r}") from None
-    if not nodes:
-        raise SimulationError(f"{path}: no node voltages")
-    return nodes
 
 
 def nodeset(state):
