@@ -45,33 +45,38 @@ One sweep of each failing sample, rerun alone with a single change of the nodese
 | | the 20 nets and every npn13G2 thermal node (code 4) | ran |
 | | the 20 nets and every rppd thermal node (code 4) | failed |
 
-No set of nodes explains both samples, and the history of the deck matters as well: with the fix
-below, the cold sweep of code 5 in sample 20009, run after the trim and hot sweeps of the same deck,
+No set of nodes explains both samples, and the history of the deck matters as well: with the change
+tried below, the cold sweep of code 5 in sample 20009, run after the trim and hot sweeps of the same deck,
 ended with VREF at 1.29 V and the kick on.
 
 Sample 20009 shows a second problem at code 5. In the run and by hand, the 25 to 125 C sweep went on
-from its first point with VREF alternating between about 1.063 and 1.084 V from one point to the
-next, and the leakage mirror's Y node between 2.13 and 2.08 V, while EN stayed low. The state check
+from its first point with VREF alternating between about 1.06 and 1.08 V from one point to the
+next, and (by hand) the leakage mirror's Y node between 2.13 and 2.08 V, while EN stayed low. The state check
 passes such a sweep. The cause was not isolated.
 
-**Fix.** The tc command now powers up every code on its own (40 us from 0 V at 25 C, after which
-only the leakage canceller's X and Y still move, by tens of mV), writes every node with `wrnodev`,
-and runs the three sweeps of each code in a deck of its own with every node as nodeset. The list
-of nets is gone, so new nets get a nodeset without a change to the bench. The sweeps skip the
-plain Newton attempt (`.option noopiter`), which cannot converge here. With every node set, one
-code-4 trim sweep then took 9.4 s in place of 13.0 s and gave the same VREF.
+**Tried.** We had the tc command power up every code on its own (40 us from 0 V at 25 C, after
+which only the leakage canceller's X and Y still move, by tens of mV), write every node with
+`wrnodev`, and run the three sweeps of each code in a deck of its own with every node as nodeset.
+The sweeps skipped the plain Newton attempt (`.option noopiter`), which cannot converge here. With
+every node set, one code-4 trim sweep then took 9.4 s in place of 13.0 s and gave the same VREF.
 
-| Run | Before | After |
+| Run | 20 nets, code-4 power-up | Every node, power-up of each code |
 |---|---|---|
 | `signoff sim signoff/epigap.toml tc --corner tt`, figures | code 4, box_tc 9.748, tc_code7 97.477 | the same, except tc_code7 97.478 |
 | the same, time | 99 s | 239 s |
-| sample 20014 at tt, by hand | failed | ran: code 4, box_tc 12.691, model_box_tc 13.488, hot_rise 0.0904 |
+| `signoff sim signoff/epigap.toml tc --corner tt --samples 16 --seed 2` | 15 of 16 ran, 20014 failed | 15 of 16 ran, 20006 failed |
+| sample 20014 at tt | failed | ran: code 4, box_tc 12.691, model_box_tc 13.488, hot_rise 0.0904 |
+| sample 20006 at tt | ran: code 4, box_tc 9.181 | failed, code 0, 25 to 125 C, VREF 0.948 to 1.026 V |
 | sample 20009 at ss_cold, by hand | failed | failed, code 5, 25 to -40 C, VREF 1.29 to 1.37 V with the kick on |
 
-Every nodeset slows the start of each sweep, because ngspice clears the matrix row of each set node
-in every load of the nodeset phase. In that code-4 trim sweep the matrix load time grew from 0.8 s
-with the 20 nets to 12.2 s with every node, so the 24 sweep starts take most of the added time.
+In sample 20006, gmin and source stepping failed at the first point of code 0, the transient op
+gave the start, and the sweep went on alternating as in sample 20009. Every nodeset also slows the
+start of each sweep, because ngspice clears the matrix row of each set node in every load of the
+nodeset phase. In the code-4 trim sweep the matrix load time grew from 0.8 s with the 20 nets to
+12.2 s with every node.
 
-This is a first cut, and it is not robust at ss_cold. A netlist in which Newton converges from the
-nodesets, for example with leakage dummies that are not off npn13G2 units, would let each sweep
-start from its own power-up state instead of from gmin stepping.
+**Fix.** None is in place. The change above moved the failure from one sample to another and more
+than doubled the run time, so the bench keeps the 20 nets. A netlist in which Newton converges from
+the nodesets, for example with leakage dummies that are not off npn13G2 units, would let each sweep
+start from a power-up state of its own code instead of from gmin stepping. The alternating sweeps
+need a cause of their own, and the state check does not see them.
