@@ -11,23 +11,83 @@ import numpy as np
 from epigap import measure, model, spice, state, units
 
 CODES = model.CODES
+PARTS = [("trim", "27 100 73"), ("hot", "25 125 5"), ("cold", "25 -40 -5")]
+
+# A curve that is one running state is smooth on the 5 C grid, and its three sweeps agree where
+# they meet. The bow and the hot-end rise give second differences of tens of uV.
+SMOOTH = 2e-3
+AGREE = 0.2e-3
 
 
-def sweep_deck(paths, start):
+class SweepError(RuntimeError):
+    """A code's sweeps that are not one running state."""
+
+
+def sweep_deck(paths, start, codes, every_node=False):
     deck = spice.deck_head("epigap tc", [paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"],
                                          paths["cells"]])
-    deck += ".param code=4 cload=0\n"
+    if every_node:
+        # Newton never converges from a nodeset here (doc/failures/tc-sweep-operating-point.md),
+        # and with every node set each failed attempt costs seconds of matrix loads
+        deck += ".option noopiter\n"
+    deck += f".param code={codes[0]} cload=0\n"
     deck += spice.TESTBENCH.format(supply="dc {vdd}", macro=paths["macro"])
     deck += spice.nodeset(start)
     deck += ".control\nsave v(vref) v(xdut.xstartup.en) i(vsup)\n"
     deck += "set wr_singlescale\nset wr_vecnames\n"
-    for code in CODES:
+    for code in codes:
         deck += f"alterparam code={code}\nreset\n"
-        for part, sweep in [("trim", "27 100 73"), ("hot", "25 125 5"), ("cold", "25 -40 -5")]:
+        for part, sweep in PARTS:
             deck += f"dc temp {sweep}\n"
             deck += f"wrdata {part}_{code}.txt v(vref) v(xdut.xstartup.en) i(vsup)\n"
     deck += ".endc\n.end\n"
     return deck
+
+
+def read_code(folder, code):
+    """Chord at 27 and 100 C and VREF(T) of one code, refused unless one smooth running state."""
+    data = {part: measure.read_wrdata(folder / f"{part}_{code}.txt") for part, _ in PARTS}
+    for part, sweep in data.items():
+        found = state.problems(sweep["v(vref)"], sweep["v(xdut.xstartup.en)"], -sweep["i(vsup)"])
+        if found:
+            raise SweepError(f"code {code}, {part} sweep: " + ", ".join(found))
+    trim, hot, cold = data["trim"], data["hot"], data["cold"]
+    if not np.allclose(trim["temp-sweep"], [27, 100]):
+        raise spice.SimulationError(f"trim sweep has temperatures {trim['temp-sweep']}")
+    temperature = np.concatenate([cold["temp-sweep"][::-1], hot["temp-sweep"][1:]])
+    vref = np.concatenate([cold["v(vref)"][::-1], hot["v(vref)"][1:]])
+    expected = np.arange(-40, 126, 5)
+    if temperature.size != expected.size or not np.allclose(temperature, expected):
+        raise spice.SimulationError(f"code {code}: sweep is not -40 to 125 C in 5 C steps")
+
+    bend = np.max(np.abs(np.diff(vref, 2)))
+    if bend > SMOOTH:
+        raise SweepError(f"code {code}: VREF jumps by {bend * 1e3:.2f} mV between 5 C steps")
+    meeting = [abs(hot["v(vref)"][0] - cold["v(vref)"][0]),
+               abs(trim["v(vref)"][0] - np.interp(27, temperature, vref)),
+               abs(trim["v(vref)"][1] - np.interp(100, temperature, vref))]
+    if max(meeting) > AGREE:
+        raise SweepError(f"code {code}: sweeps differ by {max(meeting) * 1e3:.2f} mV where they meet")
+    return trim["v(vref)"], temperature, vref
+
+
+def sweep_alone(paths, folder, code, starts):
+    """One code in decks of its own, from each start in turn until one gives a running state."""
+    refused = []
+    for index, (description, start, every_node) in enumerate(starts):
+        for part, _ in PARTS:
+            (folder / f"{part}_{code}.txt").unlink(missing_ok=True)
+        try:
+            spice.run(sweep_deck(paths, start(code), [code], every_node),
+                      f"sweeps_{code}_{index}", folder)
+            result = read_code(folder, code)
+        except (spice.SimulationError, measure.MeasureError, SweepError) as error:
+            refused.append(f"{description}: {error}")
+            print(f"# code {code} swept alone, {refused[-1]}")
+            continue
+        print(f"# code {code} swept alone, {description}")
+        return result
+    raise spice.SimulationError(f"code {code}: no start gave a running state; " + "; ".join(refused))
 
 
 def main():
@@ -37,27 +97,40 @@ def main():
     folder = paths["SIGNOFF_DIR"]
     spice.write_spiceinit(folder)
     start = spice.powerup_state(paths, folder, code=4, temp=25)
-    spice.run(sweep_deck(paths, start), "sweeps", folder)
+
+    # Every code from the code-4 power-up in one deck, which almost always works
+    results = {}
+    try:
+        spice.run(sweep_deck(paths, start, CODES), "sweeps", folder)
+        for code in CODES:
+            try:
+                results[code] = read_code(folder, code)
+            except SweepError as error:
+                print(f"# {error}")
+    except spice.SimulationError as error:
+        print(f"# sweeps of every code in one deck: {error}")
+
+    # Gmin stepping lands in the running state or not depending on its start, so a code that
+    # missed it starts again from other power-ups (doc/failures/tc-sweep-operating-point.md)
+    nodes = {}
+    def every_node(code):
+        if code not in nodes:
+            nodes[code] = spice.powerup_nodes(paths, folder, code, 25, name=f"nodes_{code}")
+        return nodes[code]
+    starts = [
+        ("20 nets from its own power-up",
+         lambda code: spice.powerup_state(paths, folder, code, temp=25, name=f"powerup_{code}"), False),
+        ("every node from the code-4 power-up", lambda code: every_node(4), True),
+        ("every node from its own power-up", every_node, True),
+    ]
+    missed = [code for code in CODES if code not in results]
+    for code in missed:
+        results[code] = sweep_alone(paths, folder, code, starts)
 
     slopes, tcs, curves, chords = {}, {}, {}, {}
     for code in CODES:
-        trim = measure.read_wrdata(folder / f"trim_{code}.txt")
-        hot = measure.read_wrdata(folder / f"hot_{code}.txt")
-        cold = measure.read_wrdata(folder / f"cold_{code}.txt")
-        # Every temperature must be the running state, not the replica's zero-current one
-        for part, data in [("27/100 C", trim), ("25 to 125 C", hot), ("25 to -40 C", cold)]:
-            state.check(data["v(vref)"], data["v(xdut.xstartup.en)"], -data["i(vsup)"],
-                        f"code {code}, {part}")
-        sweep = trim["temp-sweep"]
-        if not np.allclose(sweep, [27, 100]):
-            raise spice.SimulationError(f"trim sweep has temperatures {sweep}")
-        chords[code] = trim["v(vref)"]
-        slopes[code] = (trim["v(vref)"][1] - trim["v(vref)"][0]) / 73
-        temperature = np.concatenate([cold["temp-sweep"][::-1], hot["temp-sweep"][1:]])
-        vref = np.concatenate([cold["v(vref)"][::-1], hot["v(vref)"][1:]])
-        expected = np.arange(-40, 126, 5)
-        if temperature.size != expected.size or not np.allclose(temperature, expected):
-            raise spice.SimulationError(f"code {code}: sweep is not -40 to 125 C in 5 C steps")
+        chords[code], temperature, vref = results[code]
+        slopes[code] = (chords[code][1] - chords[code][0]) / 73
         tcs[code] = measure.box_tc(temperature, vref)
         curves[code] = (temperature, vref)
 
@@ -79,6 +152,7 @@ def main():
     print(f"model_box_tc = {model.predicted_box_tc(predicted, code, vref_27, vref_100):.3f}")
     print(f"box_tc = {tcs[code]:.3f}")
     print(f"best_code = {min(tcs, key=tcs.get)}")
+    print(f"codes_swept_alone = {len(missed)}")
 
     temperature, vref = curves[code]
     rise = vref[np.isclose(temperature, 125)][0] - vref[np.isclose(temperature, 100)][0]

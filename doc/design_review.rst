@@ -282,3 +282,48 @@ trim search over the 16 mismatch seeds of case 14.
      - low
      - The residual decides, at 1e-9 in V and uA (doc/failures/model-solver-stop.md)
      - model at ff_hot
+
+Review of the modes and the whole macro
+---------------------------------------
+
+The three additions beyond the specification (power-down with a defined wake-up, curvature
+correction with a fine trim, the whole macro drawn) were reviewed before they were built, by a
+reviewer who had no part in them. The reviewer worked the curvature budget from the measured tc
+curves and ran the power-down sequence at ss_cold with 100 pF on the circuit of the time, with the
+power-down devices added by hand. The tc case below was found in runs outside the project's seeds
+at the same review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The trimmed slope sits on the 3-bit code grid (34 uV/K a code), so with the bow the best
+       worst corner is 6.3 to 8.4 ppm/C and a 5 ppm/C target cannot be met at every corner
+     - medium
+     - Two fine trim bits, FINE1 and FINE0, on half-unit and quarter-unit segments of R2, the
+       3-bit ladder unchanged, and a project row of 8 ppm/C at every corner
+     - Not built yet. Covered when the curvature correction and the fine trim land (tc at every
+       corner with the search's codes, and a 16-seed tc run at tt outside CI)
+   * - 26
+     - A full T^2 correction sized on the cold side adds about 0.86 mV from 100 to 125 C and
+       breaks hot_end_rise
+     - medium
+     - The rhigh fraction of R3 is sized against the box TC and hot_end_rise together, with the
+       same split in RB, and a T ln T current into E2 as the alternative
+     - Not built yet. Covered when the curvature correction lands (hot_end_rise, box_tc and
+       model_agreement at every corner)
+   * - 27
+     - The noise bench counted only rppd and stopped below 64 of them, so an rhigh in R3 would
+       stop it and rhigh's own noise would never be checked
+     - medium
+     - The noise bench counts every kit resistor (rppd, rhigh, rsil) by its model in the expanded
+       netlist, requires exactly the counts that the model's unit constants give
+       (tests/test_model.py ties them to the schematic), and fails if any of them is missing from
+       the noise list or silent
+     - noise at every corner on the extracted core (64 rppd, 2 dummies, no rhigh today)

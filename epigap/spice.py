@@ -106,5 +106,36 @@ def powerup_state(paths, folder, code, temp=None, name="powerup"):
     return {net: values[f"state{index}"] for index, net in enumerate(STATE_NETS)}
 
 
+def powerup_nodes(paths, folder, code, temp, name="powerup_nodes"):
+    """Every node voltage, internal ones too, after a power-up from 0 V, for nodesets."""
+    deck = deck_head("epigap power-up, every node",
+                     [paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], paths["cells"]])
+    deck += f".temp {temp}\n.param code={code} cload=0\n"
+    deck += TESTBENCH.format(supply="pwl(0 0 10u {vdd})", macro=paths["macro"])
+    deck += f".control\nsave v(vref)\ntran 20n 150u 0 100n\nwrnodev {name}.txt\n.endc\n.end\n"
+    run(deck, name, folder)
+    return read_nodes(Path(folder) / f"{name}.txt")
+
+
+def read_nodes(path):
+    """Node voltages of a wrnodev file, which writes one '.ic v(node) = value' line a node."""
+    if not Path(path).is_file():
+        raise SimulationError(f"{path}: missing, so ngspice wrote no node voltages")
+    nodes = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic v\(([^()\s]+)\) = ([-+0-9.eE]+)", line.strip())
+        if not match:
+            raise SimulationError(f"{path}:{number}: not a node voltage: {line!r}")
+        try:
+            nodes[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: bad number {match.group(2)!r}") from None
+    if not nodes:
+        raise SimulationError(f"{path}: no node voltages")
+    return nodes
+
+
 def nodeset(state):
     return ".nodeset " + " ".join(f"v({net})={value:.6g}" for net, value in state.items()) + "\n"

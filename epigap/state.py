@@ -11,19 +11,25 @@ from epigap import spice
 VREF_WINDOW = (0.95, 1.25)
 
 
-def check(vref, enable, supply_current, where):
-    """Refuse a solution in the replica's zero-current state or with the kick still on."""
+def problems(vref, enable, supply_current):
+    """What keeps a solution from being the running state, as a list of phrases."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = np.atleast_1d(vref)
-    problems = []
+    found = []
     if np.any(vref < VREF_WINDOW[0]) or np.any(vref > VREF_WINDOW[1]):
-        problems.append(f"VREF {vref.min():.4f} to {vref.max():.4f} V outside {VREF_WINDOW}")
+        found.append(f"VREF {vref.min():.4f} to {vref.max():.4f} V outside {VREF_WINDOW}")
     if np.any(np.atleast_1d(enable) > 0.3 * vdd):
-        problems.append("start-up kick still enabled")
+        found.append("start-up kick still enabled")
     if np.any(np.atleast_1d(supply_current) < 5e-6):
-        problems.append("supply current under 5 uA")
-    if problems:
-        raise SystemExit(f"{where}: not in the operating state: " + ", ".join(problems))
+        found.append("supply current under 5 uA")
+    return found
+
+
+def check(vref, enable, supply_current, where):
+    """Refuse a solution in the replica's zero-current state or with the kick still on."""
+    found = problems(vref, enable, supply_current)
+    if found:
+        raise SystemExit(f"{where}: not in the operating state: " + ", ".join(found))
 
 
 def operating_point(where="operating point"):

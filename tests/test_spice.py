@@ -32,3 +32,42 @@ def test_environment_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice.SimulationError, match="SIGNOFF_HEADER"):
         spice.environment()
+
+
+WRNODEV = """\
+* Intermediate Transient Solution
+* Circuit: * epigap power-up of every code
+* Recorded at simulation time: 4e-05
+.ic v(vref) = 1.04303
+.ic v(xdut.xbias.xreplica.xqa.xq1.s1) = -8.1517e-10
+.ic v(xdut.xstartup.en) = 0.0112652
+"""
+
+
+def test_read_nodes_takes_every_node(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text(WRNODEV)
+    assert spice.read_nodes(path) == {"vref": 1.04303, "xdut.xbias.xreplica.xqa.xq1.s1": -8.1517e-10,
+                                      "xdut.xstartup.en": 0.0112652}
+
+
+@pytest.mark.parametrize("garbled", [
+    ".ic v(vref) = 1.04303 junk\n",
+    ".ic v(vref) = 1.0.4\n",
+    ".ic v(vref = 1.04303\n",
+    "Warning: Command wrnodev is ignored!\n",
+])
+def test_read_nodes_refuses_a_garbled_line(tmp_path, garbled):
+    path = tmp_path / "nodes.txt"
+    path.write_text(WRNODEV + garbled)
+    with pytest.raises(spice.SimulationError, match="nodes.txt:7"):
+        spice.read_nodes(path)
+
+
+def test_read_nodes_refuses_an_empty_or_missing_file(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text("* Intermediate Transient Solution\n")
+    with pytest.raises(spice.SimulationError, match="no node voltages"):
+        spice.read_nodes(path)
+    with pytest.raises(spice.SimulationError, match="missing"):
+        spice.read_nodes(tmp_path / "absent.txt")
