@@ -75,8 +75,35 @@ start of each sweep, because ngspice clears the matrix row of each set node in e
 nodeset phase. In the code-4 trim sweep the matrix load time grew from 0.8 s with the 20 nets to
 12.2 s with every node.
 
-**Fix.** None is in place. The change above moved the failure from one sample to another and more
-than doubled the run time, so the bench keeps the 20 nets. A netlist in which Newton converges from
-the nodesets, for example with leakage dummies that are not off npn13G2 units, would let each sweep
-start from a power-up state of its own code instead of from gmin stepping. The alternating sweeps
-need a cause of their own, and the state check does not see them.
+**Fix.** The bench no longer trusts a single start. The first attempt is unchanged: every code in
+one deck from the 20 nets of the code-4 power-up, which is what ran on the project's seeds. A code
+is then accepted only if each of its three sweeps is the running state at every point, VREF bends
+by at most 2 mV between neighbouring 5 C steps (the bow and the hot-end rise give tens of uV), and
+the sweeps agree within 0.2 mV where they meet (25 C for the hot and cold sweeps, 27 and 100 C for
+the trim sweep against the curve). A code that misses any of this, or every code after an error in
+that deck, is swept again in a deck of its own, from each of three starts in turn until one is
+accepted: the 20 nets from a power-up at that code, every node (written by ngspice's `wrnodev`)
+from the code-4 power-up, and every node from a power-up at that code. The bench fails only when
+all three are refused, and it prints how many codes it swept alone (codes_swept_alone). The same
+draw is kept throughout, only the numerical start changes.
+
+The failing draws were rerun by hand with the bench's new command in copies of their run folders
+(their own header and netlist, so the same circuit and draw as when they failed):
+
+| Sample | Before | With the fix |
+|---|---|---|
+| 20014, tt | failed at code 6 | the first deck failed, every code swept alone from its own power-up, code 4, box TC 12.691 ppm/C, hot rise +0.09 mV |
+| 20009, ss_cold | failed at code 5 | code 5 refused (kick on in its hot sweep) and swept alone, first start refused, every node from the code-4 power-up accepted, code 3, box TC 11.632 ppm/C |
+| 20006, tt | ran | ran without a second start, code 4, box TC 9.181 ppm/C as before |
+
+On the project's own seeds at the three corners (`signoff sim signoff/epigap.toml tc --corner
+tt,ss_cold,ff_hot`) no code needed a second start and the figures did not change. A draw that
+needs the fallback takes a few minutes longer (20014 took about 8 minutes in place of 2).
+
+A lone npn13G2 shows the same trouble. With every terminal at 0 V and gmin and source stepping
+off, its operating point came from the transient op, with 0.42 mA through a device that has no
+bias (selft=0), or failed with "Timestep too small" (selft=1). With the default stepping it gave
+0 A. The leakage dummies of epigap_leak are such devices. Since Newton converged at once with them
+deleted, a canceller without off npn13G2 units may let every sweep start from its own power-up.
+That changes a matched cell and its model, and it was not tried. The model bench's macro sweep (epigap/units.py) still starts every code from one
+deck and was not given the fallback, because it runs on the project's seeds only.
