@@ -12,6 +12,7 @@ from epigap import measure, model, spice, state, units
 
 CODES = model.CODES
 PARTS = [("trim", "27 100 73"), ("hot", "25 125 5"), ("cold", "25 -40 -5")]
+REVERSED = [("trim", "100 27 -73"), ("hot", "125 25 -5"), ("cold", "-40 25 5")]
 
 # A curve that is one running state is smooth on the 5 C grid, and its three sweeps agree where
 # they meet. The bow and the hot-end rise give second differences of tens of uV.
@@ -23,7 +24,7 @@ class SweepError(RuntimeError):
     """A code's sweeps that are not one running state."""
 
 
-def sweep_deck(paths, start, codes, every_node=False):
+def sweep_deck(paths, start, codes, every_node=False, parts=PARTS):
     deck = spice.deck_head("epigap tc", [paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"],
                                          paths["cells"]])
     if every_node:
@@ -37,7 +38,7 @@ def sweep_deck(paths, start, codes, every_node=False):
     deck += "set wr_singlescale\nset wr_vecnames\n"
     for code in codes:
         deck += f"alterparam code={code}\nreset\n"
-        for part, sweep in PARTS:
+        for part, sweep in parts:
             deck += f"dc temp {sweep}\n"
             deck += f"wrdata {part}_{code}.txt v(vref) v(xdut.xstartup.en) i(vsup)\n"
     deck += ".endc\n.end\n"
@@ -46,16 +47,19 @@ def sweep_deck(paths, start, codes, every_node=False):
 
 def read_code(folder, code):
     """Chord at 27 and 100 C and VREF(T) of one code, refused unless one smooth running state."""
-    data = {part: measure.read_wrdata(folder / f"{part}_{code}.txt") for part, _ in PARTS}
-    for part, sweep in data.items():
+    data = {}
+    for part, _ in PARTS:
+        sweep = measure.read_wrdata(folder / f"{part}_{code}.txt")
         found = state.problems(sweep["v(vref)"], sweep["v(xdut.xstartup.en)"], -sweep["i(vsup)"])
         if found:
             raise SweepError(f"code {code}, {part} sweep: " + ", ".join(found))
-    trim, hot, cold = data["trim"], data["hot"], data["cold"]
-    if not np.allclose(trim["temp-sweep"], [27, 100]):
-        raise spice.SimulationError(f"trim sweep has temperatures {trim['temp-sweep']}")
-    temperature = np.concatenate([cold["temp-sweep"][::-1], hot["temp-sweep"][1:]])
-    vref = np.concatenate([cold["v(vref)"][::-1], hot["v(vref)"][1:]])
+        order = np.argsort(sweep["temp-sweep"])
+        data[part] = (sweep["temp-sweep"][order], sweep["v(vref)"][order])
+    (trim_t, trim), (hot_t, hot), (cold_t, cold) = data["trim"], data["hot"], data["cold"]
+    if not np.allclose(trim_t, [27, 100]):
+        raise spice.SimulationError(f"trim sweep has temperatures {trim_t}")
+    temperature = np.concatenate([cold_t, hot_t[1:]])
+    vref = np.concatenate([cold, hot[1:]])
     expected = np.arange(-40, 126, 5)
     if temperature.size != expected.size or not np.allclose(temperature, expected):
         raise spice.SimulationError(f"code {code}: sweep is not -40 to 125 C in 5 C steps")
@@ -63,22 +67,21 @@ def read_code(folder, code):
     bend = np.max(np.abs(np.diff(vref, 2)))
     if bend > SMOOTH:
         raise SweepError(f"code {code}: VREF jumps by {bend * 1e3:.2f} mV between 5 C steps")
-    meeting = [abs(hot["v(vref)"][0] - cold["v(vref)"][0]),
-               abs(trim["v(vref)"][0] - np.interp(27, temperature, vref)),
-               abs(trim["v(vref)"][1] - np.interp(100, temperature, vref))]
+    meeting = [abs(hot[0] - cold[-1]), abs(trim[0] - np.interp(27, temperature, vref)),
+               abs(trim[1] - np.interp(100, temperature, vref))]
     if max(meeting) > AGREE:
         raise SweepError(f"code {code}: sweeps differ by {max(meeting) * 1e3:.2f} mV where they meet")
-    return trim["v(vref)"], temperature, vref
+    return trim, temperature, vref
 
 
 def sweep_alone(paths, folder, code, starts):
     """One code in decks of its own, from each start in turn until one gives a running state."""
     refused = []
-    for index, (description, start, every_node) in enumerate(starts):
+    for index, (description, start, every_node, parts) in enumerate(starts):
         for part, _ in PARTS:
             (folder / f"{part}_{code}.txt").unlink(missing_ok=True)
         try:
-            spice.run(sweep_deck(paths, start(code), [code], every_node),
+            spice.run(sweep_deck(paths, start(code), [code], every_node, parts),
                       f"sweeps_{code}_{index}", folder)
             result = read_code(folder, code)
         except (spice.SimulationError, measure.MeasureError, SweepError) as error:
@@ -117,11 +120,13 @@ def main():
         if code not in nodes:
             nodes[code] = spice.powerup_nodes(paths, folder, code, 25, name=f"nodes_{code}")
         return nodes[code]
+    own = lambda code: spice.powerup_state(paths, folder, code, temp=25, name=f"powerup_{code}")
     starts = [
-        ("20 nets from its own power-up",
-         lambda code: spice.powerup_state(paths, folder, code, temp=25, name=f"powerup_{code}"), False),
-        ("every node from the code-4 power-up", lambda code: every_node(4), True),
-        ("every node from its own power-up", every_node, True),
+        ("state nets from its own power-up", own, False, PARTS),
+        ("state nets from its own power-up, sweeps from the far ends", own, False, REVERSED),
+        ("every node from the code-4 power-up", lambda code: every_node(4), True, PARTS),
+        ("every node from its own power-up", every_node, True, PARTS),
+        ("every node from its own power-up, sweeps from the far ends", every_node, True, REVERSED),
     ]
     missed = [code for code in CODES if code not in results]
     for code in missed:

@@ -327,3 +327,22 @@ at the same review.
        (tests/test_model.py ties them to the schematic), and fails if any of them is missing from
        the noise list or silent
      - noise at every corner on the extracted core (64 rppd, 2 dummies, no rhigh today)
+   * - 28
+     - The tc bench's operating point failed on 2 of 48 mismatch draws outside the project's seeds
+       ("Timestep too small" in QA at the first point of a sweep, or a transient operating point
+       with the kick on), so a user who runs the trimmed TC over mismatch meets a crash
+     - medium
+     - Newton never converges from the nodesets here, because the off leakage dummies stop it,
+       so gmin stepping decides where a sweep starts. A code is accepted only as one smooth running
+       state whose sweeps agree where they meet, and is otherwise swept alone from three other
+       power-up starts (doc/failures/tc-sweep-operating-point.md)
+     - The two failing draws rerun by hand with the new command. ``signoff sim
+       signoff/epigap.toml tc --corner tt,ss_cold,ff_hot --samples 32`` outside CI
+       (doc/notes/trim.md)
+
+The reviewer also ran the power-down sequence and found it sound: with PWRDN tied to the supply
+during a 1 us ramp nothing started, the supply current fell to tens of pA, and the wake at ss_cold
+with 100 pF took 18.3 to 23.3 us against 30 us. The wake bench now runs that sequence at every
+corner with 0 and 100 pF, with the 1 us pulse and the power-down current at tt that the reviewer
+did not run, and holds each figure to a project row (doc/notes/wake.md). The LEF, the assembly's
+DRC and CI time with the new configurations are for the drawn macro.

@@ -20,6 +20,7 @@ STATE_NETS = [
     "vref", "xdut.a", "xdut.b", "xdut.kick", "xdut.sense", "xdut.xbias.pg",
     "xdut.xbias.pc", "xdut.xstartup.en", "xdut.xbias.xreplica.xa",
     "xdut.xstartup.u1", "xdut.xstartup.u2", "xdut.xstartup.u3", "xdut.xstartup.u4",
+    "xdut.xstartup.u5", "xdut.xbias.xmirror.run",
     "xdut.xstartup.sm", "xdut.xbias.xmirror.voc", "xdut.xbias.xmirror.nac",
     "xdut.xbias.xreplica.xc", "xdut.xbias.xreplica.eb", "xdut.xleak.x", "xdut.xleak.y",
 ]

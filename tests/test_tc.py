@@ -77,6 +77,17 @@ def test_kick_on_in_one_sweep_is_refused(tmp_path):
         tc.read_code(tmp_path, 0)
 
 
+def test_sweeps_from_the_far_ends_read_the_same(tmp_path):
+    write_code(tmp_path, 7)
+    for part in ["trim", "hot", "cold"]:
+        path = tmp_path / f"{part}_7.txt"
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:1] + lines[:0:-1]) + "\n")
+    chord, temperature, vref = tc.read_code(tmp_path, 7)
+    assert np.allclose(chord, bow(np.array([27.0, 100.0])))
+    assert np.allclose(vref, bow(temperature))
+
+
 def test_garbled_sweep_fails(tmp_path):
     write_code(tmp_path, 4)
     (tmp_path / "hot_4.txt").write_text(" temp-sweep v(vref)\n 25 garbled\n")
@@ -100,7 +111,7 @@ def fake_runs(monkeypatch, folder, outcomes):
     return calls
 
 
-STARTS = [(f"start {index}", lambda code: {"vref": 1.04}, False) for index in range(3)]
+STARTS = [(f"start {index}", lambda code: {"vref": 1.04}, False, tc.PARTS) for index in range(3)]
 PATHS = {"SIGNOFF_HEADER": Path("h"), "SIGNOFF_NETLIST": Path("n"), "cells": Path("c"),
          "macro": Path("m")}
 

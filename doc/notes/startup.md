@@ -30,20 +30,32 @@ started. The settling time was 12.04 to 12.71 us and the final VREF 1.0459 to 1.
 ## Time step
 
 The 1 us ramp runs with a 2 ns maximum step from start to end (about 2 minutes a run). The 1 ms
-ramp runs with 20 ns, because 2 ns there took 19.6 minutes for one run, and the 1 ms cases would
-then hold CI for about an hour. We compared the two step limits at ss_cold with 0 pF, the case
-with the highest collector peak, on one design (the mirror units were 9.1/4 um then). Both runs
-were the startup bench's deck, run by hand with ngspice outside signoff, with only the step limit
-changed.
+ramp runs with 20 ns (the deck's parameter slowstep), because 2 ns there takes about 40 minutes a
+run on the extracted core, beyond signoff's 30-minute limit for one run, and the 1 ms cases would
+then hold CI for far longer than its budget. We compared the two limits on the 1 ms ramp at every
+corner with 0 and 100 pF, on the circuit with the power-down pin (commit c1e3f27). The 20 ns runs
+are `signoff sim signoff/epigap.toml startup --corner tt,ss_cold,ff_hot --at ramp=1e-3 --at
+cload=0,1e-10`. The 2 ns runs are the same command with `--at slowstep=2e-9`, whose decks signoff
+stopped at its 30-minute limit. They were then run by hand with ngspice in the same run folders,
+with the project's .spiceinit (one thread and the kit's OSDI models), and the startup post script
+was run on their output.
 
-| Ramp | Step limit | Settling time | Collector peak | Final VREF |
-|---|---|---|---|---|
-| 1 us | 2 ns | 8.8453 us | 1.0560 V | 1.04591 V |
-| 1 us | 20 ns | 8.8487 us | 1.0560 V | 1.04591 V |
-| 1 ms | 2 ns | 0 | 1.0556 V | 1.04591 V |
-| 1 ms | 20 ns | 0 | 1.0556 V | 1.04591 V |
+| Corner | Load | Step | Settling | Collector peak | Highest npn13G2 VCE | start_supply | Final VREF |
+|---|---|---|---|---|---|---|---|
+| tt | 0 pF | 2 ns | 0 | 1.0432 V | 1.043226 V | 1.8863 V | 1.04305 V |
+| tt | 0 pF | 20 ns | 0 | 1.0432 V | 1.043226 V | 1.8863 V | 1.04305 V |
+| tt | 100 pF | 2 ns | 0 | 1.0432 V | 1.043217 V | 1.9066 V | 1.04305 V |
+| tt | 100 pF | 20 ns | 0 | 1.0432 V | 1.043217 V | 1.9066 V | 1.04305 V |
+| ss_cold | 0 pF | 2 ns | 0 | 1.0459 V | 1.045925 V | 2.3851 V | 1.04593 V |
+| ss_cold | 0 pF | 20 ns | 0 | 1.0459 V | 1.045925 V | 2.3851 V | 1.04593 V |
+| ss_cold | 100 pF | 2 ns | 0 | 1.0459 V | 1.045925 V | 2.4076 V | 1.04593 V |
+| ss_cold | 100 pF | 20 ns | 0 | 1.0459 V | 1.045925 V | 2.4076 V | 1.04593 V |
+| ff_hot | 0 pF | 2 ns | 0 | 1.0376 V | 1.037583 V | 1.3396 V | 1.03749 V |
+| ff_hot | 0 pF | 20 ns | 0 | 1.0376 V | 1.037583 V | 1.3396 V | 1.03749 V |
+| ff_hot | 100 pF | 2 ns | 0 | 1.0376 V | 1.037583 V | 1.3417 V | 1.03749 V |
+| ff_hot | 100 pF | 20 ns | 0 | 1.0376 V | 1.037583 V | 1.3417 V | 1.03749 V |
 
-On the 1 ms ramp VREF is already inside the 1 % band when the source reaches 2.7 V, so the
-settling time is zero at every corner. The deviation from a 2 ns limit on the 1 ms ramp stays in
-signoff/pending (startup_step) until CI time allows it or the comparison is repeated at every
-corner.
+Every printed figure agrees to the digits printed. On the 1 ms ramp VREF is already inside the
+1 % band when the source reaches 2.7 V, so the settling time is zero at every corner. An earlier
+comparison of the 1 us ramp at 2 and 20 ns, at ss_cold with 0 pF on the first design, gave
+8.8453 and 8.8487 us, and that ramp keeps its 2 ns limit.
