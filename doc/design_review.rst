@@ -332,10 +332,11 @@ at the same review.
        ("Timestep too small" in QA at the first point of a sweep, or a transient operating point
        with the kick on), so a user who runs the trimmed TC over mismatch meets a crash
      - medium
-     - Newton never converges from the nodesets here, because the off leakage dummies stop it,
-       so gmin stepping decides where a sweep starts. A code is accepted only as one smooth running
-       state whose sweeps agree where they meet, and is otherwise swept alone from three other
-       power-up starts (doc/failures/tc-sweep-operating-point.md)
+     - Newton never converges from the nodesets here (it did with the leakage dummies deleted,
+       as a diagnostic), so gmin stepping decides where a sweep starts. The nodesets also set the
+       two nets that the power-down pin added. A code is accepted only as one smooth running state
+       whose sweeps agree where they meet, and is otherwise swept alone from five other starts
+       (doc/failures/tc-sweep-operating-point.md)
      - The two failing draws rerun by hand with the new command. ``signoff sim
        signoff/epigap.toml tc --corner tt,ss_cold,ff_hot --samples 32`` outside CI
        (doc/notes/trim.md)

@@ -81,10 +81,11 @@ is then accepted only if each of its three sweeps is the running state at every 
 by at most 2 mV between neighbouring 5 C steps (the bow and the hot-end rise give tens of uV), and
 the sweeps agree within 0.2 mV where they meet (25 C for the hot and cold sweeps, 27 and 100 C for
 the trim sweep against the curve). A code that misses any of this, or every code after an error in
-that deck, is swept again in a deck of its own, from each of three starts in turn until one is
-accepted: the 20 nets from a power-up at that code, every node (written by ngspice's `wrnodev`)
-from the code-4 power-up, and every node from a power-up at that code. The bench fails only when
-all three are refused, and it prints how many codes it swept alone (codes_swept_alone). The same
+that deck, is swept again in a deck of its own, from each of five starts in turn until one is
+accepted: the state nets from a power-up at that code, the same with sweeps from the far ends,
+every node (written by ngspice's `wrnodev`) from the code-4 power-up, every node from a power-up
+at that code, and the same with sweeps from the far ends. The bench fails only when
+all five are refused, and it prints how many codes it swept alone (codes_swept_alone). The same
 draw is kept throughout, only the numerical start changes.
 
 The failing draws were rerun by hand with the bench's new command in copies of their run folders
@@ -95,6 +96,17 @@ The failing draws were rerun by hand with the bench's new command in copies of t
 | 20014, tt | failed at code 6 | the first deck failed, every code swept alone from its own power-up, code 4, box TC 12.691 ppm/C, hot rise +0.09 mV |
 | 20009, ss_cold | failed at code 5 | code 5 refused (kick on in its hot sweep) and swept alone, first start refused, every node from the code-4 power-up accepted, code 3, box TC 11.632 ppm/C |
 | 20006, tt | ran | ran without a second start, code 4, box TC 9.181 ppm/C as before |
+
+The power-down pin then added two nets that the nodesets did not set: U5, the pull-up's node
+above its series device, and the inverter output RUN in the mirror. A first run of 32 draws at
+each corner (`signoff sim signoff/epigap.toml tc --corner tt,ss_cold,ff_hot --samples 32` on
+commit c1e3f27) was stopped after 71 of 96 draws. Five of them had needed the fallback, and two
+(tt sample 24 and ss_cold sample 4) were refused from every start at code 4. U5 is an inner node
+of the pull-up like the four of doc/failures/tc-sweep-nodeset.md, so both nets joined the
+nodesets. With that change alone the two refused draws, rerun by hand in copies of their run
+folders, ran on the first attempt (code 4 and 11.025 ppm/C at tt, code 3 and 6.785 ppm/C at
+ss_cold). The fallback also gained starts whose sweeps begin at the far ends (100, 125 and
+-40 C), so that gmin stepping starts from another temperature.
 
 On the project's own seeds at the three corners (`signoff sim signoff/epigap.toml tc --corner
 tt,ss_cold,ff_hot`) no code needed a second start and the figures did not change. A draw that
