@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Each block's shortest benches at the crossings of the specification's ranges, run once."""
 
+import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,6 +42,9 @@ CASES = [
 
 BENCHES = ["op", "loop", "psrr", "noise", "trim_ron", "tc", "wake"]
 
+# The cases run side by side, each with this many cores
+JOBS = os.environ.get("CROSSING_JOBS", "2")
+
 
 def passives_config():
     text = (ROOT / "signoff" / "epigap.toml").read_text()
@@ -57,7 +62,7 @@ def passives_config():
 
 def run(name, config, corner, conditions, benches, extra, tag=None):
     tag = tag or benches[0]
-    command = ["signoff", "sim", config, *benches, "--corner", corner, "-j", "4",
+    command = ["signoff", "sim", config, *benches, "--corner", corner, "-j", JOBS,
                "--out", str(OUT / name / tag)]
     for condition in conditions + extra:
         command += ["--at", condition]
@@ -74,8 +79,9 @@ def main():
     parts = sys.argv[1:] or ["benches", "startup", "slow"]
     OUT.mkdir(parents=True, exist_ok=True)
     passives_config()
-    failed = 0
-    for name, config, corner, conditions in CASES:
+
+    def case(name, config, corner, conditions):
+        failed = 0
         if "benches" in parts:
             failed += run(name, config, corner, conditions, BENCHES, []) != 0
         if "startup" in parts:
@@ -86,6 +92,10 @@ def main():
         # The copy has no locked rows, so the loads of the phase-margin rows are given here
         if "benches" in parts and config.startswith("build/"):
             failed += run(name, config, corner, conditions, ["loop"], ["cload=0,1e-11,1e-10"]) != 0
+        return failed
+
+    with ThreadPoolExecutor(len(CASES)) as pool:
+        failed = sum(pool.map(lambda item: case(*item), CASES))
     sys.exit(1 if failed else 0)
 
 
