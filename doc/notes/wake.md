@@ -44,8 +44,10 @@ running macro once more. The post script benches/wake.py reads the transient:
 
 The run fails unless the macro is in its running state (VREF in the vref_corners window, kick
 off, supply above 5 uA) before the pulse and at the end, and unless the PWRDN source shows exactly
-the three edges that the figures assume. The time step is 5 ns at most, and every corner of the
-source waveforms is a breakpoint.
+the three edges that the figures assume. The time step is 5 ns at most (the deck's parameter step),
+and every corner of the source waveforms is a breakpoint. A run at 5 ns takes about 4 minutes. The
+5 ns limit has not been compared with 2 ns, the limit of the 1 us ramp in the startup bench; such
+a run is `signoff sim signoff/epigap.toml wake --at step=2e-9`.
 
 ## Results
 
