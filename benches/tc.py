@@ -86,11 +86,28 @@ def sweep_alone(paths, folder, code, starts):
             result = read_code(folder, code)
         except (spice.SimulationError, measure.MeasureError, SweepError) as error:
             refused.append(f"{description}: {error}")
-            print(f"# code {code} swept alone, {refused[-1]}")
+            reason = error if isinstance(error, SweepError) else f"stopped, see sweeps_{code}_{index}.log"
+            print(f"# code {code} swept alone, {description}: {reason}")
             continue
         print(f"# code {code} swept alone, {description}")
         return result
     raise spice.SimulationError(f"code {code}: no start gave a running state; " + "; ".join(refused))
+
+
+def powerup(paths, folder):
+    """State nets after the code-4 power-up, with a finer step limit where the first stalls.
+
+    Under mismatch at ff_hot some power-ups stop with "Timestep too small" just after the ramp,
+    at the kick's release, and the same draw runs with a 50 ns limit
+    (doc/failures/tc-sweep-operating-point.md).
+    """
+    for step in ["100n", "50n", "20n"]:
+        try:
+            return spice.powerup_state(paths, folder, code=4, temp=25, name=f"powerup_{step}",
+                                       step=step)
+        except spice.SimulationError:
+            print(f"# power-up with a {step} step limit stopped, see powerup_{step}.log")
+    raise spice.SimulationError("the code-4 power-up stopped at every step limit")
 
 
 def main():
@@ -99,7 +116,7 @@ def main():
     paths["macro"] = Path.cwd() / "benches" / "macro.inc"
     folder = paths["SIGNOFF_DIR"]
     spice.write_spiceinit(folder)
-    start = spice.powerup_state(paths, folder, code=4, temp=25)
+    start = powerup(paths, folder)
 
     # Every code from the code-4 power-up in one deck, which almost always works
     results = {}
@@ -110,8 +127,8 @@ def main():
                 results[code] = read_code(folder, code)
             except SweepError as error:
                 print(f"# {error}")
-    except spice.SimulationError as error:
-        print(f"# sweeps of every code in one deck: {error}")
+    except spice.SimulationError:
+        print("# sweeps of every code in one deck stopped, see sweeps.log")
 
     # Gmin stepping lands in the running state or not depending on its start, so a code that
     # missed it starts again from other power-ups (doc/failures/tc-sweep-operating-point.md)

@@ -90,7 +90,7 @@ def deck_head(title, includes):
     return "\n".join(lines) + "\n"
 
 
-def powerup_state(paths, folder, code, temp=None, name="powerup"):
+def powerup_state(paths, folder, code, temp=None, name="powerup", step="100n"):
     """Node voltages after a power-up from 0 V, for nodesets of a DC run."""
     temp_line = f".temp {temp}\n" if temp is not None else ""
     deck = deck_head("epigap power-up", [paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"],
@@ -98,7 +98,7 @@ def powerup_state(paths, folder, code, temp=None, name="powerup"):
     deck += temp_line + f".param code={code} cload=0\n"
     deck += TESTBENCH.format(supply="pwl(0 0 10u {vdd})", macro=paths["macro"])
     deck += ".control\nsave " + " ".join(f"v({net})" for net in STATE_NETS) + "\n"
-    deck += "tran 20n 150u 0 100n\n"
+    deck += f"tran 20n 150u 0 {step}\n"
     for index, net in enumerate(STATE_NETS):
         deck += f"meas tran state{index} find v({net}) at=150u\n"
     deck += ".endc\n.end\n"
