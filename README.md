@@ -61,36 +61,44 @@ after a supply ramp (doc/notes/wake.md). PWRDN tied low gives the macro as it wa
 
 ## Results
 
-Every figure below is from one `.ci/run` in a fresh clone of commit 6cab193 (15 min 28 s on
-8 cores), that is `signoff run signoff/epigap.toml` and `signoff run signoff/epigap_core.toml`, at
-tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C) and ff_hot (ff, 3.6 V, 125 C), code 4 unless the trim
-chose another. In every bench the core (Q1 to Q3, R1 to R3, Cc) is the netlist that signoff
-extracts from the drawn cell, with 781 fF of wiring capacitance and no wiring resistance. The
-other cells are schematics with estimated wire loads. signoff's own table says "met on the
-schematic" for these rows, because each bench also holds the schematic cells. Its notes name
-those cells, and epigap_core is not among them. Model figures come from the Python model.
+Every figure below is from one `.ci/run` in a fresh clone of commit 084efb9 (19 min 12 s on 8 cores, with two of the runs of doc/notes/trim.md and one case of `make crossings` sharing the machine),
+that is `signoff run signoff/epigap.toml` and `signoff run signoff/epigap_core.toml`, at tt
+(3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C) and ff_hot (ff, 3.6 V, 125 C), code 4 unless the trim
+chose another, PWRDN tied low except in the wake bench. In every bench the core (Q1 to Q3, R1 to
+R3, Cc) is the netlist that signoff extracts from the drawn cell, with 781 fF of wiring
+capacitance and no wiring resistance. The other cells are schematics with estimated wire loads.
+signoff's own table says "met on the schematic" for these rows, because each bench also holds the
+schematic cells. Its notes name those cells, and epigap_core is not among them. Model figures
+come from the Python model.
 
 | Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|
 | VREF, typical | 0.98 to 1.2 V | 1.0430 V | tt | extracted core | met |
 | VREF, every corner | 0.95 to 1.25 V | 1.0375 to 1.0459 V | ff_hot, ss_cold | extracted core | met |
 | Supply current | 40 uA at most | 25.9 uA | tt | extracted core | met |
-| Box TC after trim, -40 to 125 C | 50 ppm/C at most | 11.16 ppm/C (code 4) | ff_hot | extracted core | met |
-| VREF sigma/mean, 30 samples | 0.005 at most | 0.0030 | tt | extracted core | met |
+| Box TC after trim, -40 to 125 C | 50 ppm/C at most | 11.24 ppm/C (code 4) | ff_hot | extracted core | met |
+| VREF sigma/mean, 30 samples | 0.005 at most | 0.0042 | tt | extracted core | met |
 | DC supply rejection | 45 dB at least | 84.5 dB | ff_hot | extracted core | met |
 | Rejection at 100 kHz, 10 pF (stretch) | 30 dB at least | 32.3 dB | ss_cold | extracted core | met |
 | Q3 loop phase margin, 0 to 100 pF | 45 deg at least | 73.8 deg | ff_hot, 10 pF | extracted core | met |
 | Bias loop phase margin, 0 to 100 pF | 45 deg at least | 87.3 deg | ss_cold, 0 pF | extracted core | met |
-| Start-up settling, 1 us and 1 ms ramps | 50 us at most | 20.8 us | ss_cold, 100 pF, 1 us | extracted core | met |
+| Start-up settling, 1 us and 1 ms ramps | 50 us at most | 20.9 us | ss_cold, 100 pF, 1 us | extracted core | met |
 | Collector peak of Q1 to Q3 | 1.5 V at most | 1.046 V | ss_cold | extracted core | met |
 | Model against extracted core, every code and 5 C step | 1 mV at most | 0.35 mV | ff_hot | model against extracted core | met |
-| Output noise at 1 kHz (stretch) | 200 nV/rtHz at most | 184.0 nV/rtHz | ff_hot | extracted core | met |
+| Output noise at 1 kHz (stretch) | 200 nV/rtHz at most | 184.1 nV/rtHz | ff_hot | extracted core | met |
 | Highest npn13G2 VCE, hold and ramps (own row) | 1.5 V at most | 1.046 V | ss_cold | extracted core | met |
 | Kick off and VREF in window at the op, psrr, loop and noise operating points (own rows) | 0.5 V, 0.95 to 1.25 V | 0.014 V, 1.0375 to 1.0459 V | ff_hot, ss_cold | extracted core | met |
 | VREF(125 C) - VREF(100 C) at the trimmed code (own row) | 0.5 mV at most | -0.02 mV | tt | extracted core | met |
 | Supply at which VREF first comes within 1 %, 1 ms ramp (own row) | 2.5 V at most | 2.408 V | ss_cold, 100 pF | extracted core | met |
 | Trim switch Ron at ss, 2.7 V, 125 C (own row) | 100 ohm at most | 84.9 ohm | ss_cold at 125 C | schematic epigap_trim | met |
 | Noise at 1 kHz at ss, 2.7 V, 125 C (own stretch row) | 200 nV/rtHz at most | 223.5 nV/rtHz | ss_cold at 125 C | extracted core | missed, gates nothing |
+| Supply current with PWRDN high (own row) | 50 nA at tt, 1 uA | 0.098 nA at tt, 2.08 nA | tt, ff_hot | extracted core | met |
+| VREF with PWRDN high (own row) | 10 mV at most | 0.012 mV | ff_hot | extracted core | met |
+| Wake time, PWRDN falling to VREF within 1 %, 0 and 100 pF (own row) | 30 us at most | 18.2 us | ss_cold, 100 pF | extracted core | met |
+| VREF back within 1 % after a 1 us PWRDN pulse (own row) | 30 us at most | 16.5 us | ss_cold, 100 pF | extracted core | met |
+| Collector peak of Q1 to Q3 from the wake on (own row) | 1.5 V at most | 1.046 V | ss_cold | extracted core | met |
+| Kick off after the wake (own row) | 0.5 V at most | 0.014 V | ff_hot | extracted core | met |
+| VREF pull-down off current while running (own row) | 1 nA at most | 6.8 pA | ff_hot | schematic epigap_mirror | met |
 | Drawn core: DRC, LVS | 0 errors, match | 0, 155 devices and 8 ports match | | drawn core | met |
 | Drawn core fed by the real bias cells (own row) | 0.95 to 1.25 V | 1.0375 to 1.0459 V | ff_hot, ss_cold | extracted core | met |
 
@@ -99,24 +107,30 @@ The model's predictions in the same run, beside the circuit's figures:
 | Figure | tt, model / circuit | ss_cold | ff_hot |
 |---|---|---|---|
 | Trim code, model / circuit's best | 4 / 4 | 3 / 3 | 4 / 4 |
-| Box TC after trim (ppm/C) | 9.71 / 9.75 | 6.51 / 6.46 | 10.69 / 11.16 |
-| VREF sigma/mean before trim | 0.00309 / 0.00303 | 0.00310 / | 0.00309 / |
-| Noise at 1 kHz (nV/rtHz) | 160.0 / 162.5 | 144.4 / 145.9 | 180.5 / 184.0 |
+| Box TC after trim (ppm/C) | 9.72 / 9.75 | 6.50 / 6.46 | 10.74 / 11.24 |
+| VREF sigma/mean before trim | 0.00309 / 0.00416 | 0.00310 / | 0.00309 / |
+| Noise at 1 kHz (nV/rtHz) | 160.0 / 162.5 | 144.4 / 145.9 | 180.5 / 184.1 |
 
-The circuit's spread is judged at tt only. The trim chose code 4 at tt and ff_hot and code 3 at
+The circuit's spread is judged at tt only. The new devices of the power-down pin take mismatch
+draws of their own, so the 30 fixed samples are other draws than before (0.0030 then). The same
+circuit gave 0.00318 over 30 samples of another seed (`signoff sim signoff/epigap.toml spread
+--corner tt --samples 30 --seed 2`) and 0.00360 over 100 samples of the project's seed
+(`--samples 100`, whose first 30 are the CI's), so we read the 0.0042 as the spread of a 30-sample
+estimate. The box TC at ff_hot rose from 11.16 to 11.24 ppm/C with the pin, from the off
+currents of the new devices at 125 C. The trim chose code 4 at tt and ff_hot and code 3 at
 ss_cold, each the best code of the full sweep. The planted faults were all caught: kick_stuck by
-op_kick_released (3.60 V at ff_hot), leak_to_vref by hot_end_rise (+1.39 mV at tt), r3_short_tap
-(a VSS tap drawn two units early on R3, built by `make gds`) by model_agreement (75.3 mV at
-ff_hot), and layout_missing_via by LVS. The last line is SIGNOFF PASS for both epigap and
-epigap_core. Only SIGNOFF PASS means signed off. [signoff/pending](signoff/pending), which CI
-prints, still lists the specification's own rule script (see below), two crossings of the
-corners that need corners the locked limits do not have, and the coarser time step of the 1 ms
-ramps.
+op_kick_released (3.60 V at ff_hot), leak_to_vref by hot_end_rise (+1.39 mV at tt), en_clamp_open
+(the power-down clamp's drain off EN) by pd_current_typical (302 nA at tt), r3_short_tap (a VSS
+tap drawn two units early on R3, built by `make gds`) by model_agreement (75.3 mV at ff_hot), and
+layout_missing_via by LVS. The last line is SIGNOFF PASS for both epigap and epigap_core. Only
+SIGNOFF PASS means signed off. [signoff/pending](signoff/pending), which CI prints, still lists
+the specification's own rule script (see below), the curvature correction and the drawn macro,
+which are not built yet, and a numerical stall of the op bench at one crossing of the corners.
 
-Runs outside CI, recorded once: `make mc SEEDS=100` gave 100 values with sigma/mean 0.00310
-(doc/failures/mismatch-powerup-stall.md), the trim search at tt over 16 seeds picked each seed's
-best code in all 16 (doc/notes/trim.md), and the crossings of the corners are in
-doc/notes/corners.md.
+Runs outside CI, recorded once: `make mc SEEDS=100` gave 100 values with sigma/mean 0.00360, the
+trim over 32 mismatch draws at every corner is in doc/notes/trim.md, the 1 ms ramps at 2 and 20 ns
+in doc/notes/startup.md, the power-down sequence in doc/notes/wake.md, and the crossings of the
+corners (`make crossings`) in doc/notes/corners.md.
 
 ![Drawn core](doc/img/epigap_core.png)
 
@@ -159,14 +173,18 @@ checks that ngspice, signoff, Python with the klayout module and the kit are the
 | psrr | DC sweep of the supply and AC transfer to VREF | 6 | 6 s |
 | loop | Tian probes in the Q3 loop (B to Q3B) and the bias loop (PD to PG) | 12 | 8 s |
 | startup | supply ramp from zero in 1 us or 1 ms through 10 ohm | 12 | 416 s |
-| noise | .noise from 10 Hz to 10 MHz, density at 1 kHz, with the rppd share listed | 4 | 4 s |
+| wake | supply ramp with PWRDN high, wake at 50 us, a 1 us PWRDN pulse at 120 us, 190 us in all | 6 | about 4 min |
+| noise | .noise from 10 Hz to 10 MHz, density at 1 kHz, with every resistor counted by model | 4 | 4 s |
 | trim_ron | on-resistance and leakage of the trim switches | 1 | 1 s |
 | model | block benches of the model (npn13G2, rppd, switch, bias, canceller), the macro at every code from -40 to 125 C, then the model against it | 3 | 72 s |
 | core_op | the drawn core alone with the schematic bias, start-up, trim and leakage cells (signoff/epigap_core.toml) | 3 | |
 
-Times are from the run above, read from the run folders' file times, which leave out each run's
-start. In that run the spec check of epigap took 709 s, its three faults 170 s, and the whole
-epigap_core configuration under a minute. The 1 ms ramps on the extracted core are the longest runs.
+The times of every bench but wake are from the CI run of commit 6cab193, read from the run
+folders' file times, which leave out each run's start. Wake's is from `signoff sim
+signoff/epigap.toml wake --corner tt,ss_cold,ff_hot --at cload=0,1e-10` on commit 1fd865c. In the CI run of commit 084efb9
+the spec check of epigap took 826 s, its four faults 284 s, and the whole epigap_core
+configuration under a minute.
+The 1 ms ramps and the wake runs on the extracted core are the longest runs.
 The small-signal benches and tc refuse a solution that is not the running state (VREF outside
 0.95 to 1.25 V, kick still on, or supply current under 5 uA), because the replica also has a
 zero-current solution.

@@ -108,6 +108,13 @@ folders, ran on the first attempt (code 4 and 11.025 ppm/C at tt, code 3 and 6.7
 ss_cold). The fallback also gained starts whose sweeps begin at the far ends (100, 125 and
 -40 C), so that gmin stepping starts from another temperature.
 
+The final 32-draw run at each corner (doc/notes/trim.md) then showed a third way to stop: at
+ff_hot eight draws stalled in the code-4 power-up itself, with "Timestep too small" in QA or Q1
+just after the 10 us ramp, as the kick was released. The same power-up decks ran with a 50 ns
+step limit in place of 100 ns, so the bench now repeats a stalled power-up at 50 and then 20 ns.
+Which device term stalls was not isolated; doc/failures/op-crossing-timestep.md is the same
+stall in the op bench at ff, 3.6 V, -40 C.
+
 On the project's own seeds at the three corners (`signoff sim signoff/epigap.toml tc --corner
 tt,ss_cold,ff_hot`) no code needed a second start and the figures did not change. A draw that
 needs the fallback takes a few minutes longer (20014 took about 8 minutes in place of 2).

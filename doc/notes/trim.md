@@ -132,3 +132,29 @@ it. VREF(125 C) - VREF(100 C) at the chosen code is now a project row, hot_end_r
 These figures are from the tc bench of `signoff run signoff/epigap.toml` in the CI run of commit
 6cab193, on the extracted core. The search by the model chose the same codes there, and its
 predicted box TC was 9.71, 6.51 and 10.69 ppm/C at tt, ss_cold and ff_hot.
+
+## Trim over 32 mismatch draws
+
+`signoff sim signoff/epigap.toml tc --corner tt,ss_cold,ff_hot --samples 32` was run once outside
+CI on commit e447052, on the extracted core with the power-down pin tied low. The search takes
+VREF at 27 and 100 C at code 4 of each draw and picks its code from the model of that corner. The
+best code is the one with the lowest box TC of the full sweep of the same draw.
+
+| Corner | Draws that ran | Search's code = best code | Trimmed box TC | Search against best, worst | Model's box TC against circuit, worst |
+|---|---|---|---|---|---|
+| tt | 32 of 32 | 31 of 32 | 6.22 to 16.57 ppm/C | 0.76 ppm/C (sample 17, code 4 against 5) | 0.87 ppm/C |
+| ss_cold | 32 of 32 | 32 of 32 | 6.08 to 15.00 ppm/C | 0 | 1.33 ppm/C |
+| ff_hot | 22 of 32 | 22 of 22 | 7.55 to 15.96 ppm/C | 0 | 1.69 ppm/C |
+
+VREF(125 C) - VREF(100 C) at the chosen code stayed between -0.69 and +0.28 mV in every draw that
+ran, under the 0.5 mV of hot_end_rise. Codes 2 to 5 were chosen. In that run ten draws needed
+the bench's fallback starts (doc/failures/tc-sweep-operating-point.md) and all ten completed.
+signoff counted four of them as failed (one at each of tt and ff_hot, two at ss_cold) only because
+the bench then printed the simulator's error text, which it no longer prints. Ten more draws at
+ff_hot stopped: in eight
+the code-4 power-up stalled with "Timestep too small" just after the ramp, and two were still in
+gmin stepping at signoff's 30-minute limit for one run. The bench now repeats a stalled power-up
+with a 50 ns and then a 20 ns step limit (commit 084efb9). The ten draws were then run again by
+hand with that bench in copies of their run folders, same header, netlist and draw:
+
+FF_RERUN_TABLE
