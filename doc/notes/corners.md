@@ -45,7 +45,7 @@ wake bench), extracted core, code 4 except in tc, which chooses its own:
 | recovery after a 1 us pulse, 0 / 100 pF (us) | no result | 2.69 / 7.15 | 3.78 / 7.14 | 10.55 / 14.75 | 2.53 / 6.68 |
 | startup 1 us, 0 pF: settling (us), collector peak (V) | 6.14, 1.053 | 4.25, 1.039 | 4.71, 1.038 | 11.90, 1.050 | 2.77, 1.031 |
 | startup 1 us, 100 pF: settling (us), collector peak (V) | 11.92, 1.053 | 9.72, 1.039 | 9.01, 1.039 | 18.72, 1.050 | 8.03, 1.031 |
-| startup 1 ms, 0 pF: source voltage when VREF first comes within 1 % (V) | SS125SLOW | 2.153 | 1.339 | 2.383 | 1.304 |
+| startup 1 ms, 0 pF: source voltage when VREF first comes within 1 % (V) | 1.427 | 2.153 | 1.339 | 2.383 | 1.304 |
 
 The startup runs exit with 1 because signoff sim judges the row start_supply_1m at the 1 us ramp
 too, where the figure is just the corner's supply. At the 1 ms ramp every case holds it. The tc

@@ -157,4 +157,20 @@ gmin stepping at signoff's 30-minute limit for one run. The bench now repeats a 
 with a 50 ns and then a 20 ns step limit (commit 084efb9). The ten draws were then run again by
 hand with that bench in copies of their run folders, same header, netlist and draw:
 
-FF_RERUN_TABLE
+| Sample | In the 32-draw run | Rerun with the final bench |
+|---|---|---|
+| 3 | power-up stalled at 100 ns | ran (50 ns power-up), code 5 (best 5), box TC 16.16 ppm/C, hot rise +0.18 mV |
+| 7 | power-up stalled at 100 ns | ran (50 ns power-up), code 5 (best 5), box TC 8.16 ppm/C, hot rise -0.34 mV |
+| 9 | still in gmin stepping at the 30-minute limit | ran (every code swept alone, six from their own power-up, two from every node of the code-4 power-up), code 4 (best 4), box TC 7.62 ppm/C, hot rise -0.33 mV |
+| 10 | power-up stalled at 100 ns | ran (50 ns power-up), code 5 (best 5), box TC 15.76 ppm/C, hot rise +0.04 mV |
+| 11 | power-up stalled at 100 ns | ran (50 ns power-up), code 4 (best 4), box TC 13.85 ppm/C, hot rise -0.62 mV |
+| 12 | still in gmin stepping at the 30-minute limit | still running when this note was written, after more than 20 minutes of processor time in its first deck |
+| 24 | power-up stalled at 100 ns | ran (50 ns power-up), code 4 (best 4), box TC 10.96 ppm/C, hot rise -0.54 mV |
+| 28 | power-up stalled at 100 ns | ran (50 ns power-up), code 5 (best 5), box TC 14.21 ppm/C, hot rise +0.07 mV |
+| 30 | power-up stalled at 100 ns | ran (50 ns power-up), code 4 (best 4), box TC 8.92 ppm/C, hot rise -0.39 mV |
+| 31 | power-up stalled at 100 ns | ran (50 ns power-up), code 4 (best 4), box TC 14.95 ppm/C, hot rise -0.70 mV |
+
+So 94 of the 96 draws are shown to run, and every one of them picked the best code but tt
+sample 17 (0.76 ppm/C worse). Sample 12 at ff_hot is not shown, so the case stays on
+signoff/pending (tc_mismatch_runs). With the reruns, the trimmed box TC at ff_hot spans 7.55 to
+16.16 ppm/C over 31 draws.
