@@ -170,7 +170,7 @@ hand with that bench in copies of their run folders, same header, netlist and dr
 | 30 | power-up stalled at 100 ns | ran (50 ns power-up), code 4 (best 4), box TC 8.92 ppm/C, hot rise -0.39 mV |
 | 31 | power-up stalled at 100 ns | ran (50 ns power-up), code 4 (best 4), box TC 14.95 ppm/C, hot rise -0.70 mV |
 
-So 94 of the 96 draws are shown to run, and every one of them picked the best code but tt
+So 95 of the 96 draws are shown to run, and every one of them picked the best code but tt
 sample 17 (0.76 ppm/C worse). Sample 12 at ff_hot is not shown, so the case stays on
 signoff/pending (tc_mismatch_runs). With the reruns, the trimmed box TC at ff_hot spans 7.55 to
 16.16 ppm/C over 31 draws.
