@@ -152,12 +152,13 @@ spread and a 16-seed trim run. The table keeps what that reading found.
        chord from 27 to 100 C misses the hot-end rise of case 11
      - medium
      - The rise is removed (case 11). The search moves to the model with the model's curvature
-       and code step (signoff/pending, trim_by_model)
+       and code step (case 21)
      - tc at tt over 16 fixed seeds on the extracted core, after the fixes of cases 11 and 13 and
        of doc/failures/tc-sweep-nodeset.md (``signoff sim signoff/epigap.toml tc --corner tt
        --samples 16``): all 16 ran, and the search picked each seed's best code in all 16 (code 3
        in 4 seeds, code 4 in 12; box TC 6.58 to 15.35 ppm/C). The capacitors of case 13 draw
-       mismatch too, so a seed is not the same sample as in the run of the first circuit
+       mismatch too, so a seed is not the same sample as in the run of the first circuit. The
+       32-draw run of case 28 repeats it at every corner (doc/notes/trim.md)
    * - 15
      - The extraction gives every npn13G2 its nx alone, so the extracted core runs with the
        kit's default self-heating (selft=1), which once stalled 4 of 30 power-ups
