@@ -340,9 +340,8 @@ at the same review.
        (doc/failures/tc-sweep-operating-point.md)
      - The two failing draws rerun by hand with the new command. ``signoff sim
        signoff/epigap.toml tc --corner tt,ss_cold,ff_hot --samples 32`` outside CI: 86 of 96
-       draws ran, and the ten that stopped at ff_hot were rerun by hand with the final bench
-       (doc/notes/trim.md). Not every draw is shown to run, so the case stays open on
-       signoff/pending (tc_mismatch_runs)
+       draws ran, and the ten that stopped at ff_hot all ran by hand with the final bench in
+       copies of their run folders (doc/notes/trim.md)
 
 The reviewer also ran the power-down sequence and found it sound: with PWRDN tied to the supply
 during a 1 us ramp nothing started, the supply current fell to tens of pA, and the wake at ss_cold

@@ -127,8 +127,7 @@ SIGNOFF PASS means signed off. [signoff/pending](signoff/pending), which CI prin
 the specification's own rule script (see below), the curvature correction and the drawn macro,
 which are not built yet, three results at crossings of the corners outside CI (a numerical stall
 of the op bench at ff, 3.6 V, -40 C, no DC operating point for psrr and noise at ff_res_wcs, and
-slow wake and startup runs at ss, 2.7 V, 125 C), and one draw of the 32-draw tc run at ff_hot
-that is not shown to run.
+slow wake and startup runs at ss, 2.7 V, 125 C).
 
 Runs outside CI, recorded once: `make mc SEEDS=100` gave 100 values with sigma/mean 0.00360, the
 trim over 32 mismatch draws at every corner is in doc/notes/trim.md, the 1 ms ramps at 2 and 20 ns

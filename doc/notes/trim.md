@@ -164,13 +164,12 @@ hand with that bench in copies of their run folders, same header, netlist and dr
 | 9 | still in gmin stepping at the 30-minute limit | ran (every code swept alone, six from their own power-up, two from every node of the code-4 power-up), code 4 (best 4), box TC 7.62 ppm/C, hot rise -0.33 mV |
 | 10 | power-up stalled at 100 ns | ran (50 ns power-up), code 5 (best 5), box TC 15.76 ppm/C, hot rise +0.04 mV |
 | 11 | power-up stalled at 100 ns | ran (50 ns power-up), code 4 (best 4), box TC 13.85 ppm/C, hot rise -0.62 mV |
-| 12 | still in gmin stepping at the 30-minute limit | still running when this note was written, after more than 20 minutes of processor time in its first deck |
+| 12 | still in gmin stepping at the 30-minute limit | ran (its first deck failed after about 25 minutes of processor time, then every code swept alone from its own power-up), code 3 (best 3), box TC 15.12 ppm/C, hot rise -0.64 mV |
 | 24 | power-up stalled at 100 ns | ran (50 ns power-up), code 4 (best 4), box TC 10.96 ppm/C, hot rise -0.54 mV |
 | 28 | power-up stalled at 100 ns | ran (50 ns power-up), code 5 (best 5), box TC 14.21 ppm/C, hot rise +0.07 mV |
 | 30 | power-up stalled at 100 ns | ran (50 ns power-up), code 4 (best 4), box TC 8.92 ppm/C, hot rise -0.39 mV |
 | 31 | power-up stalled at 100 ns | ran (50 ns power-up), code 4 (best 4), box TC 14.95 ppm/C, hot rise -0.70 mV |
 
-So 95 of the 96 draws are shown to run, and every one of them picked the best code but tt
-sample 17 (0.76 ppm/C worse). Sample 12 at ff_hot is not shown, so the case stays on
-signoff/pending (tc_mismatch_runs). With the reruns, the trimmed box TC at ff_hot spans 7.55 to
-16.16 ppm/C over 31 draws.
+So every one of the 96 draws is shown to run, 86 in the run itself and ten by hand with the
+final bench, and every one picked the best code but tt sample 17 (0.76 ppm/C worse). With the
+reruns, the trimmed box TC at ff_hot spans 7.55 to 16.16 ppm/C over 32 draws.
