@@ -90,13 +90,17 @@ def deck_head(title, includes):
     return "\n".join(lines) + "\n"
 
 
+def powerup_deck(paths, code, temp, title):
+    """The macro with its supply ramped from 0 V in 10 us, up to its control block."""
+    temp_line = f".temp {temp}\n" if temp is not None else ""
+    deck = deck_head(title, [paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], paths["cells"]])
+    deck += temp_line + f".param code={code} cload=0\n"
+    return deck + TESTBENCH.format(supply="pwl(0 0 10u {vdd})", macro=paths["macro"])
+
+
 def powerup_state(paths, folder, code, temp=None, name="powerup", step="100n"):
     """Node voltages after a power-up from 0 V, for nodesets of a DC run."""
-    temp_line = f".temp {temp}\n" if temp is not None else ""
-    deck = deck_head("epigap power-up", [paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"],
-                                          paths["cells"]])
-    deck += temp_line + f".param code={code} cload=0\n"
-    deck += TESTBENCH.format(supply="pwl(0 0 10u {vdd})", macro=paths["macro"])
+    deck = powerup_deck(paths, code, temp, "epigap power-up")
     deck += ".control\nsave " + " ".join(f"v({net})" for net in STATE_NETS) + "\n"
     deck += f"tran 20n 150u 0 {step}\n"
     for index, net in enumerate(STATE_NETS):
@@ -109,10 +113,7 @@ def powerup_state(paths, folder, code, temp=None, name="powerup", step="100n"):
 
 def powerup_nodes(paths, folder, code, temp, name="powerup_nodes"):
     """Every node voltage, internal ones too, after a power-up from 0 V, for nodesets."""
-    deck = deck_head("epigap power-up, every node",
-                     [paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], paths["cells"]])
-    deck += f".temp {temp}\n.param code={code} cload=0\n"
-    deck += TESTBENCH.format(supply="pwl(0 0 10u {vdd})", macro=paths["macro"])
+    deck = powerup_deck(paths, code, temp, "epigap power-up, every node")
     deck += f".control\nsave v(vref)\ntran 20n 150u 0 100n\nwrnodev {name}.txt\n.endc\n.end\n"
     run(deck, name, folder)
     return read_nodes(Path(folder) / f"{name}.txt")
