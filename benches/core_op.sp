@@ -10,7 +10,8 @@
 .include cells/epigap_leak.spice
 .include cells/epigap_npn8.spice
 .include cells/epigap_runit.spice
-.param cload=0 code=4
+.include cells/epigap_hunit.spice
+.param cload=0 code=4 fine=2
 .option reltol=1e-4
 
 * Supply through 10 ohm, 10 us ramp from zero

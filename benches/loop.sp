@@ -1,7 +1,7 @@
 * epigap loop: Q3 loop and bias loop gains by Tian's method, leaves wired directly
 
 .include cells/epigap.spice
-.param cload=0 code=4
+.param cload=0 code=4 fine=2
 .option reltol=1e-4
 
 vsup sup 0 dc {vdd}
@@ -10,14 +10,16 @@ vss vss 0 0
 et0 t0 0 vdd 0 {code-2*floor(code/2)}
 et1 t1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
 et2 t2 0 vdd 0 {floor(code/4)}
+ef0 f0 0 vdd 0 {fine-2*floor(fine/2)}
+ef1 f1 0 vdd 0 {floor(fine/2)}
 
 * epigap and epigap_bias, with a probe where each loop is opened
 rpwrdn pwrdn vss 1k
 xmirror vdd vss kick pd pg pc vref pwrdn epigap_mirror
 xreplica vss kick pd pc sense epigap_replica
-xcore vref vss a b q3b s0 s1 s2 epigap_core
+xcore vref vss a b q3b s0 s1 s2 sf0 sf1 epigap_core
 xstartup vdd vss kick a sense pwrdn epigap_startup
-xtrim vdd vss t0 t1 t2 s0 s1 s2 b epigap_trim
+xtrim vdd vss t0 t1 t2 f0 f1 s0 s1 s2 sf0 sf1 b epigap_trim
 xleak vdd vss vref b epigap_leak
 cl vref vss {cload}
 

@@ -1,7 +1,7 @@
 * epigap op: power-up from 0 V, then hold; VREF and supply current from the transient
 
 .include cells/epigap.spice
-.param cload=0 code=4
+.param cload=0 code=4 fine=2
 .option reltol=1e-4
 
 * Supply through 10 ohm, 10 us ramp from zero

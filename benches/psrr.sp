@@ -1,7 +1,7 @@
 * epigap psrr: DC supply sweep and supply-to-VREF transfer
 
 .include cells/epigap.spice
-.param cload=0 code=4
+.param cload=0 code=4 fine=2
 .option reltol=1e-4
 
 vsup sup 0 dc {vdd} ac 1

@@ -1,7 +1,7 @@
 * epigap spread: VREF of one mismatch sample at 27 C, code 4, after power-up from 0 V
 
 .include cells/epigap.spice
-.param cload=0 code=4
+.param cload=0 code=4 fine=2
 .option reltol=1e-4
 
 vsup sup 0 pwl(0 0 10u {vdd})

@@ -1,7 +1,7 @@
 * epigap startup: supply ramp from zero, settling of VREF, supply at start and collector peaks
 
 .include cells/epigap.spice
-.param cload=0 code=4 ramp=1u
+.param cload=0 code=4 fine=2 ramp=1u
 .param slowstep=20n
 .csparam slowstep={slowstep}
 .option reltol=1e-4

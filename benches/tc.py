@@ -31,7 +31,7 @@ def sweep_deck(paths, start, codes, every_node=False, parts=PARTS):
         # Newton never converges from a nodeset here (doc/failures/tc-sweep-operating-point.md),
         # and with every node set each failed attempt costs seconds of matrix loads
         deck += ".option noopiter\n"
-    deck += f".param code={codes[0]} cload=0\n"
+    deck += f".param code={codes[0]} fine={fine} cload=0\n"
     deck += spice.TESTBENCH.format(supply="dc {vdd}", macro=paths["macro"])
     deck += spice.nodeset(start)
     deck += ".control\nsave v(vref) v(xdut.xstartup.en) i(vsup)\n"

@@ -1,7 +1,7 @@
 * epigap wake: power-down through the supply ramp, wake-up, then a 1 us PWRDN pulse
 
 .include cells/epigap.spice
-.param cload=0 code=4
+.param cload=0 code=4 fine=2
 .param twake=50u tpulse=120u
 .param step=5n
 .csparam step={step}
@@ -17,11 +17,13 @@ vpwrdn drive 0 pwl(0 0 1u {vdd} {twake} {vdd} {twake+10n} 0 {tpulse} 0 {tpulse+1
 + {tpulse+1u} {vdd} {tpulse+1.01u} 0)
 rpwrdn drive pwrdn 1k
 
-* Trim pins tied by the code, VREF loaded by cload
+* Trim pins tied by the coarse and fine codes, VREF loaded by cload
 et0 t0 0 vdd 0 {code-2*floor(code/2)}
 et1 t1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
 et2 t2 0 vdd 0 {floor(code/4)}
-xdut vdd vss vref t0 t1 t2 pwrdn epigap
+ef0 f0 0 vdd 0 {fine-2*floor(fine/2)}
+ef1 f1 0 vdd 0 {floor(fine/2)}
+xdut vdd vss vref t0 t1 t2 pwrdn f0 f1 epigap
 cl vref vss {cload}
 
 .control

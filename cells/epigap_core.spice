@@ -1,6 +1,6 @@
 * epigap_core: three-transistor bipolar core
 
-.subckt epigap_core VREF VSS A B Q3B S0 S1 S2
+.subckt epigap_core VREF VSS A B Q3B S0 S1 S2 F0 F1
 
 * Q1, diode, one cluster
 xq1 A A VSS VSS epigap_npn8
@@ -26,7 +26,8 @@ xr1b R1M1 R1M2 VSS epigap_runit
 xr1c R1M2 R1M3 VSS epigap_runit
 xr1d R1M3 A VSS epigap_runit
 
-* R3, 12 units: IC2 near 1.6 uA
+* R3, 12 rppd units and 2 rhigh units, IC2 near 1.5 uA. The rhigh part, 5 % of R3 at 27 C, is sized
+* on the model and the tc bench against the box TC and the hot-end rise together (doc/notes/trim.md)
 xr3a E2 R3M1 VSS epigap_runit
 xr3b R3M1 R3M2 VSS epigap_runit
 xr3c R3M2 R3M3 VSS epigap_runit
@@ -38,9 +39,13 @@ xr3h R3M7 R3M8 VSS epigap_runit
 xr3i R3M8 R3M9 VSS epigap_runit
 xr3j R3M9 R3M10 VSS epigap_runit
 xr3k R3M10 R3M11 VSS epigap_runit
-xr3l R3M11 VSS VSS epigap_runit
+xr3l R3M11 R3M12 VSS epigap_runit
+xr3h1 R3M12 R3H VSS epigap_hunit
+xr3h2 R3H VSS VSS epigap_hunit
 
-* R2, 35 fixed units: code 4 is the zero-TC code at tt, then the 4, 2 and 1 unit trim segments
+* R2, 35 fixed units, the half-unit and quarter-unit fine segments (two and four units in
+* parallel), then the 4, 2 and 1 unit trim segments: coarse code 4 with fine code 2 is the zero-TC
+* point at tt
 xr2f1 VREF R2M1 VSS epigap_runit
 xr2f2 R2M1 R2M2 VSS epigap_runit
 xr2f3 R2M2 R2M3 VSS epigap_runit
@@ -75,7 +80,13 @@ xr2f31 R2M30 R2M31 VSS epigap_runit
 xr2f32 R2M31 R2M32 VSS epigap_runit
 xr2f33 R2M32 R2M33 VSS epigap_runit
 xr2f34 R2M33 R2M34 VSS epigap_runit
-xr2f35 R2M34 S2 VSS epigap_runit
+xr2f35 R2M34 F1 VSS epigap_runit
+xr2h1 F1 F0 VSS epigap_runit
+xr2h2 F1 F0 VSS epigap_runit
+xr2q1 F0 S2 VSS epigap_runit
+xr2q2 F0 S2 VSS epigap_runit
+xr2q3 F0 S2 VSS epigap_runit
+xr2q4 F0 S2 VSS epigap_runit
 xr2t4a S2 R2T1 VSS epigap_runit
 xr2t4b R2T1 R2T2 VSS epigap_runit
 xr2t4c R2T2 R2T3 VSS epigap_runit

@@ -19,13 +19,15 @@ xqbh SENSE XA EB VSS epigap_npn8
 xqbi SENSE XA EB VSS epigap_npn8
 xqbj SENSE XA EB VSS epigap_npn8
 
-* RB, 6 units: half of R3, so the replica current tracks IC2
+* RB, 6 rppd units and 1 rhigh unit: half of R3 with the same split, so the replica current keeps
+* tracking IC2 over temperature
 xrba EB RBM1 VSS epigap_runit
 xrbb RBM1 RBM2 VSS epigap_runit
 xrbc RBM2 RBM3 VSS epigap_runit
 xrbd RBM3 RBM4 VSS epigap_runit
 xrbe RBM4 RBM5 VSS epigap_runit
-xrbf RBM5 VSS VSS epigap_runit
+xrbf RBM5 RBM6 VSS epigap_runit
+xrbh RBM6 VSS VSS epigap_hunit
 
 * Collector cascodes. MNA is a diode, so NA = VBE + VGS and MNB holds QB's
 * collector at QA's:

@@ -1,6 +1,6 @@
-* epigap trim switches across the segments of R2
+* epigap trim switches across the segments of R2: the 3-bit coarse ladder and the two fine bits
 
-.subckt epigap_trim VDD VSS TRIM0 TRIM1 TRIM2 S0 S1 S2 B
+.subckt epigap_trim VDD VSS TRIM0 TRIM1 TRIM2 FINE0 FINE1 S0 S1 S2 F0 F1 B
 
 * bit inverters
 * Near the smallest sizes in the model's range, because the inputs are static and each pin should
@@ -11,6 +11,10 @@ XINP1 GATE1 TRIM1 VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1
 XINN1 GATE1 TRIM1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XINP2 GATE2 TRIM2 VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XINN2 GATE2 TRIM2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XINPF0 GATEF0 FINE0 VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XINNF0 GATEF0 FINE0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XINPF1 GATEF1 FINE1 VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XINNF1 GATEF1 FINE1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * segment switches, closed when the bit is 0
 * Four 9 um fingers at the minimum length give about 85 ohm at ss, 2.7 V and 125 C against the
@@ -20,9 +24,18 @@ XSW0 B GATE0 S0 VSS sg13_hv_nmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.12u 
 XSW1 S0 GATE1 S1 VSS sg13_hv_nmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
 XSW2 S1 GATE2 S2 VSS sg13_hv_nmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
 
+* fine switches across the quarter-unit (FINE0) and half-unit (FINE1) segments
+* The same device as the coarse switches: each closed one adds the same Ron(T) in series with R2,
+* so up to five closed switches stay inside the 1 ppm/C of Ron drift that the TC budget allows.
+* A smaller device would add drift; a larger one only junction leakage at B's side.
+XSWF0 S2 GATEF0 F0 VSS sg13_hv_nmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
+XSWF1 F0 GATEF1 F1 VSS sg13_hv_nmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
+
 * Estimated wire loads on the switch gates
 XWGATE0 GATE0 VSS cparasitic c=5f
 XWGATE1 GATE1 VSS cparasitic c=5f
 XWGATE2 GATE2 VSS cparasitic c=5f
+XWGATEF0 GATEF0 VSS cparasitic c=5f
+XWGATEF1 GATEF1 VSS cparasitic c=5f
 
 .ends epigap_trim

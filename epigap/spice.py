@@ -94,7 +94,7 @@ def powerup_deck(paths, code, temp, title):
     """The macro with its supply ramped from 0 V in 10 us, up to its control block."""
     temp_line = f".temp {temp}\n" if temp is not None else ""
     deck = deck_head(title, [paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], paths["cells"]])
-    deck += temp_line + f".param code={code} cload=0\n"
+    deck += temp_line + f".param code={code} fine={fine} cload=0\n"
     return deck + TESTBENCH.format(supply="pwl(0 0 10u {vdd})", macro=paths["macro"])
 
 

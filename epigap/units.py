@@ -362,7 +362,7 @@ MACRO_VECTORS = ["v(vref)", "v(xdut.a)", "v(xdut.b)", "i(vsup)", "v(xdut.xstartu
 
 def macro_deck(paths, start):
     deck = head("epigap block macro", paths, parents=True)
-    deck += ".param code=4 cload=0\n"
+    deck += ".param code=4 fine=2 cload=0\n"
     deck += spice.TESTBENCH.format(supply="dc {vdd}", macro=paths["macro"])
     deck += spice.nodeset(start)
     body = ""
