@@ -73,10 +73,11 @@ model: $(VENV)/ready gds
 	signoff sim $(CONFIG) model -j $(JOBS) --out build/sim/model
 	@for log in build/sim/model/spec/model/*/command.log; do echo "== $$log"; cat $$log; done
 
-# Code from VREF at 27 and 100 C at code 4, with the bow and code steps from the model
+# Coarse and fine codes from VREF at 27 and 100 C at the default codes, with the bow and the
+# code steps from the model
 trim: $(VENV)/ready gds
 	signoff sim $(CONFIG) tc --corner $(CORNER_NAME) $(AT) --out build/sim/trim
-	@grep -E "^(target_slope|model_curvature|code|model_box_tc|box_tc|best_code) =" \
+	@grep -E "^(target_slope|model_curvature|code|fine|model_box_tc|box_tc|best_code|best_fine|best_box_tc) =" \
 	  build/sim/trim/spec/tc/*/command.log
 
 # From the last signoff run of signoff/epigap.toml

@@ -29,7 +29,6 @@ for name, expected in model.RESISTOR_UNITS.items():
     if len(resistors[name]) != expected:
         raise SystemExit(f"the expanded netlist has {len(resistors[name])} {name} resistors, "
                          f"the model {expected}")
-rppd = resistors["res_rppd"]
 every = set().union(*resistors.values())
 
 parts = {}
@@ -47,9 +46,11 @@ if missing:
 silent = sorted(name for name in every if parts[f"onoise_{name}"] <= 0)
 if silent:
     raise SystemExit(f"{len(silent)} resistors show no noise, first {silent[0]}")
-resistor_power = sum(parts[f"onoise_{name}"] ** 2 for name in rppd)
 
-print(f"rppd_count = {len(rppd)}")
-print(f"rppd_dummies = {dummies}")
-print(f"rppd_noise_1k = {resistor_power ** 0.5 * 1e9:.3f}")
-print(f"rppd_power_share = {resistor_power / total ** 2:.4f}")
+# rhigh carries ten times rppd's 1/f coefficient, so its share is printed on its own
+print(f"resistor_dummies = {dummies}")
+for kit_model, label in [("res_rppd", "rppd"), ("rmod_rhigh", "rhigh")]:
+    power = sum(parts[f"onoise_{name}"] ** 2 for name in resistors[kit_model])
+    print(f"{label}_count = {len(resistors[kit_model])}")
+    print(f"{label}_noise_1k = {power ** 0.5 * 1e9:.3f}")
+    print(f"{label}_power_share = {power / total ** 2:.4f}")

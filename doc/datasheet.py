@@ -30,7 +30,7 @@ LAYOUT_PNG = "epigap_core.png"
 MAX_PNG_BYTES = 80_000
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
-UNIT_CELLS = {"epigap_npn8", "epigap_runit"}
+UNIT_CELLS = {"epigap_npn8", "epigap_runit", "epigap_hunit"}
 
 PINS = [
     ("VDD", "supply", "2.7 to 3.6 V"),
@@ -40,6 +40,8 @@ PINS = [
     ("TRIM1", "input", "trim code bit 1, static CMOS level in the VDD domain"),
     ("TRIM2", "input", "trim code bit 2, static CMOS level in the VDD domain"),
     ("PWRDN", "input", "power-down when high, static or driven CMOS level in the VDD domain"),
+    ("FINE0", "input", "fine trim bit 0 (quarter step), static CMOS level in the VDD domain"),
+    ("FINE1", "input", "fine trim bit 1 (half step), static CMOS level in the VDD domain"),
 ]
 
 
@@ -234,8 +236,9 @@ def results(config, report, run, values):
 
 # Model prediction, bench and figure of the prediction, then bench or row and figure of the circuit
 MODEL_PAIRS = [
-    ("VREF at 27 C, code 4 (V)", ("model", "model_vref_27"), ("model", "vref_27")),
-    ("Trim code, circuit's best code beside it", ("model", "model_code"), ("model", "best_code")),
+    ("VREF at 27 C, default codes (V)", ("model", "model_vref_27"), ("model", "vref_27")),
+    ("Coarse code, best swept code beside it", ("model", "model_code"), ("model", "best_swept_code")),
+    ("Fine code, best swept fine code beside it", ("model", "model_fine"), ("model", "best_swept_fine")),
     ("Box TC after trim (ppm/C)", ("tc", "model_box_tc"), ("tc", "box_tc")),
     ("VREF sigma/mean before trim", ("model", "model_spread"), ("row", "vref_spread")),
     ("Noise at 1 kHz (nV/rtHz)", ("model", "model_noise_1k"), ("row", "noise_1k")),
@@ -344,16 +347,18 @@ def plot_temperature(run, values):
         table = np.loadtxt(path, skiprows=1, ndmin=2)
         if table.shape[0] < 3 or table.shape[1] != 2:
             raise DatasheetError(f"{path} does not hold temperature and VREF columns")
-        code = re.findall(r"^code = (\d+)\s*$", log.read_text(), re.MULTILINE)
-        if len(code) != 1:
-            raise DatasheetError(f"{log} does not print the chosen code once")
-        codes[corner] = int(code[0])
+        text = log.read_text()
+        code = re.findall(r"^code = (\d+)\s*$", text, re.MULTILINE)
+        fine = re.findall(r"^fine = (\d+)\s*$", text, re.MULTILINE)
+        if len(code) != 1 or len(fine) != 1:
+            raise DatasheetError(f"{log} does not print the chosen codes once")
+        codes[corner] = f"{code[0]}/{fine[0]}"
         axes.plot(table[:, 0], table[:, 1], color=COLOURS[corner], marker=".",
-                  label=f"{corner}, code {codes[corner]}")
+                  label=f"{corner}, codes {codes[corner]}")
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("VREF (V)")
     axes.legend()
-    listed = ", ".join(f"{corner} (code {code})" for corner, code in codes.items())
+    listed = ", ".join(f"{corner} (coarse/fine {code})" for corner, code in codes.items())
     return png_bytes(figure, "vref_temperature.png"), f"tc bench at {listed}"
 
 
@@ -436,7 +441,8 @@ def plot_noise(run, values):
 
 
 PLOTS = [
-    ("vref_temperature.png", "VREF against temperature after trim", plot_temperature),
+    ("vref_temperature.png", "VREF against temperature after the coarse and fine trims",
+     plot_temperature),
     ("vref_supply.png", "VREF against supply", plot_supply),
     ("rejection.png", "Small-signal supply rejection against frequency with 10 pF", plot_rejection),
     ("startup.png", "Start-up from a 1 us supply ramp at ss_cold", plot_startup),
@@ -481,16 +487,21 @@ def document(config, report, run, identity, rows, models, captions):
         "(area ratio 1:10) drives through R3, so no amplifier offset enters VREF. A cascoded "
         "hv PMOS source, biased "
         "from a PTAT replica of the core, feeds VREF. A start-up cell kicks the replica out of "
-        "its zero-current state, a 3-bit trim on R2 sets the temperature coefficient, and a "
-        "leakage canceller returns Q2's collector-substrate current. VREF is near 1.04 V.",
+        "its zero-current state, a 3-bit coarse and a 2-bit fine trim on R2 set the temperature "
+        "coefficient, and a leakage canceller returns Q2's collector-substrate current. Part of "
+        "R3 is rhigh, whose negative temperature coefficient flattens the bow of VREF. VREF is "
+        "near 1.03 V.",
         "",
         "## Pins",
         "",
         *table_lines(["Pin", "Direction", "Description"], PINS),
         "",
-        "The TRIM pins must be tied or driven, never left open. Code 4 (TRIM2..0 = 100) is the "
-        "untrimmed default, and each code step moves the temperature coefficient by about "
-        "33 ppm/C.",
+        "The TRIM and FINE pins must be tied or driven, never left open. Coarse code 4 "
+        "(TRIM2..0 = 100) with fine code 2 (FINE1..0 = 10) is the untrimmed default. Each "
+        "coarse step moves the temperature coefficient by about 31 ppm/C and each fine step by "
+        "a quarter of that. With FINE tied to 10 the coarse ladder works alone. The codes are "
+        "picked from VREF measured at 27 and 100 C at the default codes, with the model's "
+        "curves (`make trim`).",
         "",
         "With PWRDN high the mirror's gate line is held at VDD, the start-up kick is clamped "
         "off, VREF is pulled to VSS and the macro draws only leakage. When PWRDN falls, the "
@@ -503,7 +514,7 @@ def document(config, report, run, identity, rows, models, captions):
             ("Supply VDD", "2.7 to 3.6 V"),
             ("Temperature", "-40 to 125 C"),
             ("Load on VREF", "0 to 100 pF, no DC load"),
-            ("Trim code", "0 to 7, static, 4 by default"),
+            ("Trim codes", "coarse 0 to 7, 4 by default; fine 0 to 3, 2 by default; static"),
         ]),
         "",
         "The figures are simulated at three corners, in which MOS, HBT, resistor and capacitor "

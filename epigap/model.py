@@ -21,20 +21,30 @@ QA_UNITS = 8
 QB_UNITS = 80
 R1_UNITS = 4
 R3_UNITS = 12
+R3_HIGH_UNITS = 2
 R2_FIXED_UNITS = 35
 # R2 trim segments in units, bit 0 to bit 2; a segment is shorted by its switch when the bit is 0
 R2_SEGMENT_UNITS = (1, 2, 4)
+# Fine segments, FINE0 and FINE1: a quarter and a half unit, made of four and two units in parallel
+R2_FINE_PARALLEL = (4, 2)
 RB_UNITS = 6
+RB_HIGH_UNITS = 1
 
 # Resistors of the macro that make noise at VREF, by the kit's model
 RESISTOR_UNITS = {
-    "res_rppd": R1_UNITS + R3_UNITS + R2_FIXED_UNITS + sum(R2_SEGMENT_UNITS) + RB_UNITS,
-    "rmod_rhigh": 0,
+    "res_rppd": (R1_UNITS + R3_UNITS + R2_FIXED_UNITS + sum(R2_SEGMENT_UNITS)
+                 + sum(R2_FINE_PARALLEL) + RB_UNITS),
+    "rmod_rhigh": R3_HIGH_UNITS + RB_HIGH_UNITS,
     "rmod_rsil": 0,
 }
 
 TEMPERATURES = np.arange(-40, 126, 5.0)
 CODES = range(8)
+FINE_CODES = range(4)
+DEFAULT_FINE = 2
+# Every trim setting, as (coarse code, fine code)
+SETTINGS = [(code, fine) for code in CODES for fine in FINE_CODES]
+DEFAULT = (4, DEFAULT_FINE)
 
 # Per-unit collector current window of the fits. Q2 runs near 20 nA a unit and Q1 near 2 uA.
 FIT_WINDOW = (1e-9, 1e-5)
@@ -43,11 +53,12 @@ BLOCK_TITLE = "# epigap block data: "
 BLOCKS = {
     "npn": ["temp", "vce", "vbe", "ic", "ib", "ie", "is"],
     "rppd": ["temp", "vcm", "r"],
-    "switch": ["temp", "vb", "ron0", "ron1", "ron2"],
+    "rhigh": ["temp", "vcm", "r"],
+    "switch": ["temp", "vb", "ron0", "ron1", "ron2", "ronf0", "ronf1"],
     "bias": ["temp", "vref", "i0"],
     "bias_noise": ["freq", "in"],
     "leak": ["temp", "vb", "icancel"],
-    "macro": ["code", "temp", "vref", "va", "vb", "isup"],
+    "macro": ["code", "fine", "temp", "vref", "va", "vb", "isup"],
 }
 
 
@@ -175,10 +186,11 @@ def fit_corner(blocks):
     """Every parameter of the model, temperature by temperature."""
     fits = {}
     for temp in TEMPERATURES:
-        switch = {f"ron{bit}": curve(blocks["switch"], temp, "vb", f"ron{bit}") for bit in range(3)}
+        switch = {name: curve(blocks["switch"], temp, "vb", name) for name in BLOCKS["switch"][2:]}
         fits[temp] = {
             "npn": fit_npn(blocks["npn"], temp),
             "rppd": curve(blocks["rppd"], temp, "vcm", "r"),
+            "rhigh": curve(blocks["rhigh"], temp, "vcm", "r"),
             "switch": switch,
             "bias": curve(blocks["bias"], temp, "vref", "i0"),
             "leak": curve(blocks["leak"], temp, "vb", "icancel"),
@@ -201,35 +213,48 @@ def substrate_current(npn, vc):
     return npn["leak_offset"] + npn["leak_slope"] * vc
 
 
-def chain(rppd, units, low, high):
-    """Series rppd units from low to high, each at its own mean voltage."""
+def chain(unit, units, low, high):
+    """Series units of one resistor model from low to high, each at its own mean voltage."""
     middle = low + (np.arange(units) + 0.5) / units * (high - low)
-    return np.sum(value(rppd, middle))
+    return np.sum(value(unit, middle))
 
 
-def r2(fit, code, vb, vref):
-    """R2 from VREF to B at a code: fixed units, open segments, closed switches."""
-    total_units = R2_FIXED_UNITS + sum(R2_SEGMENT_UNITS)
-    unit = chain(fit["rppd"], total_units, vb, vref) / total_units
+def r2(fit, code, vb, vref, fine=DEFAULT_FINE):
+    """R2 from VREF to B at a setting: fixed units, open segments, closed switches."""
+    total_units = R2_FIXED_UNITS + sum(R2_SEGMENT_UNITS) + sum(1 / n for n in R2_FINE_PARALLEL)
+    unit = chain(fit["rppd"], round(total_units), vb, vref) / round(total_units)
     total = R2_FIXED_UNITS * unit
-    for bit, units in enumerate(R2_SEGMENT_UNITS):
-        segment = units * unit
-        if (code >> bit) & 1:
+    segments = [(units * unit, (code >> bit) & 1, f"ron{bit}")
+                for bit, units in enumerate(R2_SEGMENT_UNITS)]
+    segments += [(unit / parallel, (fine >> bit) & 1, f"ronf{bit}")
+                 for bit, parallel in enumerate(R2_FINE_PARALLEL)]
+    for segment, open_, switch in segments:
+        if open_:
             total += segment
         else:
-            ron = value(fit["switch"][f"ron{bit}"], vb)
+            ron = value(fit["switch"][switch], vb)
             total += segment * ron / (segment + ron)
     return total
 
 
-def resistance(fit, name, point, code=4):
+def r3(fit, ve2):
+    """R3: rppd units from E2 down to the rhigh units, which end at VSS."""
+    high = R3_HIGH_UNITS * value(fit["rhigh"], 0.0)
+    low = R3_UNITS * value(fit["rppd"], ve2 / 2)
+    tap = ve2 * high / (high + low)
+    factor = fit.get("factors", {}).get("r3_high", 1.0)
+    return factor * chain(fit["rhigh"], R3_HIGH_UNITS, 0.0, tap) + chain(fit["rppd"], R3_UNITS, tap, ve2)
+
+
+def resistance(fit, name, point, setting=DEFAULT):
     """R1, R2 or R3 at an operating point; fit["factors"] scales one for sensitivities."""
     factor = fit.get("factors", {}).get(name, 1.0)
     if name == "r1":
         return factor * chain(fit["rppd"], R1_UNITS, point["a"], point["vref"])
     if name == "r3":
-        return factor * chain(fit["rppd"], R3_UNITS, 0.0, point["e2"])
-    return factor * r2(fit, code, point["b"], point["vref"])
+        return factor * r3(fit, point["e2"])
+    code, fine = setting
+    return factor * r2(fit, code, point["b"], point["vref"], fine)
 
 
 # Core solution
@@ -239,7 +264,7 @@ UNKNOWNS = NODES + ["i1", "i2", "i3"]
 SCALE = np.array([1, 1, 1, 1, 1e-6, 1e-6, 1e-6])
 
 
-def residuals(x, fit, temp, code, areas, inject):
+def residuals(x, fit, temp, setting, areas, inject):
     """KCL at VREF, A, B and E2 and the three VBE equations, in V and uA."""
     vref, va, vb, ve2, i1, i2, i3 = x * SCALE
     npn = dict(fit["npn"], vt=thermal_voltage(temp))
@@ -248,7 +273,7 @@ def residuals(x, fit, temp, code, areas, inject):
     vbe2 = va - ve2
     point = {"vref": vref, "a": va, "b": vb, "e2": ve2}
     ir1 = (vref - va) / resistance(fit, "r1", point)
-    ir2 = (vref - vb) / resistance(fit, "r2", point, code)
+    ir2 = (vref - vb) / resistance(fit, "r2", point, setting)
     r3 = resistance(fit, "r3", point)
     i0 = value(fit["bias"], vref)
     cancel = value(fit["leak"], vb)
@@ -271,37 +296,37 @@ NOMINAL_AREAS = {"q1": 1.0, "q2": 1.0, "q3": 1.0}
 START = np.array([1.04, 0.70, 0.65, 0.11, 2.0, 0.02, 0.5])
 
 
-def solve(fit, temp, code, areas=None, inject=(0, 0, 0, 0), start=None):
-    """Operating point of the core: dict of node voltages and per-unit currents."""
+def solve(fit, temp, setting=DEFAULT, areas=None, inject=(0, 0, 0, 0), start=None):
+    """Operating point of the core at a (code, fine) setting: node voltages and per-unit currents."""
     areas = areas or NOMINAL_AREAS
     guess = START if start is None else start
-    result = optimize.root(residuals, guess, args=(fit, temp, code, areas, np.asarray(inject)),
+    result = optimize.root(residuals, guess, args=(fit, temp, setting, areas, np.asarray(inject)),
                            method="hybr", options={"xtol": 1e-13})
     # hybr can report poor progress once it is at the floor of rounding; the residual decides
     if np.max(np.abs(result.fun)) > 1e-9:
-        raise ArithmeticError(f"core at {temp} C, code {code}: {result.message}")
+        raise ArithmeticError(f"core at {temp} C, setting {setting}: {result.message}")
     point = dict(zip(UNKNOWNS, result.x * SCALE))
 
     # Block data are interpolated, never extrapolated
     for name, span, voltage in [("bias", fit["bias"], point["vref"]), ("leak", fit["leak"], point["b"]),
                                 ("switch", fit["switch"]["ron0"], point["b"])]:
         if not span["low"] <= voltage <= span["high"]:
-            raise BlockError(f"{name} at {temp} C, code {code}: the operating point {voltage:.4f} V "
+            raise BlockError(f"{name} at {temp} C, setting {setting}: the operating point {voltage:.4f} V "
                              f"is outside the block's sweep, {span['low']} to {span['high']} V")
     return point, result.x
 
 
-def vref_curve(fits, code):
+def vref_curve(fits, setting):
     values, start = [], None
     for temp in TEMPERATURES:
-        point, start = solve(fits[temp], temp, code, start=start)
+        point, start = solve(fits[temp], temp, setting, start=start)
         values.append(point["vref"])
     return np.array(values)
 
 
 def predict(fits):
-    """VREF(T) at every code, from -40 to 125 C."""
-    return {code: vref_curve(fits, code) for code in CODES}
+    """VREF(T) at every (code, fine) setting, from -40 to 125 C."""
+    return {setting: vref_curve(fits, setting) for setting in SETTINGS}
 
 
 # Trim
@@ -316,53 +341,56 @@ def curvature(temperature, vref):
 
 
 def trim_plan(curves):
-    """The bow at code 4, and the 27/100 C chord slope of a parabola with that bow centred."""
-    k = curvature(TEMPERATURES, curves[4])
+    """The bow at the default codes, and the 27/100 C chord slope of a parabola with that bow centred."""
+    k = curvature(TEMPERATURES, curves[DEFAULT])
     vertex = (TEMPERATURES[0] + TEMPERATURES[-1]) / 2
     target = -k * ((100 - vertex) ** 2 - (27 - vertex) ** 2) / 73
     return {"curvature": k, "target_slope": target}
 
 
-def predicted_box_tc(curves, code, vref_27, vref_100):
-    """Box TC at a code, with the model's curve tilted to the measured chord at code 4."""
-    tilt = (vref_100 - vref_27) / 73 - chord_slope(TEMPERATURES, curves[4])
-    vref = curves[code] + tilt * (TEMPERATURES - 27)
+def predicted_box_tc(curves, setting, vref_27, vref_100):
+    """Box TC at a setting, with the model's curve tilted to the chord measured at the default."""
+    tilt = (vref_100 - vref_27) / 73 - chord_slope(TEMPERATURES, curves[DEFAULT])
+    vref = curves[setting] + tilt * (TEMPERATURES - 27)
     return measure.box_tc(TEMPERATURES, vref)
 
 
-def pick_code(curves, vref_27, vref_100):
-    """Code with the lowest predicted box TC, from VREF at 27 and 100 C measured at code 4.
+def pick_setting(curves, vref_27, vref_100):
+    """Coarse and fine code with the lowest predicted box TC, from VREF at 27 and 100 C measured
+    at the default codes.
 
     Matching the chord to the target slope of a centred parabola chose code 4 where code 3 was
     better in 3 of 16 mismatch seeds at tt, because VREF(T) is not quite a parabola.
     """
-    return min(CODES, key=lambda code: predicted_box_tc(curves, code, vref_27, vref_100))
+    return min(curves, key=lambda setting: predicted_box_tc(curves, setting, vref_27, vref_100))
 
 
 # Spread and noise
 
 def kit_sigmas(models):
-    """Mismatch sigmas of the kit: npn13G2 area and rppd sheet resistance."""
+    """Mismatch sigmas of the kit: npn13G2 area, rppd and rhigh sheet resistance."""
     hbt = Path(models, "sg13g2_hbt_mod_mismatch.lib").read_text(encoding="latin-1")
     area = re.search(r"\.subckt npn13G2 .*?qarea='agauss\(1,\s*([0-9.eE+-]+)", hbt, re.S)
     resistors = Path(models, "resistors_mod_mismatch.lib").read_text(encoding="latin-1")
     rppd = re.search(r"\.subckt rppd .*?smm_rsh=([0-9.eE+-]+)", resistors, re.S)
-    if not area or not rppd:
-        raise BlockError(f"{models}: no npn13G2 area or rppd sheet sigma found")
-    return {"npn_area": float(area.group(1)), "rppd_sheet": float(rppd.group(1)) / 100}
+    rhigh = re.search(r"\.subckt rhigh .*?smm_rsh=([0-9.eE+-]+)", resistors, re.S)
+    if not area or not rppd or not rhigh:
+        raise BlockError(f"{models}: no npn13G2 area, rppd or rhigh sheet sigma found")
+    return {"npn_area": float(area.group(1)), "rppd_sheet": float(rppd.group(1)) / 100,
+            "rhigh_sheet": float(rhigh.group(1)) / 100}
 
 
-def spread(fits, temp, code, sigmas, unit_width=1.0, unit_length=23.0):
-    """Sigma of VREF before trim from the npn area draws and rppd sheet draws."""
+def spread(fits, temp, setting, sigmas, unit_area=23.0, high_area=4 * 5.35):
+    """Sigma of VREF before trim from the npn area draws and the resistors' sheet draws."""
     fit = fits[temp]
-    point, base = solve(fit, temp, code)
+    point, base = solve(fit, temp, setting)
     terms = {}
     step = 1e-3
 
     # npn areas: a cluster of n units has an area sigma of sigma / sqrt(n)
     for name, units in [("q1", Q1_UNITS), ("q2", Q2_UNITS), ("q3", Q3_UNITS)]:
         areas = dict(NOMINAL_AREAS, **{name: 1 + step})
-        moved, _ = solve(fit, temp, code, areas=areas, start=base)
+        moved, _ = solve(fit, temp, setting, areas=areas, start=base)
         terms[name] = (moved["vref"] - point["vref"]) / step * sigmas["npn_area"] / np.sqrt(units)
 
     # I0 from the replica's QA against QB: ln I0 moves with their VBE difference over VT ln 10
@@ -370,33 +398,37 @@ def spread(fits, temp, code, sigmas, unit_width=1.0, unit_length=23.0):
     delta = vt * np.log(QB_UNITS / QA_UNITS)
     sigma_ln_i0 = vt * sigmas["npn_area"] * np.sqrt(1 / QA_UNITS + 1 / QB_UNITS) / delta
     i0 = value(fit["bias"], point["vref"])
-    moved, _ = solve(fit, temp, code, inject=(i0 * step, 0, 0, 0), start=base)
+    moved, _ = solve(fit, temp, setting, inject=(i0 * step, 0, 0, 0), start=base)
     terms["i0"] = (moved["vref"] - point["vref"]) / step * sigma_ln_i0
 
-    # rppd: one unit's sheet draw scales as the kit's sigma over the root of its area in um^2,
-    # and R2/R3 and R2/R1 move VREF; the units of each resistor average
-    sheet = sigmas["rppd_sheet"] / np.sqrt(unit_width * unit_length)
-    for name, units in [("r1", R1_UNITS), ("r3", R3_UNITS), ("r2", R2_FIXED_UNITS + 4)]:
+    # Resistors: one unit's sheet draw scales as the kit's sigma over the root of its area in
+    # um^2, and R2/R3 and R2/R1 move VREF; the units of each resistor average. The rhigh part
+    # of R3 is drawn on its own.
+    sheet = sigmas["rppd_sheet"] / np.sqrt(unit_area)
+    high_sheet = sigmas["rhigh_sheet"] / np.sqrt(high_area)
+    for name, units, sigma in [("r1", R1_UNITS, sheet), ("r3", R3_UNITS, sheet),
+                               ("r2", R2_FIXED_UNITS + 4, sheet),
+                               ("r3_high", R3_HIGH_UNITS, high_sheet)]:
         scaled = dict(fit, factors={name: 1 + step})
-        moved, _ = solve(scaled, temp, code, start=base)
-        terms[name] = (moved["vref"] - point["vref"]) / step * sheet / np.sqrt(units)
+        moved, _ = solve(scaled, temp, setting, start=base)
+        terms[name] = (moved["vref"] - point["vref"]) / step * sigma / np.sqrt(units)
 
     sigma = np.sqrt(sum(value ** 2 for value in terms.values()))
     return sigma / point["vref"], terms
 
 
-def noise_density(fit, temp, code, bias_noise):
+def noise_density(fit, temp, setting, bias_noise):
     """Output noise at 1 kHz: shot noise of the npn clusters, resistor thermal noise and I0 noise.
 
     Transfers are taken at DC, since Cc and the junctions add no pole below some 100 kHz.
     """
-    point, base = solve(fit, temp, code)
+    point, base = solve(fit, temp, setting)
     step = 1e-9
     transfer = {}
     for index, node in enumerate(NODES):
         inject = np.zeros(4)
         inject[index] = step
-        moved, _ = solve(fit, temp, code, inject=inject, start=base)
+        moved, _ = solve(fit, temp, setting, inject=inject, start=base)
         transfer[node] = (moved["vref"] - point["vref"]) / step
     transfer["0"] = 0.0
 
@@ -411,7 +443,7 @@ def noise_density(fit, temp, code, bias_noise):
         ("vref", "0", shot * Q3_UNITS * point["i3"]),
         ("b", "0", shot * Q3_UNITS * base_current(npn, point["b"])),
         ("vref", "a", thermal / resistance(fit, "r1", point)),
-        ("vref", "b", thermal / resistance(fit, "r2", point, code)),
+        ("vref", "b", thermal / resistance(fit, "r2", point, setting)),
         ("e2", "0", thermal / resistance(fit, "r3", point)),
     ]
     power = sum(density * (transfer[high] - transfer[low]) ** 2 for high, low, density in sources)

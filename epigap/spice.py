@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from epigap.model import DEFAULT_FINE
+
 # Supply through 10 ohm, then the macro as every bench sees it
 TESTBENCH = """\
 vsup sup 0 {supply}
@@ -90,7 +92,7 @@ def deck_head(title, includes):
     return "\n".join(lines) + "\n"
 
 
-def powerup_deck(paths, code, temp, title):
+def powerup_deck(paths, code, temp, title, fine=DEFAULT_FINE):
     """The macro with its supply ramped from 0 V in 10 us, up to its control block."""
     temp_line = f".temp {temp}\n" if temp is not None else ""
     deck = deck_head(title, [paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], paths["cells"]])
@@ -98,9 +100,9 @@ def powerup_deck(paths, code, temp, title):
     return deck + TESTBENCH.format(supply="pwl(0 0 10u {vdd})", macro=paths["macro"])
 
 
-def powerup_state(paths, folder, code, temp=None, name="powerup", step="100n"):
+def powerup_state(paths, folder, code, temp=None, name="powerup", step="100n", fine=DEFAULT_FINE):
     """Node voltages after a power-up from 0 V, for nodesets of a DC run."""
-    deck = powerup_deck(paths, code, temp, "epigap power-up")
+    deck = powerup_deck(paths, code, temp, "epigap power-up", fine)
     deck += ".control\nsave " + " ".join(f"v({net})" for net in STATE_NETS) + "\n"
     deck += f"tran 20n 150u 0 {step}\n"
     for index, net in enumerate(STATE_NETS):
@@ -111,9 +113,9 @@ def powerup_state(paths, folder, code, temp=None, name="powerup", step="100n"):
     return {net: values[f"state{index}"] for index, net in enumerate(STATE_NETS)}
 
 
-def powerup_nodes(paths, folder, code, temp, name="powerup_nodes"):
+def powerup_nodes(paths, folder, code, temp, name="powerup_nodes", fine=DEFAULT_FINE):
     """Every node voltage, internal ones too, after a power-up from 0 V, for nodesets."""
-    deck = powerup_deck(paths, code, temp, "epigap power-up, every node")
+    deck = powerup_deck(paths, code, temp, "epigap power-up, every node", fine)
     deck += f".control\nsave v(vref)\ntran 20n 150u 0 100n\nwrnodev {name}.txt\n.endc\n.end\n"
     run(deck, name, folder)
     return read_nodes(Path(folder) / f"{name}.txt")

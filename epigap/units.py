@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from epigap import measure, spice, state
-from epigap.model import BLOCK_TITLE, CODES, TEMPERATURES
+from epigap.model import BLOCK_TITLE, CODES, DEFAULT_FINE, FINE_CODES, TEMPERATURES
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -16,6 +16,9 @@ NPN_VCE = [0.0, 0.3, 0.6, 0.9, 1.2]
 NPN_VBE = np.round(np.arange(0.3, 1.0 + 1e-9, 0.002), 6)
 RPPD_VCM = [0.05, 0.5, 0.8, 1.1]
 RPPD_DROP = 0.012
+# The rhigh units sit at R3's VSS end and RB's, within a few mV of VSS
+RHIGH_VCM = [0.005, 0.05, 0.1]
+RHIGH_DROP = 0.004
 SWITCH_VB = [0.4, 0.6, 0.8, 1.0]
 SWITCH_CURRENT = 1.6e-6
 BIAS_VREF = [0.94, 0.98, 1.02, 1.06, 1.10, 1.14]
@@ -166,48 +169,54 @@ def check_npn(columns):
             f"npn collector current falls with vbe at {falling.sum()} points")
 
 
-# rppd unit
+# Resistor units
 
-def rppd_deck(paths):
-    deck = head("epigap block rppd unit", paths)
-    deck += "vp p 0 0.5\nvn n 0 0.5\nxr p n 0 epigap_runit\n"
+def resistor_deck(paths, name, cell, levels, drop):
+    deck = head(f"epigap block {name} unit", paths)
+    deck += f"vp p 0 0.5\nvn n 0 0.5\nxr p n 0 {cell}\n"
     body = ""
-    for index, vcm in enumerate(RPPD_VCM):
-        body += f"alter vp dc = {vcm + RPPD_DROP / 2:.6g}\n"
-        body += f"alter vn dc = {vcm - RPPD_DROP / 2:.6g}\n"
-        body += f"dc temp -40 125 5\nwrdata raw_rppd_{index}.txt i(vp) i(vn)\n"
+    for index, vcm in enumerate(levels):
+        body += f"alter vp dc = {vcm + drop / 2:.6g}\n"
+        body += f"alter vn dc = {vcm - drop / 2:.6g}\n"
+        body += f"dc temp -40 125 5\nwrdata raw_{name}_{index}.txt i(vp) i(vn)\n"
     return deck + control(body, ["i(vp)", "i(vn)"])
 
 
-def rppd_block(paths, folder):
-    spice.run(rppd_deck(paths), "rppd", folder)
+def resistor_block(paths, folder, name="rppd", cell="epigap_runit", levels=RPPD_VCM, drop=RPPD_DROP):
+    spice.run(resistor_deck(paths, name, cell, levels, drop), name, folder)
     parts = []
-    for index, vcm in enumerate(RPPD_VCM):
-        data = read_sweep(folder, f"rppd_{index}")
+    for index, vcm in enumerate(levels):
+        data = read_sweep(folder, f"{name}_{index}")
         # The end currents differ by the leakage into the body, so we take their mean
         current = (data["i(vn)"] - data["i(vp)"]) / 2
-        parts.append([TEMPERATURES, np.full(TEMPERATURES.size, vcm), RPPD_DROP / current])
+        parts.append([TEMPERATURES, np.full(TEMPERATURES.size, vcm), drop / current])
     table = np.concatenate([np.column_stack(part) for part in parts])
     return dict(zip(["temp", "vcm", "r"], table.T))
 
 
 # Trim switches
 
+SWITCH_NODES = ["b", "s0", "s1", "s2", "f0", "f1"]
+SWITCH_NAMES = ["ron0", "ron1", "ron2", "ronf0", "ronf1"]
+
+
 def switch_deck(paths):
     # The drops are about 100 uV on nodes near 1 V, so the tolerances are tightened.
     deck = head("epigap block trim switches", paths)
     deck += ".option reltol=1e-7 vntol=1e-12 abstol=1e-16\n"
     deck += "vsup vdd 0 {vdd}\nvb b 0 0.4\n"
-    deck += f"iforce 0 s2 {SWITCH_CURRENT}\n"
-    deck += "xtrim vdd 0 0 0 0 s0 s1 s2 b epigap_trim\n"
-    vectors = ["v(s0)", "v(s1)", "v(s2)", "v(b)", "i(vb)", "i(vsup)"]
+    deck += f"iforce 0 f1 {SWITCH_CURRENT}\n"
+    deck += "xtrim vdd 0 0 0 0 0 0 s0 s1 s2 f0 f1 b epigap_trim\n"
+    vectors = [f"v({node})" for node in SWITCH_NODES] + ["i(vb)", "i(vsup)"]
 
     # drops taken in ngspice, because wrdata keeps only nine digits of each node
+    drops = [f"drop{index}" for index in range(len(SWITCH_NAMES))]
     body = ""
     for index, vb in enumerate(SWITCH_VB):
         body += f"alter vb dc = {vb:.6g}\ndc temp -40 125 5\n"
-        body += "let drop0 = v(s0) - v(b)\nlet drop1 = v(s1) - v(s0)\nlet drop2 = v(s2) - v(s1)\n"
-        body += f"wrdata raw_switch_{index}.txt drop0 drop1 drop2 i(vb) i(vsup)\n"
+        for drop, low, high in zip(drops, SWITCH_NODES, SWITCH_NODES[1:]):
+            body += f"let {drop} = v({high}) - v({low})\n"
+        body += f"wrdata raw_switch_{index}.txt {' '.join(drops)} i(vb) i(vsup)\n"
     return deck + control(body, vectors)
 
 
@@ -221,10 +230,10 @@ def switch_block(paths, folder):
             raise spice.SimulationError(f"switch chain at vb {vb}: current {chain.min():.4g} A")
         if np.any(np.abs(data["i(vsup)"]) > 1e-6):
             raise spice.SimulationError(f"switch chain at vb {vb}: supply draws more than leakage")
-        parts.append([TEMPERATURES, np.full(TEMPERATURES.size, vb), data["drop0"] / chain,
-                      data["drop1"] / chain, data["drop2"] / chain])
+        parts.append([TEMPERATURES, np.full(TEMPERATURES.size, vb)]
+                     + [data[f"drop{index}"] / chain for index in range(len(SWITCH_NAMES))])
     table = np.concatenate([np.column_stack(part) for part in parts])
-    return dict(zip(["temp", "vb", "ron0", "ron1", "ron2"], table.T))
+    return dict(zip(["temp", "vb"] + SWITCH_NAMES, table.T))
 
 
 # Bias cells
@@ -360,14 +369,20 @@ def leak_block(paths, folder):
 MACRO_VECTORS = ["v(vref)", "v(xdut.a)", "v(xdut.b)", "i(vsup)", "v(xdut.xstartup.en)"]
 
 
+# Every coarse code at the default fine code, and every fine code at coarse code 4
+MACRO_SETTINGS = ([(code, DEFAULT_FINE) for code in CODES]
+                  + [(4, fine) for fine in FINE_CODES if fine != DEFAULT_FINE])
+
+
 def macro_deck(paths, start):
     deck = head("epigap block macro", paths, parents=True)
-    deck += ".param code=4 fine=2 cload=0\n"
+    deck += f".param code=4 fine={DEFAULT_FINE} cload=0\n"
     deck += spice.TESTBENCH.format(supply="dc {vdd}", macro=paths["macro"])
     deck += spice.nodeset(start)
     body = ""
-    for code in CODES:
-        body += f"alterparam code={code}\nreset\n" + outward_sweeps(f"macro_{code}", MACRO_VECTORS)
+    for code, fine in MACRO_SETTINGS:
+        body += f"alterparam code={code}\nalterparam fine={fine}\nreset\n"
+        body += outward_sweeps(f"macro_{code}_{fine}", MACRO_VECTORS)
     return deck + control(body, MACRO_VECTORS)
 
 
@@ -375,14 +390,15 @@ def macro_block(paths, folder):
     start = spice.powerup_state(paths, folder, code=4, temp=25)
     spice.run(macro_deck(paths, start), "macro", folder)
     parts = []
-    for code in CODES:
-        data = read_outward(folder, f"macro_{code}")
+    for code, fine in MACRO_SETTINGS:
+        data = read_outward(folder, f"macro_{code}_{fine}")
         supply = -data["i(vsup)"]
-        state.check(data["v(vref)"], data["v(xdut.xstartup.en)"], supply, f"macro code {code}")
-        parts.append([np.full(TEMPERATURES.size, code), TEMPERATURES, data["v(vref)"],
-                      data["v(xdut.a)"], data["v(xdut.b)"], supply])
+        state.check(data["v(vref)"], data["v(xdut.xstartup.en)"], supply,
+                    f"macro code {code}, fine {fine}")
+        parts.append([np.full(TEMPERATURES.size, code), np.full(TEMPERATURES.size, fine),
+                      TEMPERATURES, data["v(vref)"], data["v(xdut.a)"], data["v(xdut.b)"], supply])
     table = np.concatenate([np.column_stack(part) for part in parts])
-    return dict(zip(["code", "temp", "vref", "va", "vb", "isup"], table.T))
+    return dict(zip(["code", "fine", "temp", "vref", "va", "vb", "isup"], table.T))
 
 
 # All blocks
@@ -401,7 +417,8 @@ def make_blocks(macro=True):
 
     blocks = {
         "npn": npn_block(paths, folder),
-        "rppd": rppd_block(paths, folder),
+        "rppd": resistor_block(paths, folder),
+        "rhigh": resistor_block(paths, folder, "rhigh", "epigap_hunit", RHIGH_VCM, RHIGH_DROP),
         "switch": switch_block(paths, folder),
         "bias": bias_block(paths, folder, vdd),
         "bias_noise": noise_block(paths, folder, vdd),

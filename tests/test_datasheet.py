@@ -38,7 +38,7 @@ def write_curves(spec):
         tc.mkdir(parents=True)
         np.savetxt(tc / "vref_trimmed.txt", np.column_stack([temperature, vref]),
                    header="temp_c vref_v", comments="")
-        (tc / "command.log").write_text(f"target_slope = -7.728\ncode = {3 + offset}\n")
+        (tc / "command.log").write_text(f"target_slope = -7.728\ncode = {3 + offset}\nfine = 2\n")
 
         supply = np.arange(2.6, 3.71, 0.01)
         write_columns(spec / "psrr" / corner / "psrr_dc.txt", ["v-sweep", "v(vdd)", "v(vref)"],
@@ -127,7 +127,7 @@ def test_plots_are_small_and_named_in_captions(run, out):
         assert path.stat().st_size < 80_000
         assert png_size(path) == (600, 400)
         assert f"](img/{name})" in text
-    assert "tc bench at tt (code 3), ss_cold (code 4), ff_hot (code 5)" in text
+    assert "tc bench at tt (coarse/fine 3/2), ss_cold (coarse/fine 4/2), ff_hot (coarse/fine 5/2)" in text
     assert "startup bench at ss_cold" in text
 
 
@@ -158,15 +158,17 @@ def test_model_figures_shown_beside_the_circuit(run, out):
         log = run / "spec" / "model" / corner / "command.log"
         log.parent.mkdir(parents=True)
         log.write_text(f"vref_error = 0.4\nmodel_vref_27 = {vref}\nvref_27 = 1.043\n"
-                       "model_code = 4\nbest_code = 3\nmodel_noise_1k = 155.5\n")
-    (run / "spec" / "tc" / "tt" / "command.log").write_text("code = 3\nmodel_box_tc = 9.1\n")
+                       "model_code = 4\nbest_swept_code = 3\nmodel_fine = 1\n"
+                       "best_swept_fine = 2\nmodel_noise_1k = 155.5\n")
+    (run / "spec" / "tc" / "tt" / "command.log").write_text("code = 3\nfine = 2\nmodel_box_tc = 9.1\n")
 
     text = generate(run, out)
     assert "The model figures were not in this run." not in text
     lines = text.splitlines()
     assert "| Quantity, model / circuit | tt | ss_cold | ff_hot |" in lines
-    assert "| VREF at 27 C, code 4 (V) | 1.0431 / 1.043 |  | 1.0376 / 1.043 |" in lines
-    assert "| Trim code, circuit's best code beside it | 4 / 3 |  | 4 / 3 |" in lines
+    assert "| VREF at 27 C, default codes (V) | 1.0431 / 1.043 |  | 1.0376 / 1.043 |" in lines
+    assert "| Coarse code, best swept code beside it | 4 / 3 |  | 4 / 3 |" in lines
+    assert "| Fine code, best swept fine code beside it | 1 / 2 |  | 1 / 2 |" in lines
     assert "| Box TC after trim (ppm/C) | 9.1 / no circuit figure |  |  |" in lines
     assert "| Noise at 1 kHz (nV/rtHz) | 155.5 / 160 |  | 155.5 / 210 |" in lines
 

@@ -11,37 +11,39 @@ from epigap import model
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def ideal_fit(unit_resistance, saturation, i0, nf=1.0):
+def ideal_fit(unit_resistance, saturation, i0, nf=1.0, high_resistance=1900.0):
     """Devices with no base current, Early effect, leakage or series resistance."""
     flat = model.table([0.0, 3.0], [unit_resistance, unit_resistance])
+    high = model.table([0.0, 3.0], [high_resistance, high_resistance])
     tiny = model.table([0.0, 3.0], [1e-9, 1e-9])
     return {
         "npn": {"nf": nf, "is0": saturation, "vaf": np.inf, "re": 0.0, "ibs": 0.0, "nb": 1.0,
                 "leak_slope": 0.0, "leak_offset": 0.0},
         "rppd": flat,
-        "switch": {f"ron{bit}": tiny for bit in range(3)},
+        "rhigh": high,
+        "switch": {name: tiny for name in model.BLOCKS["switch"][2:]},
         "bias": model.table([0.0, 3.0], [i0, i0]),
         "leak": model.table([0.0, 3.0], [0.0, 0.0]),
     }
 
 
 def test_solver_matches_a_core_solved_by_hand():
-    # Worked forward from Q2's current at 27 C, code 4 (R2 = 39 units, switches shorted)
-    temp, r, saturation = 27.0, 6000.0, 1e-17
+    # Worked forward from Q2's current at 27 C, codes 4 and 2 (R2 = 39.5 units, switches shorted)
+    temp, r, rhigh, saturation = 27.0, 6000.0, 1900.0, 1e-17
     vt = model.thermal_voltage(temp)
     i2 = 20e-9
-    ve2 = 12 * r * 80 * i2
+    ve2 = (12 * r + 2 * rhigh) * 80 * i2
     va = vt * np.log(i2 / saturation) + ve2
     i1 = saturation * np.exp(va / vt)
     vref = va + 4 * r * 8 * i1
-    vb = vref - 39 * r * 80 * i2
+    vb = vref - 39.5 * r * 80 * i2
     i3 = saturation * np.exp(vb / vt)
     i0 = 8 * i1 + 80 * i2 + 8 * i3
 
-    point, _ = model.solve(ideal_fit(r, saturation, i0), temp, code=4)
+    point, _ = model.solve(ideal_fit(r, saturation, i0, high_resistance=rhigh), temp, (4, 2))
 
-    # Q1 and Q3 run at different densities, so IC1/IC2 is not R2/R1
-    assert i1 / i3 > 1.5
+    # Q1 and Q3 run at different densities, so IC1/IC3 is not R2/R1
+    assert abs(np.log(i1 / i3)) > 1
     assert point["vref"] == pytest.approx(vref, abs=1e-7)
     assert point["b"] == pytest.approx(vb, abs=1e-7)
     assert point["i1"] == pytest.approx(i1, rel=1e-5)
@@ -135,21 +137,28 @@ def test_unit_counts_equal_the_schematic():
     segments = tuple(units_in("epigap_core.spice", f"xr2t{units}", "epigap_runit")
                      for units in (1, 2, 4))
     assert segments == model.R2_SEGMENT_UNITS
+    fine = tuple(units_in("epigap_core.spice", prefix, "epigap_runit") for prefix in ("xr2q", "xr2h"))
+    assert fine == model.R2_FINE_PARALLEL
+    assert model.R3_HIGH_UNITS == units_in("epigap_core.spice", "xr3h", "epigap_hunit")
     assert model.RB_UNITS == units_in("epigap_replica.spice", "xrb", "epigap_runit")
+    assert model.RB_HIGH_UNITS == units_in("epigap_replica.spice", "xrbh", "epigap_hunit")
 
 
-def test_trim_plan_steers_a_parabola_to_its_best_code():
+def test_trim_plan_steers_a_parabola_to_its_best_setting():
+    # A coarse code steps the slope by 2 uV/K and a fine code by a quarter of that
     temps = model.TEMPERATURES
-    curves = {code: 1.04 - 1.8e-7 * (temps - 42.5) ** 2 + (code - 4) * 2e-6 * (temps - 27)
-              for code in model.CODES}
+    curves = {(code, fine): 1.04 - 1.8e-7 * (temps - 42.5) ** 2
+              + ((code - 4) + (fine - 2) / 4) * 2e-6 * (temps - 27)
+              for code, fine in model.SETTINGS}
     plan = model.trim_plan(curves)
     assert plan["curvature"] == pytest.approx(1.8e-7, rel=1e-6)
 
-    # A part whose chord at code 4 is 4.2 uV/K steeper than the model's needs two codes up
-    tilt = 4.2e-6
-    vref_27 = np.interp(27, temps, curves[4])
-    vref_100 = np.interp(100, temps, curves[4]) - tilt * 73
-    code = model.pick_code(curves, vref_27, vref_100)
-    boxes = {c: model.predicted_box_tc(curves, c, vref_27, vref_100) for c in model.CODES}
-    assert code == 6
-    assert code == min(boxes, key=boxes.get)
+    # A part whose chord at the default codes is 4.5 uV/K steeper than the model's needs two
+    # coarse codes and one fine code up
+    tilt = 4.5e-6
+    vref_27 = np.interp(27, temps, curves[model.DEFAULT])
+    vref_100 = np.interp(100, temps, curves[model.DEFAULT]) - tilt * 73
+    setting = model.pick_setting(curves, vref_27, vref_100)
+    boxes = {s: model.predicted_box_tc(curves, s, vref_27, vref_100) for s in model.SETTINGS}
+    assert setting == (6, 3)
+    assert setting == min(boxes, key=boxes.get)

@@ -136,17 +136,24 @@ def test_check_npn_refuses_a_falling_collector_current():
 
 # Other blocks
 
-def test_rppd_deck_centres_the_drop_on_vcm():
-    lines = sweep_lines(units.rppd_deck(PATHS))
+def test_resistor_decks_centre_the_drop_on_vcm():
+    deck = units.resistor_deck(PATHS, "rppd", "epigap_runit", units.RPPD_VCM, units.RPPD_DROP)
+    lines = sweep_lines(deck)
     assert lines[:3] == ["alter vp dc = 0.056", "alter vn dc = 0.044", "dc temp -40 125 5"]
     assert len(lines) == 12
-    assert "xr p n 0 epigap_runit" in units.rppd_deck(PATHS)
+    assert "xr p n 0 epigap_runit" in deck
+
+    deck = units.resistor_deck(PATHS, "rhigh", "epigap_hunit", units.RHIGH_VCM, units.RHIGH_DROP)
+    assert sweep_lines(deck)[:2] == ["alter vp dc = 0.007", "alter vn dc = 0.003"]
+    assert "xr p n 0 epigap_hunit" in deck
+    assert "wrdata raw_rhigh_2.txt i(vp) i(vn)" in deck
 
 
 def test_switch_deck_closes_every_switch():
     deck = units.switch_deck(PATHS)
-    assert "xtrim vdd 0 0 0 0 s0 s1 s2 b epigap_trim\n" in deck
-    assert "iforce 0 s2 1.6e-06\n" in deck
+    assert "xtrim vdd 0 0 0 0 0 0 s0 s1 s2 f0 f1 b epigap_trim\n" in deck
+    assert "iforce 0 f1 1.6e-06\n" in deck
+    assert "let drop4 = v(f1) - v(f0)" in deck
     assert [line for line in sweep_lines(deck) if line.startswith("alter")] == [
         "alter vb dc = 0.4", "alter vb dc = 0.6", "alter vb dc = 0.8", "alter vb dc = 1"]
 
@@ -180,11 +187,12 @@ def test_leak_deck_holds_b():
         "alter vhold dc = 0.8", "alter vhold dc = 0.95"]
 
 
-def test_macro_deck_runs_every_code_from_the_nodeset():
+def test_macro_deck_runs_every_code_and_fine_code_from_the_nodeset():
     deck = units.macro_deck(PATHS, {"vref": 1.04})
     assert ".nodeset v(vref)=1.04\n" in deck
-    assert re.findall(r"alterparam code=(\d)\nreset\n", deck) == [str(code) for code in range(8)]
-    assert "wrdata raw_macro_7_cold.txt v(vref) v(xdut.a) v(xdut.b) i(vsup)" in deck
+    settings = re.findall(r"alterparam code=(\d)\nalterparam fine=(\d)\nreset\n", deck)
+    assert settings == [(str(code), "2") for code in range(8)] + [("4", "0"), ("4", "1"), ("4", "3")]
+    assert "wrdata raw_macro_7_2_cold.txt v(vref) v(xdut.a) v(xdut.b) i(vsup)" in deck
 
 
 # Bias state
