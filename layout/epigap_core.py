@@ -1,6 +1,7 @@
 """Layout of epigap_core: writes build/gds/epigap_core.gds (run from the project root with $PYTHON_EXE)."""
 
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -33,17 +34,27 @@ LINE_Y = {"A": -2.6, "VSS": -1.55, "B": -0.5, "VREF": 0.55, "E2": 1.6, "Q3B": 2.
 TRUNK_X = {"A": -1.8, "B": -3.3, "E2": -4.8, "VSS": -6.3, "VREF": -7.8, "Q3B": -9.3}
 TRUNK_WIDTH, TRUNK_SPAN = 0.8, (-25.5, 42.0)
 
-# rppd row and its Metal2 lanes
-RESISTOR_PITCH, RESISTOR_Y = 1.85, -32.45
-TOP_LANES = ["VSS", "VREF", "A", "E2", "B", "R1", "R2", "R3"]
-BOTTOM_LANES = ["R1", "R2", "R3", "S2", "S1", "S0"]
+# Resistor row and its Metal2 lanes
+RESISTOR_Y, ROW_LENGTH, UNIT_GAP = -34.05, 23.0, 0.85
+UNIT_SIZE = {"rppd": (1.0, 23.0), "rhigh": (4.0, 5.35)}
+TOP_LANES = ["VSS", "VREF", "A", "E2", "B", "R1", "R2", "R3", "R3M12", "F0"]
+BOTTOM_LANES = ["R1", "R2", "R3", "F1", "S2", "S1", "S0"]
 TOP_LANE_Y = {net: -2.6 - 0.8 * k for k, net in enumerate(TOP_LANES)}
 BOTTOM_LANE_Y = {net: RESISTOR_Y - 1.23 - 0.8 * k for k, net in enumerate(BOTTOM_LANES)}
-# Units of each chain, and the net at node k (after its k-th unit in x order)
-CHAINS = {"R1": (4, {0: "VREF", 4: "A"}), "R3": (12, {0: "E2", 12: "VSS"}),
-          "R2": (42, {0: "VREF", 35: "S2", 39: "S1", 41: "S0", 42: "B"})}
+PORTS = ["F0", "F1", "S0", "S1", "S2"]
+# Each chain: its lane, its steps as unit kinds, and the net at node k (after step k)
+PARALLEL = {"half": 2, "quarter": 4}
+CHAINS = [("R1", ["R1"] * 4, {0: "VREF", 4: "A"}),
+          ("R3", ["R3"] * 12, {0: "E2", 12: "R3M12"}),
+          ("R3", ["rhigh"] * 2, {0: "R3M12", 2: "VSS"}),
+          ("R2", ["R2"] * 35 + ["half", "quarter"] + ["R2"] * 7,
+           {0: "VREF", 35: "F1", 36: "F0", 37: "S2", 41: "S1", 43: "S0", 44: "B"})]
+# Instance names of each unit kind in the schematic
+SCHEMATIC = "cells/epigap_core.spice"
+KIND_NAMES = {"R1": r"xr1[a-z]", "R3": r"xr3[a-z]", "rhigh": r"xr3h\d+", "R2": r"xr2[ft]\w+",
+              "half": r"xr2h\d+", "quarter": r"xr2q\d+"}
 
-RING = (-24.2, -39.0, 111.5, 43.5)
+RING = (-24.2, -41.4, 142.0, 43.5)
 STRIP_Y = (-1.5, -0.7)
 CAP_CORNER = (-21.0, -22.0)
 
@@ -168,48 +179,90 @@ for first in centroids:
 # Resistor row
 
 def resistor_pattern():
-    """R1 and R3 spread through R2, mirrored about the row's centre."""
-    half = ["R2"] * 29
+    """R1, R3 and the fine units of R2 spread through R2, mirrored about the row's centre. The rhigh
+    pair of R3 sits at the centre between rhigh dummies."""
+    left = ["R2"] * 32
     for slot in (2, 7, 12, 17, 22, 27):
-        half[slot] = "R3"
-    for slot in (9, 19):
-        half[slot] = "R1"
-    return ["dummy"] + half + half[::-1] + ["dummy"]
+        left[slot] = "R3"
+    for slot in (9, 20):
+        left[slot] = "R1"
+    for slot in (4, 25):
+        left[slot] = "quarter"
+    left[15] = "half"
+    centre = ["rhigh dummy", "rhigh", "rhigh", "rhigh dummy"]
+    return ["dummy"] + left + centre + left[::-1] + ["dummy"]
 
 
-def head_y(side):
-    return RESISTOR_Y + (23.28 if side == "top" else -0.28)
+def resistor(kind):
+    return "rhigh" if kind.startswith("rhigh") else "rppd"
 
 
 def slot_x(slot):
-    return slot * RESISTOR_PITCH + 0.5
+    return lefts[slot] + UNIT_SIZE[resistor(pattern[slot])][0] / 2
 
 
-rppd = static_pcell("rppd", {"w": "1u", "l": "23u"})
+def head_y(slot, side):
+    reach = UNIT_SIZE[resistor(pattern[slot])][1] / 2 + 0.28
+    return RESISTOR_Y + ROW_LENGTH / 2 + (reach if side == "top" else -reach)
+
+
+units = {"rppd": static_pcell("rppd", {"w": "1u", "l": "23u"}),
+         "rhigh": static_pcell("rhigh", {"w": "4u", "l": "5.35u"})}
 pattern = resistor_pattern()
-for slot in range(len(pattern)):
-    place(rppd, slot * RESISTOR_PITCH, RESISTOR_Y)
-slots = {name: [slot for slot, kind in enumerate(pattern) if kind == name] for name in CHAINS}
+lefts, x = [], 0.0
+for kind in pattern:
+    width, length = UNIT_SIZE[resistor(kind)]
+    lefts.append(x)
+    place(units[resistor(kind)], x, RESISTOR_Y + (ROW_LENGTH - length) / 2)
+    x += width + UNIT_GAP
 
-# A chain's k-th unit enters at its top when k is odd, so node k lies at the bottom when k is odd
+# Unit counts and centroids
+with open(SCHEMATIC) as deck:
+    names = [line.split()[0] for line in deck if line.startswith("x")]
+row_centre = (lefts[0] + lefts[-1] + UNIT_SIZE["rppd"][0]) / 2
+for kind, name_pattern in KIND_NAMES.items():
+    drawn = [slot for slot, entry in enumerate(pattern) if entry == kind]
+    chained = sum(PARALLEL.get(step, 1) for _, steps, _ in CHAINS for step in steps if step == kind)
+    listed = sum(bool(re.fullmatch(name_pattern, name)) for name in names)
+    if not len(drawn) == chained == listed:
+        sys.exit(f"epigap_core: {kind} has {len(drawn)} units in the row, {chained} in the chains "
+                 f"and {listed} in {SCHEMATIC}")
+    centroid = sum(slot_x(slot) for slot in drawn) / len(drawn)
+    if abs(centroid - row_centre) > 0.05:
+        sys.exit(f"epigap_core: the {kind} units are centred at x = {centroid:.3f}, not {row_centre:.3f}")
+
+# A unit of step k enters at its top when k is odd, so node k lies at the bottom when k is odd
+queues = {kind: [slot for slot, entry in enumerate(pattern) if entry == kind] for kind in KIND_NAMES}
 stubs, links, lane_ends = {}, [], {}
-for name, (count, taps) in CHAINS.items():
-    if len(slots[name]) != count:
-        sys.exit(f"epigap_core: {name} has {len(slots[name])} units in the row, not {count}")
-    for node in range(count + 1):
+for lane, steps, taps in CHAINS:
+    groups = []
+    for kind in steps:
+        count = PARALLEL.get(kind, 1)
+        groups.append(queues[kind][:count])
+        del queues[kind][:count]
+    for node in range(len(steps) + 1):
         side = "bottom" if node % 2 else "top"
         lane_y = TOP_LANE_Y if side == "top" else BOTTOM_LANE_Y
-        units = [slots[name][k - 1] for k in (node, node + 1) if 1 <= k <= count]
-        if len(units) == 2:
-            links.append((lane_y[name], slot_x(units[0]), slot_x(units[1])))
-            for slot in units:
-                stubs.setdefault((slot, side), []).append(lane_y[name])
+        ends = (groups[node - 1] if node else []) + (groups[node] if node < len(groups) else [])
         if node in taps:
-            stubs.setdefault((units[0], side), []).append(lane_y[taps[node]])
-            lane_ends.setdefault(taps[node], []).append(slot_x(units[0]))
+            y = lane_y[taps[node]]
+            lane_ends.setdefault(taps[node], []).extend(slot_x(slot) for slot in ends)
+        elif len(ends) == 2:
+            y = lane_y[lane]
+            links.append((y, slot_x(ends[0]), slot_x(ends[1])))
+        else:
+            continue
+        for slot in ends:
+            stubs.setdefault((slot, side), []).append(y)
+
+# rhigh dummies: heads joined across the body, the top one to VSS
+for slot in [slot for slot, kind in enumerate(pattern) if kind == "rhigh dummy"]:
+    box(M1, slot_x(slot) - 0.15, head_y(slot, "bottom"), slot_x(slot) + 0.15, head_y(slot, "top"))
+    stubs[(slot, "top")] = [TOP_LANE_Y["VSS"]]
+    lane_ends["VSS"].append(slot_x(slot))
 
 for (slot, side), lanes in stubs.items():
-    x, start = slot_x(slot), head_y(side)
+    x, start = slot_x(slot), head_y(slot, side)
     end = max(lanes) + 0.145 if side == "top" else min(lanes) - 0.145
     box(M1, x - 0.15, min(start, end), x + 0.15, max(start, end))
     for y in lanes:
@@ -217,27 +270,29 @@ for (slot, side), lanes in stubs.items():
 for y, x1, x2 in links:
     box(M2, x1 - 0.2, y - 0.2, x2 + 0.2, y + 0.2)
 
-# Dummies: both heads strapped together outside the row, the top one to VSS
-for slot, strap_x in ((0, -0.6), (len(pattern) - 1, (len(pattern) - 1) * RESISTOR_PITCH + 1.3)):
-    left = slot * RESISTOR_PITCH
-    box(M1, strap_x, head_y("bottom") - 0.15, strap_x + 0.3, head_y("top") + 0.15)
-    for side in ("top", "bottom"):
-        box(M1, min(strap_x, left + 0.02), head_y(side) - 0.15, max(strap_x + 0.3, left + 0.98), head_y(side) + 0.15)
-    box(M1, slot_x(slot) - 0.15, head_y("top"), slot_x(slot) + 0.15, TOP_LANE_Y["VSS"] + 0.145)
+# rppd dummies: both heads strapped together outside the row, the top one to VSS
+for slot, strap_x in ((0, -0.6), (len(pattern) - 1, lefts[-1] + 1.3)):
+    left = lefts[slot]
+    low, high = head_y(slot, "bottom"), head_y(slot, "top")
+    box(M1, strap_x, low - 0.15, strap_x + 0.3, high + 0.15)
+    for y in (low, high):
+        box(M1, min(strap_x, left + 0.02), y - 0.15, max(strap_x + 0.3, left + 0.98), y + 0.15)
+    box(M1, slot_x(slot) - 0.15, high, slot_x(slot) + 0.15, TOP_LANE_Y["VSS"] + 0.145)
     via(VIA1, slot_x(slot), TOP_LANE_Y["VSS"])
     lane_ends["VSS"].append(slot_x(slot))
 
-# Lanes out of the row: top ones to the trunks, VSS on to the ring, taps to their labels
+# Lanes out of the row: trunk nets to their trunks, VSS on to the ring, ports to their labels
 for net, xs in lane_ends.items():
-    if net in TOP_LANE_Y:
-        y = TOP_LANE_Y[net]
+    y = TOP_LANE_Y[net] if net in TOP_LANE_Y else BOTTOM_LANE_Y[net]
+    if net in TRUNK_X:
         start = RING[0] - 0.8 if net == "VSS" else TRUNK_X[net] - 0.25
-        box(M2, start, y - 0.2, max(xs) + 0.2, y + 0.2)
         via(VIA2, TRUNK_X[net], y)
-    else:
-        y = BOTTOM_LANE_Y[net]
-        box(M2, -2.0, y - 0.2, max(xs) + 0.2, y + 0.2)
+    elif net in PORTS:
+        start = -2.0
         label(M2, net, -1.5, y)
+    else:
+        start = min(xs) - 0.2
+    box(M2, start, y - 0.2, max(xs) + 0.2, y + 0.2)
 for dx in (-0.65, -0.15):
     via(VIA1, RING[0] + dx, TOP_LANE_Y["VSS"])
 
