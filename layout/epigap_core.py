@@ -32,10 +32,10 @@ NETS = {"Q1": ("A", "A", "VSS"), "Q2": ("B", "A", "E2"), "Q3": ("VREF", "Q3B", "
 # Metal4 lines along each unit row, Metal3 trunks left of the array
 LINE_Y = {"A": -2.6, "VSS": -1.55, "B": -0.5, "VREF": 0.55, "E2": 1.6, "Q3B": 2.65}
 TRUNK_X = {"A": -1.8, "B": -3.3, "E2": -4.8, "VSS": -6.3, "VREF": -7.8, "Q3B": -9.3}
-TRUNK_WIDTH, TRUNK_SPAN = 0.8, (-25.5, 42.0)
+TRUNK_WIDTH, TRUNK_SPAN = 0.8, (-6.5, 42.0)
 
 # Resistor row and its Metal2 lanes
-RESISTOR_Y, ROW_LENGTH, UNIT_GAP = -34.05, 23.0, 0.85
+ROW_X, RESISTOR_Y, ROW_LENGTH, UNIT_GAP = -22.85, -34.05, 23.0, 0.85
 UNIT_SIZE = {"rppd": (1.0, 23.0), "rhigh": (4.0, 5.35)}
 TOP_LANES = ["VSS", "VREF", "A", "E2", "B", "R1", "R2", "R3", "R3M12", "F0"]
 BOTTOM_LANES = ["R1", "R2", "R3", "F1", "S2", "S1", "S0"]
@@ -54,9 +54,9 @@ SCHEMATIC = "cells/epigap_core.spice"
 KIND_NAMES = {"R1": r"xr1[a-z]", "R3": r"xr3[a-z]", "rhigh": r"xr3h\d+", "R2": r"xr2[ft]\w+",
               "half": r"xr2h\d+", "quarter": r"xr2q\d+"}
 
-RING = (-24.2, -41.4, 142.0, 43.5)
+RING = (-24.2, -41.4, 119.15, 43.5)
 STRIP_Y = (-1.5, -0.7)
-CAP_CORNER = (-21.0, -22.0)
+CAP_CORNER = (-21.0, 10.52)
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -209,7 +209,7 @@ def head_y(slot, side):
 units = {"rppd": static_pcell("rppd", {"w": "1u", "l": "23u"}),
          "rhigh": static_pcell("rhigh", {"w": "4u", "l": "5.35u"})}
 pattern = resistor_pattern()
-lefts, x = [], 0.0
+lefts, x = [], ROW_X
 for kind in pattern:
     width, length = UNIT_SIZE[resistor(kind)]
     lefts.append(x)
@@ -271,7 +271,7 @@ for y, x1, x2 in links:
     box(M2, x1 - 0.2, y - 0.2, x2 + 0.2, y + 0.2)
 
 # rppd dummies: both heads strapped together outside the row, the top one to VSS
-for slot, strap_x in ((0, -0.6), (len(pattern) - 1, lefts[-1] + 1.3)):
+for slot, strap_x in ((0, lefts[0] - 0.6), (len(pattern) - 1, lefts[-1] + 1.3)):
     left = lefts[slot]
     low, high = head_y(slot, "bottom"), head_y(slot, "top")
     box(M1, strap_x, low - 0.15, strap_x + 0.3, high + 0.15)
@@ -284,19 +284,20 @@ for slot, strap_x in ((0, -0.6), (len(pattern) - 1, lefts[-1] + 1.3)):
 # Lanes out of the row: trunk nets to their trunks, VSS on to the ring, ports to their labels
 for net, xs in lane_ends.items():
     y = TOP_LANE_Y[net] if net in TOP_LANE_Y else BOTTOM_LANE_Y[net]
+    if net == "VSS":
+        xs = xs + [RING[0] - 0.6]
     if net in TRUNK_X:
-        start = RING[0] - 0.8 if net == "VSS" else TRUNK_X[net] - 0.25
+        xs = xs + [TRUNK_X[net] - 0.05, TRUNK_X[net] + 0.05]
         via(VIA2, TRUNK_X[net], y)
     elif net in PORTS:
-        start = -2.0
-        label(M2, net, -1.5, y)
-    else:
-        start = min(xs) - 0.2
-    box(M2, start, y - 0.2, max(xs) + 0.2, y + 0.2)
+        xs = xs + [ROW_X - 0.6]
+        label(M2, net, ROW_X - 0.5, y)
+    box(M2, min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
 for dx in (-0.65, -0.15):
     via(VIA1, RING[0] + dx, TOP_LANE_Y["VSS"])
 
-# Cc: bottom plate (Metal5) to B through a tab, top plate (TopMetal1) to VREF below it
+# Cc: bottom plate (Metal5) to B through a tab, top plate (TopMetal1) to VREF below it. Both Metal4
+# straps cross the trunks in gaps between npn rows, one row pitch apart, to clear the rows' Metal4 lines.
 cap = static_pcell("cmim", {"w": "7u", "l": "7u"})
 cap_x, cap_y = CAP_CORNER
 place(cap, cap_x, cap_y)
@@ -305,13 +306,14 @@ for dx in (0.0, 0.5):
     via(VIA4, cap_x + 8.5 + dx, cap_y + 3.5, M4)
 box(M4, cap_x + 8.2, cap_y + 3.25, TRUNK_X["B"] + 0.25, cap_y + 3.75)
 via(VIA3, TRUNK_X["B"], cap_y + 3.5)
-box(TOPMETAL1, cap_x + 2.0, cap_y - 4.1, cap_x + 5.0, cap_y + 3.0)
-box(M5, cap_x + 2.5, cap_y - 3.6, cap_x + 4.5, cap_y - 1.6)
+vref_y = cap_y + 3.5 - NPN_PITCH_Y
+box(TOPMETAL1, cap_x + 2.0, vref_y - 0.5, cap_x + 5.0, cap_y + 3.0)
+box(M5, cap_x + 2.5, vref_y - 0.5, cap_x + 4.5, cap_y - 1.6)
 via(TOPVIA1, cap_x + 3.5, cap_y - 2.6, size=0.42)
 for dx in (-0.5, 0.5):
-    via(VIA4, cap_x + 3.5 + dx, cap_y - 3.1, M4)
-box(M4, cap_x + 2.8, cap_y - 3.35, TRUNK_X["VREF"] + 0.25, cap_y - 2.85)
-via(VIA3, TRUNK_X["VREF"], cap_y - 3.1)
+    via(VIA4, cap_x + 3.5 + dx, vref_y, M4)
+box(M4, cap_x + 2.8, vref_y - 0.25, TRUNK_X["VREF"] + 0.25, vref_y + 0.25)
+via(VIA3, TRUNK_X["VREF"], vref_y)
 
 # Substrate ring and the strip between array and resistors
 x1, y1, x2, y2 = RING
