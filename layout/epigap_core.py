@@ -37,6 +37,8 @@ TRUNK_WIDTH, TRUNK_SPAN = 0.8, (-6.5, 42.0)
 # Resistor row and its Metal2 lanes
 ROW_X, RESISTOR_Y, ROW_LENGTH, UNIT_GAP = -22.85, -34.05, 23.0, 0.85
 UNIT_SIZE = {"rppd": (1.0, 23.0), "rhigh": (4.0, 5.35)}
+# R3M12 has a lane of its own because R3's last rppd unit sits near the right end, and the link back
+# to the rhigh pair at the centre would run over R3's other links
 TOP_LANES = ["VSS", "VREF", "A", "E2", "B", "R1", "R2", "R3", "R3M12", "F0"]
 BOTTOM_LANES = ["R1", "R2", "R3", "F1", "S2", "S1", "S0"]
 TOP_LANE_Y = {net: -2.6 - 0.8 * k for k, net in enumerate(TOP_LANES)}
