@@ -82,13 +82,12 @@ if abs(chain / iforce - 1) lt 1e-3 and abs(supply) lt 1e-6
   if ron_s2 > ron_max
     let ron_max = ron_s2
   end
-  if ron_f0 > ron_max
-    let ron_max = ron_f0
-  end
-  if ron_f1 > ron_max
-    let ron_max = ron_f1
-  end
   print ron_max
+  let ron_fine_max = ron_f0
+  if ron_f1 > ron_fine_max
+    let ron_fine_max = ron_f1
+  end
+  print ron_fine_max
 
 * off channel current, and the junction current of all six nodes
   let leak_s0 = i(vl0) - i(vjb)

@@ -25,11 +25,12 @@ XSW1 S0 GATE1 S1 VSS sg13_hv_nmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.12u
 XSW2 S1 GATE2 S2 VSS sg13_hv_nmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
 
 * fine switches across the quarter-unit (FINE0) and half-unit (FINE1) segments
-* The same device as the coarse switches: each closed one adds the same Ron(T) in series with R2,
-* so up to five closed switches stay inside the 1 ppm/C of Ron drift that the TC budget allows.
-* A smaller device would add drift; a larger one only junction leakage at B's side.
-XSWF0 S2 GATEF0 F0 VSS sg13_hv_nmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
-XSWF1 F0 GATEF1 F1 VSS sg13_hv_nmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
+* A quarter of the coarse width. A closed switch's gate sits at VDD, so its channel couples supply
+* ripple into R2. At 36 um the one closed fine switch of the default code took the 100 kHz
+* rejection from 32.7 to 29.4 dB at tt; at 9 um it gives 31.7 dB. The higher Ron (about 340 ohm
+* at ss, 2.7 V and 125 C) leaves a fifth of the quarter segment in circuit, which the model carries.
+XSWF0 S2 GATEF0 F0 VSS sg13_hv_nmos w=9u l=0.45u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+XSWF1 F0 GATEF1 F1 VSS sg13_hv_nmos w=9u l=0.45u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 
 * Estimated wire loads on the switch gates
 XWGATE0 GATE0 VSS cparasitic c=5f
