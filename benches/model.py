@@ -78,7 +78,7 @@ def main():
     # Spread at the grid point next to 27 C, and noise at the corner's own temperature
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     spread, terms = model.spread(fits, 25.0, model.DEFAULT, model.kit_sigmas(models))
-    print("model spread terms at 25 C, code 4, sigma/mV: "
+    print("model spread terms at 25 C, default codes, sigma/mV: "
           + ", ".join(f"{name} {value * 1e3:.3f}" for name, value in terms.items()))
     print(f"model_spread = {spread:.5f}")
     corner_temp = temps[np.argmin(np.abs(temps - float(os.environ["SIGNOFF_TEMP"])))]

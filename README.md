@@ -4,8 +4,10 @@ epigap is an op-amp-free bandgap voltage reference macro for IHP SG13G2. It give
 1.04 V from a 2.7 to 3.6 V supply, for loads of 0 to 100 pF and no DC load. The core is the
 three-transistor bipolar cell (Q1, Q2, Q3 in npn13G2 with rppd resistors), so no amplifier offset
 enters VREF. A cascoded hv PMOS source, self-biased from a PTAT replica of the core, feeds VREF.
-A start-up cell kicks the replica out of its zero-current state, a 3-bit trim on R2 sets the
-temperature coefficient, and a leakage canceller returns Q2's collector-substrate current into B.
+A start-up cell kicks the replica out of its zero-current state, a 3-bit coarse and a 2-bit fine
+trim on R2 set the temperature coefficient, and a leakage canceller returns Q2's
+collector-substrate current into B. Part of R3 and of the replica's RB is rhigh, whose negative
+temperature coefficient flattens the bow of VREF(T).
 With PWRDN high the macro is off, VREF is held at VSS and only leakage flows.
 The core is drawn (layout/epigap_core.py), and every bench simulates its extracted netlist. A
 Python model of the core (epigap/model.py), fitted at every corner to block simulations of the
@@ -25,37 +27,40 @@ figure (voltage reference source with bipolar transistors).
      VDD ──┬───────────────────────────────┬─────────────────┬──────────────┬──────────────┐
            │                               │                 │              │              │
    ┌───────┴───────── epigap_bias ───────┐ │          epigap_startup   epigap_trim    epigap_leak
-   │ epigap_mirror  hv PMOS 1:1 and 13:1 │ │          kick into NA     TRIM2..0,      20 dummy npn13G2,
-   │                cascoded output ─ I0 ┼─┼─┐        until A and      three hv NMOS  hv PMOS 1:4 mirror
-   │                PD ── PG (tied)      │ │ │        SENSE conduct    switches on R2 returns Q2's
-   │ epigap_replica QA (8), QB (80), RB, │ │ │             │              │ S0 S1 S2  collector leakage
+   │ epigap_mirror  hv PMOS 1:1 and 13:1 │ │          kick into NA     TRIM2..0 and   20 dummy npn13G2,
+   │                cascoded output ─ I0 ┼─┼─┐        until A and      FINE1..0,      hv PMOS 1:4 mirror
+   │                PD ── PG (tied)      │ │ │        SENSE conduct    five hv NMOS   returns Q2's
+   │ epigap_replica QA (8), QB (80),     │ │ │             │           switches on R2 collector leakage
+   │                RB (rppd and rhigh), │ │ │             │           S0..S2, F0, F1       │
    │                hv NMOS cascodes     │ │ │             │              │              │
    └─────────────────────────────────────┘ │ ▼             ▼              ▼              ▼ B
-  VREF ◄───────────────────────────────────┴─ epigap_core: Q1 (8), Q2 (80), Q3 (8), R1, R2, R3, Cc
-   │ 0 to 100 pF                                 B ── Q3B (tied)
+  VREF ◄───────────────────────────────────┴─ epigap_core: Q1 (8), Q2 (80), Q3 (8), R1, R2,
+   │ 0 to 100 pF                                 R3 (rppd and rhigh), Cc;  B ── Q3B (tied)
 ```
 
 | Cell | Contents | Ports |
 |---|---|---|
-| epigap | top level | VDD VSS VREF TRIM0 TRIM1 TRIM2 PWRDN |
+| epigap | top level | VDD VSS VREF TRIM0 TRIM1 TRIM2 PWRDN FINE0 FINE1 |
 | epigap_bias | mirror and replica, PD tied to PG | VDD VSS VREF KICK SENSE PWRDN |
-| epigap_core | Q1, Q2, Q3, R1, R2 with trim taps, R3, Cc | VREF VSS A B Q3B S0 S1 S2 |
-| epigap_replica | QA, QB, RB, collector cascodes, cascode-bias sink | VSS NA NB PC SENSE |
+| epigap_core | Q1, Q2, Q3, R1, R2 with coarse and fine trim taps, R3 with its rhigh pair, Cc | VREF VSS A B Q3B S0 S1 S2 F0 F1 |
+| epigap_replica | QA, QB, RB (rppd and one rhigh), collector cascodes, cascode-bias sink | VSS NA NB PC SENSE |
 | epigap_mirror | PMOS diode, 1:1 copy, 13:1 cascoded output, wide-swing bias, PG hold capacitor, power-down inverter, PG switch and VREF pull-down | VDD VSS NA PD PG PC VREF PWRDN |
 | epigap_startup | weak pull-up with its inner nodes held to VDD, two series sense devices, kick follower, power-down clamp | VDD VSS KICK A SENSE PWRDN |
-| epigap_trim | three inverters, three switches | VDD VSS TRIM0 TRIM1 TRIM2 S0 S1 S2 B |
+| epigap_trim | five inverters, three coarse and two fine switches | VDD VSS TRIM0 TRIM1 TRIM2 FINE0 FINE1 S0 S1 S2 F0 F1 B |
 | epigap_leak | 20 leakage dummies behind an hv NMOS cascode, hv PMOS 1:4 mirror into B | VDD VSS VREF B |
-| epigap_npn8, epigap_runit | matched units: eight npn13G2, one rppd of 1 um by 23 um | |
+| epigap_npn8, epigap_runit, epigap_hunit | matched units: eight npn13G2, one rppd of 1 um by 23 um, one rhigh of 4 um by 5.35 um | |
 
 | Pin | Direction | Use |
 |---|---|---|
 | VDD, VSS | supply | 2.7 to 3.6 V |
 | VREF | output | near 1.04 V, 0 to 100 pF and no DC load |
-| TRIM2..0 | input | trim code, static CMOS levels in the VDD domain, tied or driven |
+| TRIM2..0 | input | coarse trim code, static CMOS levels in the VDD domain, tied or driven |
+| FINE1..0 | input | fine trim code, static CMOS levels in the VDD domain, tied or driven |
 | PWRDN | input | power-down when high, CMOS level in the VDD domain, tied or driven |
 
-Code 4 (100) is the untrimmed default and the zero-TC code at tt. Each code step moves the TC by
-about 33 ppm/C. With PWRDN high the mirror's gate line is held at VDD, the start-up kick is
+Coarse code 4 (TRIM2..0 = 100) with fine code 2 (FINE1..0 = 10) is the untrimmed default and the
+zero-TC setting at tt. Each coarse step moves the TC by about 31 ppm/C and each fine step by a
+quarter of that. FINE tied to 10 leaves the coarse ladder alone (doc/notes/curvature.md). With PWRDN high the mirror's gate line is held at VDD, the start-up kick is
 clamped off and VREF is pulled to VSS. When PWRDN falls, the start-up cell starts the macro as
 after a supply ramp (doc/notes/wake.md). PWRDN tied low gives the macro as it was without the pin.
 

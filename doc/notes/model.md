@@ -25,13 +25,16 @@ with IR1 = (VREF - VA)/R1 and IR2 = (VREF - VB)/R2. The unit device is
     IB(VBE)      = IBS exp(VBE / (NB VT))
     Isub(VC)     = Isub0 + Gsub VC
 
-R1, R2 and R3 are sums of rppd units, each at its own mean voltage. R2 at a code is 35 fixed units
-plus the segments of 1, 2 and 4 units whose bits are 1; a segment whose bit is 0 is in parallel
-with its closed switch's Ron(VB). I0(VREF) is the bias cells' output into a forced VREF, so the
+R1, R2 and R3 are sums of resistor units, each at its own mean voltage. R3 is 12 rppd units above
+two rhigh units at VSS. R2 at a setting (coarse code, fine code) is 35 fixed units plus the coarse
+segments of 1, 2 and 4 units whose bits are 1 and the fine segments of a quarter and a half unit
+(four and two units in parallel) whose bits are 1; a segment whose bit is 0 is in parallel with
+its closed switch's Ron(VB). I0(VREF) is the bias cells' output into a forced VREF, so the
 mirror's output conductance is in it, and Icancel(VB) is the leakage canceller's output into a
 forced B. scipy's hybr solves the seven equations, starting each temperature from the last.
 
-The unit counts (Q1 8, Q2 80, Q3 8, R1 4, R2 35 + 4 + 2 + 1, R3 12, and QA 8, QB 80 in the replica)
+The unit counts (Q1 8, Q2 80, Q3 8, R1 4, R2 35 + 4 + 2 + 1 with the fine segments of 4 and 2
+parallel units, R3 12 rppd and 2 rhigh, and QA 8, QB 80, RB 6 rppd and 1 rhigh in the replica)
 are constants of the model. tests/test_model.py checks them against the schematic, so that a slip
 in the drawn circuit shows as a disagreement instead of being followed.
 
@@ -46,40 +49,37 @@ the files back and refuses a missing or garbled one.
 |---|---|---|
 | npn.txt | one npn13G2, Nx = 1, as instantiated in the extracted core | VBE 0.3 to 1.0 V by 2 mV, VCE 0, 0.3, 0.6, 0.9, 1.2 V |
 | rppd.txt | one epigap_runit | mean voltage 0.05, 0.5, 0.8, 1.1 V |
-| switch.txt | epigap_trim, all switches closed, 1.6 uA down the chain | B at 0.4 to 1.0 V |
+| rhigh.txt | one epigap_hunit | mean voltage 0.005, 0.05, 0.1 V |
+| switch.txt | epigap_trim, all five switches closed, 1.6 uA down the chain | B at 0.4 to 1.0 V |
 | bias.txt | epigap_bias and epigap_startup, VREF forced | VREF 0.94 to 1.14 V |
 | bias_noise.txt | the same, VREF held through 1 ohm, .noise | 10 Hz to 1 MHz at the corner temperature |
 | leak.txt | epigap_leak, VREF at 1.04 V, B forced | B at 0.35 to 0.95 V |
-| macro.txt | the whole macro, for the comparison only | every code |
+| macro.txt | the whole macro, for the comparison only | every coarse code at fine code 2, every fine code at coarse code 4 |
 
 Every temperature sweep is -40 to 125 C in 5 C steps. The fits are linear least squares per
 temperature: NF, IS and RE from the VCE = 0 sweep over 1 nA to 10 uA a unit, VAF from IS at the
 five VCE values, NB and IBS from the base current, and the substrate current as a straight line
-in the collector voltage below 1 uA. I0, Icancel, Ron and the rppd unit are parabolas through
+in the collector voltage below 1 uA. I0, Icancel, Ron and the resistor units are parabolas through
 their points, because piecewise-linear data would put kinks into the equations. The model refuses
 an operating point outside a block's sweep instead of extrapolating.
 
 ## Trim
 
-The bench and the tc bench take VREF at 27 and 100 C at code 4 from the circuit, as a production
-trim would, and nothing else of the circuit. From the model they take the curvature k of a
-parabola fitted to VREF(T) at code 4, and the change of the 27/100 C chord slope from code 4 to
-each other code. The target is the chord of a parabola with its vertex at 42.5 C, the middle of
-the range, which gives the lowest box TC:
-
-    target slope = -k ((100 - 42.5)^2 - (27 - 42.5)^2) / 73
-
-The code whose predicted slope (measured slope plus the model's step) is nearest the target is
-chosen. The predicted box TC is the model's curve at that code, tilted by the difference between
-the measured and the model's chord at code 4.
+The model bench and the tc bench take VREF at 27 and 100 C at the default codes (coarse 4, fine 2)
+from the circuit, as a production trim would, and nothing else of the circuit. The model solves
+VREF(T) at all 32 settings, tilts each curve by the difference between the measured chord and the
+model's chord at the default codes, and picks the setting whose tilted curve has the lowest box
+TC. A first search that matched the chord to a centred parabola's missed the best code in 3 of 16
+mismatch seeds (doc/failures/trim-search-parabola.md).
 
 ## Spread and noise
 
 The spread is the root sum of squares of VREF's sensitivities, each solved by the model, times the
 kit's mismatch sigmas read from its model files: the npn13G2 area (10 % an instance, so 10 %/sqrt(n)
 for a cluster of n) for Q1, Q2 and Q3; the same for QA against QB in the replica, which moves ln I0
-by their VBE difference over VT ln 10; and the rppd sheet resistance (1.5 % over the root of the
-unit's area in um2) for R1, R2 and R3. MOS mismatch in the mirror and the cascodes is not in the
+by their VBE difference over VT ln 10; the rppd sheet resistance (1.5 % over the root of the
+unit's area in um2) for R1, R2 and R3; and the rhigh sheet resistance (5 % over the root of its
+area) for R3's rhigh pair. MOS mismatch in the mirror and the cascodes is not in the
 model.
 
 The noise at 1 kHz is the collector and base shot noise of the three clusters, the thermal noise
