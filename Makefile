@@ -23,7 +23,7 @@ CORNER_NAME = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
 
 AT = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: sim corners mc startup crossings test pytest signoff gmid gds layout model trim datasheet clean
+.PHONY: sim corners mc startup crossings test pytest signoff gmid gds layout model trim datasheet draws clean
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -83,6 +83,10 @@ trim: $(VENV)/ready gds
 # From the last signoff run of signoff/epigap.toml
 datasheet: $(VENV)/ready
 	$(PYTHON) doc/datasheet.py
+
+# The trimmed box TC at tt over 16 mismatch draws, for the datasheet's plot; outside CI
+draws: $(VENV)/ready gds
+	signoff sim $(CONFIG) tc --corner tt --samples 16 -j $(JOBS) --out build/sim/draws
 
 clean:
 	rm -rf build

@@ -224,3 +224,39 @@ def test_garbled_report_fails(run, out):
     with pytest.raises(SystemExit, match="not JSON"):
         generate(run, out)
     assert_nothing_written(out)
+
+
+def test_no_draws_said_plainly(run, out):
+    text = generate(run, out)
+    assert "No tc run over mismatch draws was given (`make draws`)" in text
+    assert not (out / "img" / datasheet.DRAWS_PNG).exists()
+
+
+def write_draws(folder, boxes):
+    for sample, (box, best) in enumerate(boxes, start=1):
+        log = folder / "spec" / "tc" / f"tt_sample_{sample}" / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"code = 4\nfine = 2\nbox_tc = {box}\nbest_code = 4\nbest_fine = 1\n"
+                       f"best_box_tc = {best}\n")
+
+
+def test_draws_plotted_with_the_search_against_the_best(tmp_path, run, out):
+    draws = tmp_path / "draws"
+    write_draws(draws, [(3.1, 3.1), (5.2, 4.4), (2.9, 2.9)])
+    datasheet.main(["--root", str(CASE), "--run", str(run), "--out",
+                    str(out), "--draws", str(draws)])
+    text = (out / "datasheet.md").read_text()
+    assert png_size(out / "img" / datasheet.DRAWS_PNG) == (600, 400)
+    assert "over 3 mismatch draws after both trims" in text
+    assert "give 2.90 to 5.20 ppm/C, and they are the best of the swept codes in 2 of 3 draws" in text
+
+
+def test_draw_without_its_codes_fails(tmp_path, run, out):
+    draws = tmp_path / "draws"
+    write_draws(draws, [(3.1, 3.1)])
+    log = draws / "spec" / "tc" / "tt_sample_1" / "command.log"
+    log.write_text(log.read_text().replace("best_box_tc", "best_tc"))
+    with pytest.raises(SystemExit, match="does not print best_box_tc once"):
+        datasheet.main(["--root", str(CASE), "--run", str(run), "--out",
+                        str(out), "--draws", str(draws)])
+    assert not (out / "datasheet.md").exists()
