@@ -309,16 +309,18 @@ at the same review.
      - medium
      - Two fine trim bits, FINE1 and FINE0, on half-unit and quarter-unit segments of R2, the
        3-bit ladder unchanged, and a project row of 8 ppm/C at every corner
-     - Not built yet. Covered when the curvature correction and the fine trim land (tc at every
-       corner with the search's codes, and a 16-seed tc run at tt outside CI)
+     - box_tc_trimmed (8 ppm/C) at every corner on the extracted core with the search's codes:
+       3.04 to 4.15 ppm/C in the CI run of @CIRUN@; tc at tt over 16 mismatch draws outside CI
+       (doc/notes/curvature.md)
    * - 26
      - A full T^2 correction sized on the cold side adds about 0.86 mV from 100 to 125 C and
        breaks hot_end_rise
      - medium
      - The rhigh fraction of R3 is sized against the box TC and hot_end_rise together, with the
        same split in RB, and a T ln T current into E2 as the alternative
-     - Not built yet. Covered when the curvature correction lands (hot_end_rise, box_tc and
-       model_agreement at every corner)
+     - Two rhigh units are 5 % of R3 and one is 5 % of RB (doc/notes/curvature.md). hot_end_rise
+       0.06 to 0.34 mV, box_tc 3.04 to 4.15 ppm/C and model_agreement 0.30 mV at every corner on
+       the extracted core, in the CI run of @CIRUN@
    * - 27
      - The noise bench counted only rppd and stopped below 64 of them, so an rhigh in R3 would
        stop it and rhigh's own noise would never be checked
@@ -327,7 +329,8 @@ at the same review.
        netlist, requires exactly the counts that the model's unit constants give
        (tests/test_model.py ties them to the schematic), and fails if any of them is missing from
        the noise list or silent
-     - noise at every corner on the extracted core (64 rppd, 2 dummies, no rhigh today)
+     - noise at every corner on the extracted core: 70 rppd and 3 rhigh counted, each heard in the
+       noise list, in the CI run of @CIRUN@
    * - 28
      - The tc bench's operating point failed on 2 of 48 mismatch draws outside the project's seeds
        ("Timestep too small" in QA at the first point of a sweep, or a transient operating point

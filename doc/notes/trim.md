@@ -1,5 +1,8 @@
 # Trim switches (epigap_trim)
 
+The fine switches on FINE1 and FINE0 and their sizes are described in doc/notes/curvature.md; this
+note covers the coarse ladder.
+
 R2 is split into R2f and three segments of 4, 2 and 1 LSB (one rppd unit of about 6 kohm each),
 and epigap_trim shorts the segments that are not wanted. A segment is in circuit when its bit is 1,
 so each switch is closed when its bit is 0. Every TRIM pin drives its own small hv inverter, and the
@@ -104,6 +107,10 @@ Not yet run: mismatch samples, and any layout. Contact and metal resistance will
 extracted cell and must fit in the 15 ohm left at ss, 2.7 V and 125 C.
 
 ## Trim search
+
+Since the curvature correction and the fine trim, the search picks the coarse and the fine code
+together from VREF at 27 and 100 C at the default codes (doc/notes/curvature.md). What follows is
+the record of the coarse search before them, on the circuit of its time.
 
 The code is chosen the way a production trim would choose it, from VREF at 27 and 100 C at code 4
 alone. The tc bench and `make trim` run the model's block benches at the same corner, solve the
