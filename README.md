@@ -1,7 +1,7 @@
 # epigap
 
 epigap is an op-amp-free bandgap voltage reference macro for IHP SG13G2. It gives VREF near
-1.04 V from a 2.7 to 3.6 V supply, for loads of 0 to 100 pF and no DC load. The core is the
+1.03 V from a 2.7 to 3.6 V supply, for loads of 0 to 100 pF and no DC load. The core is the
 three-transistor bipolar cell (Q1, Q2, Q3 in npn13G2 with rppd resistors), so no amplifier offset
 enters VREF. A cascoded hv PMOS source, self-biased from a PTAT replica of the core, feeds VREF.
 A start-up cell kicks the replica out of its zero-current state, a 3-bit coarse and a 2-bit fine
@@ -11,7 +11,8 @@ temperature coefficient flattens the bow of VREF(T).
 With PWRDN high the macro is off, VREF is held at VSS and only leakage flows.
 The core is drawn (layout/epigap_core.py), and every bench simulates its extracted netlist. A
 Python model of the core (epigap/model.py), fitted at every corner to block simulations of the
-same run, predicts VREF(T) within 0.35 mV of the extracted core and picks the trim code. The
+same run, predicts VREF(T) within 0.30 mV of the extracted core and picks both trim codes.
+The macro's xschem symbol is cells/epigap.sym. The
 trim pins are static and decoded by the transistor-level inverters of epigap_trim, so the macro
 has no logic block and no OpenROAD flow. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
@@ -53,7 +54,7 @@ figure (voltage reference source with bipolar transistors).
 | Pin | Direction | Use |
 |---|---|---|
 | VDD, VSS | supply | 2.7 to 3.6 V |
-| VREF | output | near 1.04 V, 0 to 100 pF and no DC load |
+| VREF | output | near 1.03 V, 0 to 100 pF and no DC load |
 | TRIM2..0 | input | coarse trim code, static CMOS levels in the VDD domain, tied or driven |
 | FINE1..0 | input | fine trim code, static CMOS levels in the VDD domain, tied or driven |
 | PWRDN | input | power-down when high, CMOS level in the VDD domain, tied or driven |
@@ -66,78 +67,74 @@ after a supply ramp (doc/notes/wake.md). PWRDN tied low gives the macro as it wa
 
 ## Results
 
-Every figure below is from one `.ci/run` in a fresh clone of commit 084efb9 (19 min 12 s on 8 cores, with two of the runs of doc/notes/trim.md and one case of `make crossings` sharing the machine),
-that is `signoff run signoff/epigap.toml` and `signoff run signoff/epigap_core.toml`, at tt
-(3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C) and ff_hot (ff, 3.6 V, 125 C), code 4 unless the trim
-chose another, PWRDN tied low except in the wake bench. In every bench the core (Q1 to Q3, R1 to
-R3, Cc) is the netlist that signoff extracts from the drawn cell, with 781 fF of wiring
-capacitance and no wiring resistance. The other cells are schematics with estimated wire loads.
-signoff's own table says "met on the schematic" for these rows, because each bench also holds the
-schematic cells. Its notes name those cells, and epigap_core is not among them. Model figures
-come from the Python model.
+Every figure below is from one `.ci/run` in a fresh clone of commit @CIRUN@ (@CITIME@ on 8 cores),
+that is `signoff run` of signoff/epigap.toml and signoff/epigap_core.toml, at tt (3.3 V, 27 C),
+ss_cold (ss, 2.7 V, -40 C) and ff_hot (ff, 3.6 V, 125 C), at the default codes (coarse 4, fine 2)
+unless the trim chose others, PWRDN tied low except in the wake bench. In every bench the core
+(Q1 to Q3, R1 to R3, Cc) is the netlist that signoff extracts from the drawn cell, with 878 fF of
+wiring capacitance and no wiring resistance. The other cells are schematics with estimated wire
+loads. signoff's own table says "met on the schematic" for these rows, because each bench also
+holds the schematic cells. Its notes name those cells, and epigap_core is not among them. Model
+figures come from the Python model.
 
 | Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|
-| VREF, typical | 0.98 to 1.2 V | 1.0430 V | tt | extracted core | met |
-| VREF, every corner | 0.95 to 1.25 V | 1.0375 to 1.0459 V | ff_hot, ss_cold | extracted core | met |
-| Supply current | 40 uA at most | 25.9 uA | tt | extracted core | met |
-| Box TC after trim, -40 to 125 C | 50 ppm/C at most | 11.24 ppm/C (code 4) | ff_hot | extracted core | met |
-| VREF sigma/mean, 30 samples | 0.005 at most | 0.0042 | tt | extracted core | met |
-| DC supply rejection | 45 dB at least | 84.5 dB | ff_hot | extracted core | met |
-| Rejection at 100 kHz, 10 pF (stretch) | 30 dB at least | 32.3 dB | ss_cold | extracted core | met |
-| Q3 loop phase margin, 0 to 100 pF | 45 deg at least | 73.8 deg | ff_hot, 10 pF | extracted core | met |
+| VREF, typical | 0.98 to 1.2 V | 1.0270 V | tt | extracted core | met |
+| VREF, every corner | 0.95 to 1.25 V | 1.0255 to 1.0286 V | ff_hot, ss_cold | extracted core | met |
+| Supply current | 40 uA at most | 24.6 uA | tt | extracted core | met |
+| Box TC after trim, -40 to 125 C | 50 ppm/C at most | 4.15 ppm/C (codes 4/2) | tt | extracted core | met |
+| Box TC after both trims, the search's codes (own row) | 8 ppm/C at most | 4.15 ppm/C | tt | extracted core | met |
+| VREF sigma/mean, 30 samples | 0.005 at most | 0.0038 | tt | extracted core | met |
+| DC supply rejection | 45 dB at least | 75.6 dB | ff_hot | extracted core | met |
+| Rejection at 100 kHz, 10 pF (stretch) | 30 dB at least | 31.4 dB | ss_cold | extracted core | met |
+| Q3 loop phase margin, 0 to 100 pF | 45 deg at least | 74.4 deg | ff_hot, 10 pF | extracted core | met |
 | Bias loop phase margin, 0 to 100 pF | 45 deg at least | 87.3 deg | ss_cold, 0 pF | extracted core | met |
-| Start-up settling, 1 us and 1 ms ramps | 50 us at most | 20.9 us | ss_cold, 100 pF, 1 us | extracted core | met |
-| Collector peak of Q1 to Q3 | 1.5 V at most | 1.046 V | ss_cold | extracted core | met |
-| Model against extracted core, every code and 5 C step | 1 mV at most | 0.35 mV | ff_hot | model against extracted core | met |
-| Output noise at 1 kHz (stretch) | 200 nV/rtHz at most | 184.1 nV/rtHz | ff_hot | extracted core | met |
-| Highest npn13G2 VCE, hold and ramps (own row) | 1.5 V at most | 1.046 V | ss_cold | extracted core | met |
-| Kick off and VREF in window at the op, psrr, loop and noise operating points (own rows) | 0.5 V, 0.95 to 1.25 V | 0.014 V, 1.0375 to 1.0459 V | ff_hot, ss_cold | extracted core | met |
-| VREF(125 C) - VREF(100 C) at the trimmed code (own row) | 0.5 mV at most | -0.02 mV | tt | extracted core | met |
-| Supply at which VREF first comes within 1 %, 1 ms ramp (own row) | 2.5 V at most | 2.408 V | ss_cold, 100 pF | extracted core | met |
-| Trim switch Ron at ss, 2.7 V, 125 C (own row) | 100 ohm at most | 84.9 ohm | ss_cold at 125 C | schematic epigap_trim | met |
-| Noise at 1 kHz at ss, 2.7 V, 125 C (own stretch row) | 200 nV/rtHz at most | 223.5 nV/rtHz | ss_cold at 125 C | extracted core | missed, gates nothing |
-| Supply current with PWRDN high (own row) | 50 nA at tt, 1 uA | 0.098 nA at tt, 2.08 nA | tt, ff_hot | extracted core | met |
+| Start-up settling, 1 us and 1 ms ramps | 50 us at most | 21.4 us | ss_cold, 100 pF, 1 us | extracted core | met |
+| Collector peak of Q1 to Q3 | 1.5 V at most | 1.029 V | ss_cold | extracted core | met |
+| Model against extracted core, every swept setting and 5 C step | 1 mV at most | 0.30 mV | ff_hot | model against extracted core | met |
+| Output noise at 1 kHz (stretch) | 200 nV/rtHz at most | 185.5 nV/rtHz | ff_hot | extracted core | met |
+| Highest npn13G2 VCE, hold and ramps (own row) | 1.5 V at most | 1.029 V | ss_cold | extracted core | met |
+| Kick off and VREF in window at the op, psrr, loop and noise operating points (own rows) | 0.5 V, 0.95 to 1.25 V | 0.014 V, 1.0255 to 1.0286 V | ff_hot, ss_cold | extracted core | met |
+| VREF(125 C) - VREF(100 C) at the trimmed codes (own row) | 0.5 mV at most | 0.34 mV | ss_cold | extracted core | met |
+| Supply at which VREF first comes within 1 %, 1 ms ramp (own row) | 2.5 V at most | 2.409 V | ss_cold, 100 pF | extracted core | met |
+| Coarse trim switch Ron at ss, 2.7 V, 125 C (own row) | 100 ohm at most | 84.9 ohm | ss_cold at 125 C | schematic epigap_trim | met |
+| Fine trim switch Ron at ss, 2.7 V, 125 C (own row) | 375 ohm at most | 339.8 ohm | ss_cold at 125 C | schematic epigap_trim | met |
+| Noise at 1 kHz at ss, 2.7 V, 125 C (own stretch row) | 200 nV/rtHz at most | 223.2 nV/rtHz | ss_cold at 125 C | extracted core | missed, gates nothing |
+| Supply current with PWRDN high (own row) | 50 nA at tt, 1 uA | 0.098 nA at tt, 2.44 nA | tt, ff_hot | extracted core | met |
 | VREF with PWRDN high (own row) | 10 mV at most | 0.012 mV | ff_hot | extracted core | met |
-| Wake time, PWRDN falling to VREF within 1 %, 0 and 100 pF (own row) | 30 us at most | 18.2 us | ss_cold, 100 pF | extracted core | met |
-| VREF back within 1 % after a 1 us PWRDN pulse (own row) | 30 us at most | 16.5 us | ss_cold, 100 pF | extracted core | met |
-| Collector peak of Q1 to Q3 from the wake on (own row) | 1.5 V at most | 1.046 V | ss_cold | extracted core | met |
+| Wake time, PWRDN falling to VREF within 1 %, 0 and 100 pF (own row) | 30 us at most | 18.7 us | ss_cold, 100 pF | extracted core | met |
+| VREF back within 1 % after a 1 us PWRDN pulse (own row) | 30 us at most | 16.8 us | ss_cold, 100 pF | extracted core | met |
+| Collector peak of Q1 to Q3 from the wake on (own row) | 1.5 V at most | 1.029 V | ss_cold | extracted core | met |
 | Kick off after the wake (own row) | 0.5 V at most | 0.014 V | ff_hot | extracted core | met |
 | VREF pull-down off current while running (own row) | 1 nA at most | 6.8 pA | ff_hot | schematic epigap_mirror | met |
-| Drawn core: DRC, LVS | 0 errors, match | 0, 155 devices and 8 ports match | | drawn core | met |
-| Drawn core fed by the real bias cells (own row) | 0.95 to 1.25 V | 1.0375 to 1.0459 V | ff_hot, ss_cold | extracted core | met |
+| Drawn core: DRC, LVS | 0 errors, match | 0, 163 devices and 10 ports match | | drawn core | met |
+| Drawn core fed by the real bias cells (own row) | 0.95 to 1.25 V | 1.0255 to 1.0286 V | ff_hot, ss_cold | extracted core | met |
 
 The model's predictions in the same run, beside the circuit's figures:
 
 | Figure | tt, model / circuit | ss_cold | ff_hot |
 |---|---|---|---|
-| Trim code, model / circuit's best | 4 / 4 | 3 / 3 | 4 / 4 |
-| Box TC after trim (ppm/C) | 9.72 / 9.75 | 6.50 / 6.46 | 10.74 / 11.24 |
-| VREF sigma/mean before trim | 0.00309 / 0.00416 | 0.00310 / | 0.00309 / |
-| Noise at 1 kHz (nV/rtHz) | 160.0 / 162.5 | 144.4 / 145.9 | 180.5 / 184.1 |
+| Coarse and fine codes, search / best swept | 4, 2 / 4, 2 | 3, 3 / 3, 3 | 4, 3 / 4, 3 |
+| Box TC after both trims (ppm/C) | 4.60 / 4.15 | 3.02 / 3.04 | 3.43 / 3.54 |
+| VREF sigma/mean before trim | 0.00306 / 0.00384 | 0.00306 / | 0.00306 / |
+| Noise at 1 kHz (nV/rtHz) | 160.8 / 163.0 | 144.5 / 145.8 | 182.2 / 185.5 |
 
-The circuit's spread is judged at tt only. The new devices of the power-down pin take mismatch
-draws of their own, so the 30 fixed samples are other draws than before (0.0030 then). The same
-circuit gave 0.00318 over 30 samples of another seed (`signoff sim signoff/epigap.toml spread
---corner tt --samples 30 --seed 2`) and 0.00360 over 100 samples of the project's seed
-(`--samples 100`, whose first 30 are the CI's), so we read the 0.0042 as the spread of a 30-sample
-estimate. The box TC at ff_hot rose from 11.16 to 11.24 ppm/C with the pin, from the off
-currents of the new devices at 125 C. The trim chose code 4 at tt and ff_hot and code 3 at
-ss_cold, each the best code of the full sweep. The planted faults were all caught: kick_stuck by
-op_kick_released (3.60 V at ff_hot), leak_to_vref by hot_end_rise (+1.39 mV at tt), en_clamp_open
-(the power-down clamp's drain off EN) by pd_current_typical (302 nA at tt), r3_short_tap (a VSS
-tap drawn two units early on R3, built by `make gds`) by model_agreement (75.3 mV at ff_hot), and
-layout_missing_via by LVS. The last line is SIGNOFF PASS for both epigap and epigap_core. Only
-SIGNOFF PASS means signed off. [signoff/pending](signoff/pending), which CI prints, still lists
-the specification's own rule script (see below), the curvature correction and the drawn macro,
-which are not built yet, three results at crossings of the corners outside CI (a numerical stall
-of the op bench at ff, 3.6 V, -40 C, no DC operating point for psrr and noise at ff_res_wcs, and
-slow wake and startup runs at ss, 2.7 V, 125 C).
+The curvature correction (two rhigh units in R3, one in RB) and the fine trim (FINE1, FINE0)
+took the trimmed box TC from 9.75, 6.46 and 11.24 ppm/C to 4.15, 3.04 and 3.54 ppm/C at tt,
+ss_cold and ff_hot (doc/notes/curvature.md). Two figures are weaker than before them, both still
+far inside their limits: the DC supply rejection at ff_hot fell from 84.5 to 75.6 dB, because the
+closed fine switch's Ron follows VDD, and the hot-end rise at ss_cold went from -0.14 to +0.34 mV,
+the price of the correction (doc/failures/fine-switch-supply-coupling.md, doc/notes/curvature.md).
+VREF moved from 1.043 to 1.027 V at tt. @FAULTS@ The last line is SIGNOFF PASS for both epigap and
+epigap_core. Only SIGNOFF PASS means signed off. [signoff/pending](signoff/pending), which CI
+prints, still lists the specification's own rule script (see below), the drawn macro, which is not
+finished, and what the crossings of the corners outside CI left open.
 
-Runs outside CI, recorded once: `make mc SEEDS=100` gave 100 values with sigma/mean 0.00360, the
-trim over 32 mismatch draws at every corner is in doc/notes/trim.md, the 1 ms ramps at 2 and 20 ns
-in doc/notes/startup.md, the power-down sequence in doc/notes/wake.md, and the crossings of the
-corners (`make crossings`) in doc/notes/corners.md.
+Runs outside CI, recorded once: the trim over 16 mismatch draws on this circuit
+(doc/notes/curvature.md), the trim over 32 mismatch draws on the circuit before the correction
+(doc/notes/trim.md), the 1 ms ramps at 2 and 20 ns in doc/notes/startup.md, the power-down
+sequence in doc/notes/wake.md, and the crossings of the corners (`make crossings`) in
+doc/notes/corners.md.
 
 ![Drawn core](doc/img/epigap_core.png)
 
@@ -159,8 +156,9 @@ ramp from zero together with the 1 us ramp. `make gmid` regenerates the gm/ID ta
 its DRC, LVS and extraction through signoff (signoff/epigap_core.toml) and simulates the
 extracted core fed by the real bias cells. `make model` simulates the block benches and the
 macro at every corner and prints the fitted parameters and the model's VREF beside the circuit's.
-`make trim CORNER=ss` prints the code that the model picks from VREF at 27 and 100 C at code 4,
-with the predicted and the simulated box TC. `make datasheet` writes doc/datasheet.md and its
+`make trim CORNER=ss` prints the coarse and fine codes that the model picks from VREF at 27 and
+100 C at the default codes, with the predicted and the simulated box TC, and the best swept codes.
+`make draws` runs that trim at tt over 16 mismatch draws, for the datasheet's plot. `make datasheet` writes doc/datasheet.md and its
 plots from the last `make test` or `signoff run signoff/epigap.toml`. The kit's DRC deck that signoff runs on the drawn core executes
 LU.b and the wide-line spacing rules of Metal1 to Metal5 (M1.e to M5.f), with no violation. The
 core has no TopMetal2, and the deck's log of that run shows no execution of TM2.bR. The
@@ -168,22 +166,24 @@ specification asks for a script of the project's own that measures these rules a
 written, because it would repeat a check of the sign-off (signoff/pending, rule_script).
 On first use, make puts the Python packages of requirements.txt (numpy, scipy, pytest, matplotlib) into a virtual
 environment in build/venv. CI (`.ci/run`) installs make and Python's venv where they are missing,
-checks that ngspice, signoff, Python with the klayout module and the kit are there, and runs `make test`.
+checks that ngspice, signoff, xschem, Python with the klayout module and the kit are there, and
+runs `make test`. A test netlists a small schematic that places cells/epigap.sym with xschem in
+batch mode and checks the pin order against `.subckt epigap`.
 
 ## Benches
 
 | Bench | What it does | Runs | Longest run |
 |---|---|---|---|
 | op | power-up from 0 V in 10 us, VREF and supply current averaged over 180 to 200 us | 3 | 17 s |
-| tc | -40 to 125 C in 5 C steps for every code, the model's block benches, and the trim search from 27 and 100 C at code 4 | 3 | 91 s |
+| tc | -40 to 125 C in 5 C steps for every coarse code at fine code 2 and every fine code at the chosen coarse code, the model's block benches, and the trim search from 27 and 100 C at the default codes | 3 | @TCTIME@ |
 | spread | VREF at 27 C after power-up, one sample a run | 30 | 8 s |
 | psrr | DC sweep of the supply and AC transfer to VREF | 6 | 6 s |
 | loop | Tian probes in the Q3 loop (B to Q3B) and the bias loop (PD to PG) | 12 | 8 s |
 | startup | supply ramp from zero in 1 us or 1 ms through 10 ohm | 12 | 416 s |
 | wake | supply ramp with PWRDN high, wake at 50 us, a 1 us PWRDN pulse at 120 us, 190 us in all | 6 | about 4 min |
 | noise | .noise from 10 Hz to 10 MHz, density at 1 kHz, with every resistor counted by model | 4 | 4 s |
-| trim_ron | on-resistance and leakage of the trim switches | 1 | 1 s |
-| model | block benches of the model (npn13G2, rppd, switch, bias, canceller), the macro at every code from -40 to 125 C, then the model against it | 3 | 72 s |
+| trim_ron | on-resistance and leakage of the coarse and fine trim switches | 1 | 1 s |
+| model | block benches of the model (npn13G2, rppd, rhigh, switches, bias, canceller), the macro at every coarse code and every fine code from -40 to 125 C, then the model against it | 3 | @MODELTIME@ |
 | core_op | the drawn core alone with the schematic bias, start-up, trim and leakage cells (signoff/epigap_core.toml) | 3 | |
 
 The times of every bench but wake are from the CI run of commit 6cab193, read from the run
@@ -200,11 +200,11 @@ zero-current solution.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a cell, and epigap.spice with the two parents |
+| cells/ | one SPICE subcircuit a cell, epigap.spice with the two parents, and the macro's xschem symbol |
 | benches/ | ngspice decks, their post scripts and the tc command |
 | epigap/ | the core model, its block benches, measurement code (box TC, settling, phase margin, rejection) and the ngspice runner |
 | char/ | gm/ID sweep of the hv devices, the mirror-matching run and the crossings of the corners |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | the KLayout script of the drawn core |
 | doc/ | datasheet with its generator and plots, design review, design notes, one note for each design failure, and the layout picture with its script |
-| tests/ | pytest tests of the measurement code, inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | pytest tests of the measurement code, the model, the benches' post scripts, the datasheet and the symbol; inputs in tests/cases/, planted faults in tests/faults/ |
