@@ -61,3 +61,49 @@ The tc bench and `make trim` take VREF at 27 and 100 C at the default codes. The
 coarse and the fine code together from all 32 settings (doc/notes/model.md). The tc bench sweeps
 every coarse code at fine code 2 and every fine code at the coarse code that the search picked,
 and prints the best of those beside the search's pick (best_code, best_fine, best_box_tc).
+
+## Results
+
+On the extracted core, with the codes that the search picked, in the CI run of @CIRUN@:
+
+| Corner | Codes, coarse / fine | Box TC | Model's predicted box TC | VREF(125 C) - VREF(100 C) | Box TC before the correction |
+|---|---|---|---|---|---|
+| tt | 4 / 2 | 4.15 ppm/C | 4.60 ppm/C | +0.33 mV | 9.75 ppm/C |
+| ss_cold | 3 / 3 | 3.04 ppm/C | 3.02 ppm/C | +0.34 mV | 6.46 ppm/C |
+| ff_hot | 4 / 3 | 3.54 ppm/C | 3.43 ppm/C | +0.06 mV | 11.24 ppm/C |
+
+The search's codes were the best of the swept ones at every corner. The model's fitted bow is now
+35, 4 and 64 nV/K^2 at tt, ss_cold and ff_hot, against 140 to 170 before.
+
+## Trim over 16 mismatch draws
+
+`signoff sim signoff/epigap.toml tc --corner tt --samples 16 -j 3` was run once outside CI on
+commit 2b84f3e (the circuit of the CI run above; the commits after it touch no cell, bench or
+model file). Each draw takes VREF at 27 and 100 C at the default codes and its codes from the
+model of tt. `make draws` runs the same with all cores, into build/sim/draws.
+
+| Draw | Codes | Box TC (ppm/C) | Best swept | VREF(125 C) - VREF(100 C) (mV) |
+|---|---|---|---|---|
+| 1 | 4 / 3 | 3.71 | same | 0.16 |
+| 2 | 4 / 1 | 2.50 | same | 0.20 |
+| 3 | 4 / 1 | 4.01 | same | 0.16 |
+| 4 | 4 / 2 | 3.67 | same | 0.34 |
+| 5 | 5 / 1 | 2.25 | same | 0.34 |
+| 6 | 5 / 1 | 2.29 | same | 0.37 |
+| 7 | 5 / 0 | 2.92 | same | 0.32 |
+| 8 | 4 / 0 | 4.30 | same | 0.36 |
+| 9 | 4 / 1 | 3.75 | same | 0.21 |
+| 10 | 4 / 0 | 3.37 | same | 0.27 |
+| 11 | 4 / 0 | 2.74 | same | 0.29 |
+| 12 | 4 / 2 | 3.23 | same | 0.28 |
+| 13 | 5 / 3 | 2.32 | same | 0.35 |
+| 14 | 4 / 3 | 2.33 | same | 0.26 |
+| 15 | 4 / 3 | 3.58 | same | 0.28 |
+| 16 | 4 / 2 | 3.15 | same | 0.32 |
+
+The trimmed box TC ranges from 2.25 to 4.30 ppm/C over the 16 draws (6.2 to 16.6 ppm/C over 32
+draws before the correction, doc/notes/trim.md), and the hot-end rise from 0.16 to 0.37 mV. The
+search's codes were the best swept codes in all 16 draws. Only every coarse code at fine code 2 and
+every fine code at the chosen coarse code are swept, so a better setting off those two lines would
+not be seen. No draw needed the tc bench's fallback starts. The model's predicted box TC was within
+1.1 ppm/C of the circuit's in every draw.
