@@ -37,8 +37,4 @@ xmo2 B Y VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68
 xmo3 B Y VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmo4 B Y VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Estimated wire loads
-xwx X VSS cparasitic c=10f
-xwy Y VDD cparasitic c=5f
-
 .ends epigap_leak
