@@ -40,10 +40,4 @@ xqc1 XC XA VSS VSS npn13G2 Nx=1 selft=0
 xqc2 XC XA VSS VSS npn13G2 Nx=1 selft=0
 xmnc PC NA XC VSS sg13_hv_nmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
-
-* Estimated wire loads
-xwxa XA VSS cparasitic c=20f
-xwxb SENSE VSS cparasitic c=20f
-xwna NA VSS cparasitic c=10f
-
 .ends epigap_replica
