@@ -32,24 +32,23 @@ NETS = {"QA": ("XA", "XA", "VSS"), "QB": ("SENSE", "XA", "EB"), "QC": ("XC", "XA
 # Metal4 lines along each unit row, Metal3 trunks left of the array
 LINE_Y = {"XA": -2.6, "VSS": -1.55, "SENSE": -0.5, "XC": 0.55, "EB": 1.6}
 TRUNK_X = {"XA": -1.8, "SENSE": -3.3, "EB": -4.8, "VSS": -6.3, "XC": -7.8}
-TRUNK_WIDTH, TRUNK_TOP = 0.8, 42.0
+TRUNK_WIDTH, TRUNK_TOP = 0.8, 43.0
 
-# Resistor row under the array, right of the cascodes
-ROW_X, RESISTOR_Y, ROW_LENGTH, UNIT_GAP = 12.0, -28.8, 23.0, 0.85
+# Resistor row left of the trunks, over the cascodes
+ROW_X, RESISTOR_Y, ROW_LENGTH, UNIT_GAP = -38.0, 16.42, 23.0, 0.85
 UNIT_SIZE = {"rppd": (1.0, 23.0), "rhigh": (4.0, 5.35)}
 PATTERN = ["dummy", "R", "R", "R", "rhigh dummy", "rhigh", "rhigh dummy", "R", "R", "R", "dummy"]
-TOP_LANE_Y = {"EB": -2.6, "RB": -3.4, "RBM6": -4.2}
-BOTTOM_LANE_Y = -30.3
+TOP_LANE_Y = {"EB": 41.0, "RB": 41.8, "RBM6": 42.6}
+BOTTOM_LANE_Y, VSS_LANE_Y = 15.0, 14.2
 
-# Cascodes, tops aligned, gates strapped above; sources on buses to the trunks
-CASCODE_TOP = -8.0
-CASCODES = {"MNC": (2.0, 0.8, "XC", "PC"), "MNA": (5.0, 3.3, "XA", "NA"), "MNB": (7.5, 3.3, "SENSE", "NB")}
-BUS_Y = {"XA": -12.5, "SENSE": -13.3, "XC": -14.1}
-NA_LINE_X = 0.8
+# Cascodes under the row, tops aligned and gates strapped above, sources on buses to the trunks
+CASCODE_TOP = 11.5
+CASCODES = {"MNC": (-18.8, 0.8, "XC", "PC"), "MNA": (-15.8, 3.3, "XA", "NA"), "MNB": (-13.3, 3.3, "SENSE", "NB")}
+BUS_Y = {"XA": 7.0, "SENSE": 6.2, "XC": 5.4}
+NA_LINE_X = -20.0
 
-RING = (-9.0, -31.2, 108.04, 43.5)
+RING = (-39.0, -0.7, 108.04, 43.5)
 RING_WIDTH = 0.8
-STRIP_Y = (-1.5, -0.7)
 PORT_Y = RING[1] - RING_WIDTH - 0.7
 
 layout = db.Layout()
@@ -229,27 +228,27 @@ for node, heads in ends.items():
     elif node == last - 1:
         lane = TOP_LANE_Y["RBM6"]
     elif node == last:
-        lane = RING[1]
+        lane = VSS_LANE_Y
     else:
         lane = TOP_LANE_Y["RB"] if heads[0][1] == "top" else BOTTOM_LANE_Y
     for slot, side in heads:
         start = head_y(slot, side)
         end = lane + 0.145 if side == "top" else lane - 0.145
-        if node == last:
-            end = lane - 0.4
         box(M1, slot_x(slot) - 0.15, min(start, end), slot_x(slot) + 0.15, max(start, end))
-        if node != last:
-            via(VIA1, slot_x(slot), lane)
+        via(VIA1, slot_x(slot), lane)
     if 0 < node < last:
         xs = [slot_x(slot) for slot, _ in heads]
         box(M2, min(xs) - 0.2, lane - 0.2, max(xs) + 0.2, lane + 0.2)
 
-# Dummies: both heads strapped over the body and down to the ring
+# Dummies: both heads strapped over the body and down to the VSS lane
 for slot in [slot for slot, kind in enumerate(PATTERN) if "dummy" in kind]:
-    box(M1, slot_x(slot) - 0.15, RING[1] - 0.4, slot_x(slot) + 0.15, head_y(slot, "top") + 0.15)
+    box(M1, slot_x(slot) - 0.15, VSS_LANE_Y - 0.145, slot_x(slot) + 0.15, head_y(slot, "top") + 0.15)
+    via(VIA1, slot_x(slot), VSS_LANE_Y)
 
-# EB lane to its trunk
-box(M2, TRUNK_X["EB"] - 0.2, TOP_LANE_Y["EB"] - 0.2, slot_x(chain[0]) + 0.2, TOP_LANE_Y["EB"] + 0.2)
+# VSS and EB lanes to their trunks
+box(M2, slot_x(0) - 0.2, VSS_LANE_Y - 0.2, TRUNK_X["VSS"] + 0.2, VSS_LANE_Y + 0.2)
+via(VIA2, TRUNK_X["VSS"], VSS_LANE_Y)
+box(M2, slot_x(chain[0]) - 0.2, TOP_LANE_Y["EB"] - 0.2, TRUNK_X["EB"] + 0.2, TOP_LANE_Y["EB"] + 0.2)
 via(VIA2, TRUNK_X["EB"], TOP_LANE_Y["EB"])
 
 # Collector cascodes and the sink
@@ -268,9 +267,9 @@ for name, (x, width, source, drain) in CASCODES.items():
 
     # Source down to its bus
     bus_y = BUS_Y[source]
-    box(M1, x + 0.0, bus_y, x + 0.3, bottom + 0.3)
+    box(M1, x, bus_y, x + 0.3, bottom + 0.3)
     stack(x + 0.15, bus_y)
-    box(M2, TRUNK_X[source] - 0.2, bus_y - 0.2, x + 0.35, bus_y + 0.2)
+    box(M2, x - 0.05, bus_y - 0.2, TRUNK_X[source] + 0.2, bus_y + 0.2)
     via(VIA2, TRUNK_X[source], bus_y)
 
     # Drain up to the strap (MNA) or down to its port line
@@ -292,9 +291,8 @@ label(M3, "NA", NA_LINE_X, PORT_Y + 0.5)
 tallest = max(width for _, width, *_ in CASCODES.values())
 box(THICK_OXIDE, first_x - 0.27, CASCODE_TOP - tallest - 0.52, last_x + 1.95, strap_y + 0.5)
 
-# Trunks: SENSE and VSS run down to the ports, the others to their lowest tap
-trunk_bottom = {"XA": BUS_Y["XA"] - 0.4, "XC": BUS_Y["XC"] - 0.4, "EB": TOP_LANE_Y["EB"] - 0.4,
-                "SENSE": PORT_Y, "VSS": PORT_Y}
+# Trunks: SENSE and VSS run down to the ports, the others to the lowest array row
+trunk_bottom = {"XA": 0.0, "XC": 0.0, "EB": 0.0, "SENSE": PORT_Y, "VSS": PORT_Y}
 for net, x in TRUNK_X.items():
     box(M3, x - TRUNK_WIDTH / 2, trunk_bottom[net], x + TRUNK_WIDTH / 2, TRUNK_TOP)
 for net in ("SENSE", "VSS"):
@@ -304,13 +302,12 @@ for dx in (-0.25, 0.25):
     via(VIA2, TRUNK_X["VSS"] + dx, RING[1] - RING_WIDTH / 2)
 box(M2, TRUNK_X["VSS"] - 0.4, RING[1] - RING_WIDTH + 0.1, TRUNK_X["VSS"] + 0.4, RING[1] - 0.1)
 
-# Substrate ring and the strip between array and row
+# Substrate ring
 x1, y1, x2, y2 = RING
 ptap(x1 - RING_WIDTH, y1 - RING_WIDTH, x2 + RING_WIDTH, y1)
 ptap(x1 - RING_WIDTH, y2, x2 + RING_WIDTH, y2 + RING_WIDTH)
 ptap(x1 - RING_WIDTH, y1, x1, y2)
 ptap(x2, y1, x2 + RING_WIDTH, y2)
-ptap(x1, STRIP_Y[0], x2, STRIP_Y[1])
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 options = db.SaveLayoutOptions()
