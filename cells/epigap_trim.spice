@@ -32,11 +32,4 @@ XSW2 S1 GATE2 S2 VSS sg13_hv_nmos w=36u l=0.45u ng=4 as=9.54p ad=6.84p ps=56.12u
 XSWF0 S2 GATEF0 F0 VSS sg13_hv_nmos w=9u l=0.45u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 XSWF1 F0 GATEF1 F1 VSS sg13_hv_nmos w=9u l=0.45u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 
-* Estimated wire loads on the switch gates
-XWGATE0 GATE0 VSS cparasitic c=5f
-XWGATE1 GATE1 VSS cparasitic c=5f
-XWGATE2 GATE2 VSS cparasitic c=5f
-XWGATEF0 GATEF0 VSS cparasitic c=5f
-XWGATEF1 GATEF1 VSS cparasitic c=5f
-
 .ends epigap_trim
