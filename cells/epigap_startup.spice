@@ -36,9 +36,4 @@ xcu2 VDD U2 cap_cmim w=5u l=5u
 xcu3 VDD U3 cap_cmim w=5u l=5u
 xcu4 VDD U4 cap_cmim w=5u l=5u
 
-* Estimated wire loads
-xwen EN VSS cparasitic c=10f
-xwkick KICK VSS cparasitic c=15f
-xwsense SENSE VSS cparasitic c=10f
-
 .ends epigap_startup
