@@ -24,7 +24,7 @@ ROWS = 5
 GATE_TAPS_X = (10.0, 25.0, 40.0)
 SERIES_X = 52.0
 
-# Node columns in Metal3 beside the chain: (x, y of the row link)
+# Node columns in Metal3 beside the chain
 LEFT_COLUMNS = {"U2": -2.0, "U4": -3.0}
 RIGHT_COLUMNS = {"U1": 52.5, "U3": 53.5, "EN": 54.5}
 VDD_X = -4.0
@@ -112,6 +112,7 @@ for row in range(1, ROWS + 1):
     place(long_pmos, CHAIN_LENGTH if row % 2 == 0 else 0.0, row_y(row), mirror=row % 2 == 0)
 
 # Row links: U1 and U3 at the right end, U2 and U4 at the left
+column_bottom = {"EN": EN_BUS_Y}
 left_contact, right_contact = 0.15, CHAIN_LENGTH - 0.15
 for upper, node in ((1, "U1"), (2, "U2"), (3, "U3"), (4, "U4")):
     x = right_contact if upper % 2 else left_contact
@@ -121,6 +122,7 @@ for upper, node in ((1, "U1"), (2, "U2"), (3, "U3"), (4, "U4")):
     link_y = (y_low + y_high) / 2
     box(M1, x, link_y - 0.15, column, link_y + 0.15)
     to_metal3(column, link_y)
+    column_bottom[node] = link_y
 
 # Gates of the chain joined by poly across the rows, tied to VSS below the bottom row
 for x in GATE_TAPS_X:
@@ -224,11 +226,7 @@ for index, net in enumerate(CAP_NETS):
 # Node columns from their row links up to their Metal4 lines
 for net, x in columns.items():
     level_y = CAP_Y - 1.6 - CAP_LEVEL[net]
-    bottom = EN_BUS_Y if net == "EN" else None
-    if bottom is None:
-        upper = {"U1": 1, "U2": 2, "U3": 3, "U4": 4}[net]
-        bottom = (row_y(upper + 1) + row_y(upper) + 0.3) / 2
-    box(M3, x - 0.2, bottom - 0.2, x + 0.2, level_y + 0.25)
+    box(M3, x - 0.2, column_bottom[net] - 0.2, x + 0.2, level_y + 0.25)
 
 # VDD: TopMetal1 bar down through a Metal5 island to the VDD column
 box(TOPMETAL1, VDD_X - 1.5, PLATE_BAR[0], 1.0 + (len(CAP_NETS) - 1) * CAP_PITCH + CAP_SIZE, PLATE_BAR[1])

@@ -18,8 +18,8 @@ LABEL = {M2: (10, 25), M3: (30, 25)}
 
 # Switch chain from B to F1: each switch sits between two vertical Metal2 buses, drain on the left
 BUSES = ["B", "S0", "S1", "S2", "F0", "F1"]
-SWITCHES = [("XSW0", "GATE0", "TRIM0", 4), ("XSW1", "GATE1", "TRIM1", 4), ("XSW2", "GATE2", "TRIM2", 4),
-            ("XSWF0", "GATEF0", "FINE0", 1), ("XSWF1", "GATEF1", "FINE1", 1)]
+SWITCHES = [("XSW0", "TRIM0", 4), ("XSW1", "TRIM1", 4), ("XSW2", "TRIM2", 4), ("XSWF0", "FINE0", 1),
+            ("XSWF1", "FINE1", 1)]
 FINGER_WIDTH, SWITCH_LENGTH = 9.0, 0.45
 FINGER_PITCH = 0.83
 BUS_WIDTH, BUS_GAP = 1.2, 0.5
@@ -85,7 +85,7 @@ def tap_row(x1, x2, y1, y2, implant=None, pitch=0.36):
         contact(start + k * pitch, (y1 + y2) / 2)
 
 
-def rail_vias(x1, x2, y):
+def via_row(x1, x2, y):
     count = int((x2 - x1 - 0.3) / 0.42) + 1
     start = (x1 + x2 - (count - 1) * 0.42) / 2
     for k in range(count):
@@ -98,7 +98,7 @@ def rail_vias(x1, x2, y):
 switch_cells = {1: static_pcell("nmosHV", {"w": "9u", "l": "0.45u", "ng": 1}),
                 4: static_pcell("nmosHV", {"w": "36u", "l": "0.45u", "ng": 4})}
 gate_x = {}
-for index, (name, gate, pin, fingers) in enumerate(SWITCHES):
+for index, (name, pin, fingers) in enumerate(SWITCHES):
     x0 = index * PITCH + BUS_WIDTH / 2 + BUS_GAP
     place(switch_cells[fingers], x0 + FINGER_WIDTH, 0.0, db.Trans.R90)
     left_bus = index * PITCH
@@ -110,7 +110,7 @@ for index, (name, gate, pin, fingers) in enumerate(SWITCHES):
             box(M2, left_bus, y - STRAP_WIDTH / 2, x0 + FINGER_WIDTH, y + STRAP_WIDTH / 2)
         else:
             box(M2, x0, y - STRAP_WIDTH / 2, right_bus, y + STRAP_WIDTH / 2)
-        rail_vias(x0, x0 + FINGER_WIDTH, y)
+        via_row(x0, x0 + FINGER_WIDTH, y)
 
     # Gate fingers joined by a poly bar at the right end, contacted below the device
     bar_x = x0 + FINGER_WIDTH + 0.18
@@ -133,7 +133,7 @@ for index, net in enumerate(BUSES):
 nmos = static_pcell("nmosHV", {"w": "0.5u", "l": "0.45u", "ng": 1})
 pmos = static_pcell("pmosHV", {"w": "0.5u", "l": "0.4u", "ng": 1})
 row_right = 0.0
-for name, gate, pin, fingers in SWITCHES:
+for name, pin, fingers in SWITCHES:
     xi = gate_x[name] - 0.98
     place(nmos, xi, NMOS_Y)
     place(pmos, xi, PMOS_Y)
@@ -166,11 +166,11 @@ tie_edges.append(row_right + 0.3)
 for x1, x2 in zip(tie_edges[::2], tie_edges[1::2]):
     if x2 - x1 > 1.0:
         tap_row(x1, x2, VSS_RAIL[0] + 0.1, VSS_RAIL[1] - 0.1, PSD)
-        rail_vias(x1, x2, sum(VSS_RAIL) / 2)
+        via_row(x1, x2, sum(VSS_RAIL) / 2)
 
 # Well ties under the VDD rail, in one well with the PMOS row
 tap_row(CELL_LEFT + 0.8, row_right - 0.4, VDD_RAIL[0] + 0.1, VDD_RAIL[1] - 0.1)
-rail_vias(CELL_LEFT + 0.8, row_right - 0.4, sum(VDD_RAIL) / 2)
+via_row(CELL_LEFT + 0.8, row_right - 0.4, sum(VDD_RAIL) / 2)
 box(NWELL, CELL_LEFT + 0.3, NWELL_BOTTOM, row_right + 0.2, PMOS_Y + 1.12)
 
 # Rails, labelled at the left edge
