@@ -61,12 +61,16 @@ signoff: $(VENV)/ready gds
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# The layout script needs Python with the klayout module: the machine's PYTHON_EXE
-gds:
-	$(or $(PYTHON_EXE),python3) layout/epigap_core.py
+# The layout scripts need Python with the klayout module: the machine's PYTHON_EXE
+LEAVES := core replica leak startup trim
 
-layout: gds
-	signoff run signoff/epigap_core.toml -j $(JOBS)
+gds:
+	@for leaf in $(LEAVES); do $(or $(PYTHON_EXE),python3) layout/epigap_$$leaf.py || exit 1; done
+
+layout: $(VENV)/ready gds
+	@status=0; for leaf in $(LEAVES); do \
+	  signoff run signoff/epigap_$$leaf.toml -j $(JOBS) || status=1; \
+	done; exit $$status
 
 # Block data and the model against the macro at every corner; the logs hold the fitted parameters
 model: $(VENV)/ready gds
