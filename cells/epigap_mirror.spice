@@ -51,9 +51,4 @@ xmpg PG RUN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 * VREF pull-down. Its off current is a DC load on VREF in run mode, so it is long and narrow.
 xmdown VREF PWRDN VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* Estimated wire loads
-xwpg PG VDD cparasitic c=20f
-xwvoc VOC VDD cparasitic c=15f
-xwrun RUN VSS cparasitic c=5f
-
 .ends epigap_mirror
