@@ -20,16 +20,17 @@ rsup sup vdd 10
 .include benches/macro.inc
 
 .control
-save v(vref) i(vsup) v(xdut.a) v(xdut.b) v(xdut.xbias.pg) v(xdut.xbias.pc) v(xdut.xstartup.en)
+save v(vref) v(vdd) i(vsup) v(xdut.a) v(xdut.b) v(xdut.xbias.pg) v(xdut.xbias.pc) v(xdut.xstartup.en)
 tran 20n 200u 0 100n
 meas tran vref_hold avg v(vref) from=180u to=200u
 meas tran supply_amps avg i(vsup) from=180u to=200u
 meas tran kick_enable find v(xdut.xstartup.en) at=200u
-meas tran gate_drop find v(xdut.xbias.pg) at=200u
+meas tran supply_voltage find v(vdd) at=200u
+meas tran gate_voltage find v(xdut.xbias.pg) at=200u
 let supply_current = -supply_amps*1e6
 print supply_current
-let pg_below_vdd = vdd - gate_drop
-print pg_below_vdd
+let gate_drop = supply_voltage - gate_voltage
+print gate_drop
 * VREF counts only in the running state, so it reads 0 V while the kick is still on
 let vref = vref_hold * (kick_enable lt 0.5)
 print vref

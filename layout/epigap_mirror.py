@@ -195,7 +195,6 @@ for first in centroids:
                      f"{centroids[second]} differ by more than 0.05 of the unit pitch")
 
 # Buses, with the drain buses joined to their trunks right of the array
-last_x = (SLOTS - 1) * PITCH + strip_x["right"]
 for sign in (1, -1):
     lane(sign * BUS_Y["VDD"], WELL_RING[0] - 0.8, WELL_RING[2] + 0.4)
     for dx in (-0.65, -0.15):
@@ -216,17 +215,16 @@ via(VIA2, TRUNK_X["PG"], 0.0)
 # Small devices: each entry is the PCell, its parameters, the origin, and the lanes of the left
 # strip, the gate and the right strip
 
-pmos_hv, nmos_hv = "pmosHV", "nmosHV"
 SMALL = {
-    "xmac": (pmos_hv, {"w": "5.7u", "l": "0.5u"}, (125.0, 1.7), ("NAC", "PC", "NA")),
-    "xmpc": (pmos_hv, {"w": "0.5u", "l": "10u"}, (127.5, 1.4), ("VDD", "PC", None)),
-    "xmpg": (pmos_hv, {"w": "1u", "l": "0.4u"}, (125.0, -2.3), ("VDD_LOW", "RUN", "PG_LOW")),
-    "xinp": (pmos_hv, {"w": "0.5u", "l": "0.4u"}, (127.0, -2.6), ("VDD_LOW", "PWRDN", "RUN_LOW")),
-    "xinn": (nmos_hv, {"w": "0.5u", "l": "0.45u"}, (142.0, -2.6), ("VSS", "PWRDN", "RUN_LOW")),
-    "xmdown": (nmos_hv, {"w": "0.5u", "l": "2u"}, (144.0, -2.6), ("VSS", "PWRDN", "VREF_LOW")),
+    "xmac": ("pmosHV", {"w": "5.7u", "l": "0.5u"}, (125.0, 1.7), ("NAC", "PC", "NA")),
+    "xmpc": ("pmosHV", {"w": "0.5u", "l": "10u"}, (127.5, 1.4), ("VDD", "PC", None)),
+    "xmpg": ("pmosHV", {"w": "1u", "l": "0.4u"}, (125.0, -2.3), ("VDD_LOW", "RUN", "PG_LOW")),
+    "xinp": ("pmosHV", {"w": "0.5u", "l": "0.4u"}, (127.0, -2.6), ("VDD_LOW", "PWRDN", "RUN_LOW")),
+    "xinn": ("nmosHV", {"w": "0.5u", "l": "0.45u"}, (142.0, -2.6), ("VSS", "PWRDN", "RUN_LOW")),
+    "xmdown": ("nmosHV", {"w": "0.5u", "l": "2u"}, (144.0, -2.6), ("VSS", "PWRDN", "VREF_LOW")),
 }
 taps = {}
-for name, (kind, parameters, (x, y), (left_net, gate_net, right_net)) in SMALL.items():
+for kind, parameters, (x, y), (left_net, gate_net, right_net) in SMALL.values():
     cell = static_pcell(kind, dict(parameters, ng=1))
     place(cell, x, y)
     width = float(parameters["w"][:-1])
@@ -236,7 +234,7 @@ for name, (kind, parameters, (x, y), (left_net, gate_net, right_net)) in SMALL.i
     right_x = x + length + 0.53
     inside = far - 0.2 if above else far + 0.2
 
-    # Gate head towards the channel, on the short end of a long gate next to the drain
+    # Gate contacted towards the channel, a long one at its drain end
     head_x = x + 0.34 + (length - 0.3 if length > 1 else length / 2)
     head_y = GATE_Y[gate_net]
     box(GATPOLY, head_x - 0.2, head_y, head_x + 0.2, near)
@@ -258,7 +256,7 @@ box(M1, right_x - 0.6, GATE_Y["PC"] - 0.2, right_x + 0.15, GATE_Y["PC"] + 0.2)
 # Output cascode in its own well at VOC: drain in the middle, gates joined below
 CASCODE = (151.5, -2.6)
 x, y = CASCODE
-place(static_pcell(pmos_hv, {"w": "20u", "l": "0.5u", "ng": 2}), x, y)
+place(static_pcell("pmosHV", {"w": "20u", "l": "0.5u", "ng": 2}), x, y)
 for dx, net in ((0.15, "VOC"), (1.03, "VREF_TOP"), (1.91, "VOC")):
     stub(x + dx, y + 9.8, LANE_Y[net])
     taps.setdefault(net, []).append(x + dx)
