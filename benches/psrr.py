@@ -21,7 +21,7 @@ print(f"dc_rejection = {measure.dc_rejection(sweep['v(vdd)'], sweep['v(vref)']):
 ac = measure.read_wrdata(folder / "psrr_ac.txt", complex_names=("v(vref)",))
 print(f"rejection_100k = {measure.ac_rejection(ac['frequency'], ac['v(vref)'], 1e5):.3f}")
 
-# Beside them: the QB branch top (NB) and I0 at the ends of the supply range
+# Beside them: the QB branch top (NB) at the ends of the supply range. I0 is not printed,
+# because the drawn mirror's devices cannot be probed by name once extracted.
 for end, index in [("low", 0), ("high", -1)]:
     print(f"vnb_{end} = {sweep['v(xdut.xbias.pg)'][inside][index]:.4f}")
-    print(f"i0_{end} = {sweep['i0'][inside][index] * 1e6:.4f}")

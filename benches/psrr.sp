@@ -13,7 +13,7 @@ rsup sup vdd 10
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(vdd) v(xdut.xstartup.en) v(xdut.xbias.pg) i(vsup) @n.xdut.xbias.xmirror.xmoc.nsg13_hv_pmos[ids]
+save v(vref) v(vdd) v(xdut.xstartup.en) v(xdut.xbias.pg) i(vsup)
 
 op
 let op_vref = v(vref)
@@ -25,7 +25,6 @@ ac dec 20 10 100meg
 wrdata psrr_ac.txt v(vref)
 
 dc vsup 2.6 3.7 0.01
-let i0 = abs(@n.xdut.xbias.xmirror.xmoc.nsg13_hv_pmos[ids])
-wrdata psrr_dc.txt v(vdd) v(vref) v(xdut.xstartup.en) v(xdut.xbias.pg) i(vsup) i0
+wrdata psrr_dc.txt v(vdd) v(vref) v(xdut.xstartup.en) v(xdut.xbias.pg) i(vsup)
 .endc
 .end

@@ -26,17 +26,22 @@ ef1 f1 0 vdd 0 {floor(fine/2)}
 xdut vdd vss vref t0 t1 t2 pwrdn f0 f1 epigap
 cl vref vss {cload}
 
+* A copy of the VREF pull-down, gate at VSS and drain held at VREF through a 0 V sense source.
+* The drawn device cannot be probed by name once the mirror is extracted.
+epulldown copy 0 vref 0 1
+vpulldown copy copy_drain 0
+xpulldown copy_drain 0 0 0 sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(sup) v(drive) v(xdut.a) v(xdut.b) v(xdut.xstartup.en) i(vsup)
-+ @n.xdut.xbias.xmirror.xmdown.nsg13_hv_nmos[ide]
+save v(vref) v(sup) v(drive) v(xdut.a) v(xdut.b) v(xdut.xstartup.en) i(vsup) i(vpulldown)
 
 * 5 ns steps at most; every edge of the sources is a breakpoint (doc/notes/wake.md)
 tran 20n 190u 0 $&step
 
 * Off current of the VREF pull-down, a DC load on VREF while running
-meas tran pulldown_amps avg @n.xdut.xbias.xmirror.xmdown.nsg13_hv_nmos[ide] from=115u to=120u
+meas tran pulldown_amps avg i(vpulldown) from=115u to=120u
 let pulldown_leakage = pulldown_amps*1e9
 print pulldown_leakage
 
