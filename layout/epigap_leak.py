@@ -205,6 +205,10 @@ for dx in (-0.25, 0.25):
 box(M2, 9.55, PORT_Y, 10.45, y1 - RING_WIDTH / 2 + 0.2)
 label(M2, "VSS", 10.0, PORT_Y + 0.2)
 
+# Inner nets named for the benches
+label(M2, "X", X_TRUNK, last_row_y)
+label(M2, "Y", mx + GATE_X, cy + 0.5)
+
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 options = db.SaveLayoutOptions()
 options.write_context_info = False

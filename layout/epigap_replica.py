@@ -297,6 +297,8 @@ for net, x in TRUNK_X.items():
     box(M3, x - TRUNK_WIDTH / 2, trunk_bottom[net], x + TRUNK_WIDTH / 2, TRUNK_TOP)
 for net in ("SENSE", "VSS"):
     label(M3, net, TRUNK_X[net], PORT_Y + 0.5)
+for net in ("XA", "XC", "EB"):
+    label(M3, net, TRUNK_X[net], TRUNK_TOP - 0.5)
 for dx in (-0.25, 0.25):
     via(VIA1, TRUNK_X["VSS"] + dx, RING[1] - RING_WIDTH / 2)
     via(VIA2, TRUNK_X["VSS"] + dx, RING[1] - RING_WIDTH / 2)

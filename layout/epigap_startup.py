@@ -15,7 +15,7 @@ OUTPUT = "build/gds/epigap_startup.gds"
 ACTIV, GATPOLY, PSD, CONT, M1, VIA1, M2, VIA2, M3, VIA3, M4, VIA4, M5, TOPVIA1, TOPMETAL1, NWELL, TGO = (
     (1, 0), (5, 0), (14, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0),
     (66, 0), (67, 0), (125, 0), (126, 0), (31, 0), (44, 0))
-LABEL = {M2: (10, 25), M3: (30, 25)}
+LABEL = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
 
 # Pull-up chain: xmu1 on top, each row turned end for end against the one above
 CHAIN_LENGTH = 50.68
@@ -236,6 +236,12 @@ via(VIA4, VDD_X, PLATE_BAR[0] + 0.5, M4, margin=0.105)
 via(VIA3, VDD_X, PLATE_BAR[0] + 0.5)
 box(M3, VDD_X - 0.2, follower_y, VDD_X + 0.2, PLATE_BAR[0] + 0.7)
 label(M3, "VDD", VDD_X, PLATE_BAR[0] + 0.4)
+
+# Inner nets named for the benches
+for net, x in columns.items():
+    label(M3, net, x, column_bottom[net])
+label(M1, "U5", (right_contact + SERIES_X + 0.23) / 2, 0.15)
+label(M1, "SM", (SENSE_X + 1.45 + SELECT_X + 0.23) / 2, -4.5)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 options = db.SaveLayoutOptions()
