@@ -310,7 +310,7 @@ at the same review.
      - Two fine trim bits, FINE1 and FINE0, on half-unit and quarter-unit segments of R2, the
        3-bit ladder unchanged, and a project row of 8 ppm/C at every corner
      - box_tc_trimmed (8 ppm/C) at every corner on the extracted core with the search's codes:
-       3.04 to 4.15 ppm/C in the CI run of @CIRUN@; tc at tt over 16 mismatch draws outside CI
+       3.04 to 4.15 ppm/C in the CI run of c29874c; tc at tt over 16 mismatch draws outside CI
        (doc/notes/curvature.md)
    * - 26
      - A full T^2 correction sized on the cold side adds about 0.86 mV from 100 to 125 C and
@@ -320,7 +320,7 @@ at the same review.
        same split in RB, and a T ln T current into E2 as the alternative
      - Two rhigh units are 5 % of R3 and one is 5 % of RB (doc/notes/curvature.md). hot_end_rise
        0.06 to 0.34 mV, box_tc 3.04 to 4.15 ppm/C and model_agreement 0.30 mV at every corner on
-       the extracted core, in the CI run of @CIRUN@
+       the extracted core, in the CI run of c29874c
    * - 27
      - The noise bench counted only rppd and stopped below 64 of them, so an rhigh in R3 would
        stop it and rhigh's own noise would never be checked
@@ -330,7 +330,7 @@ at the same review.
        (tests/test_model.py ties them to the schematic), and fails if any of them is missing from
        the noise list or silent
      - noise at every corner on the extracted core: 70 rppd and 3 rhigh counted, each heard in the
-       noise list, in the CI run of @CIRUN@
+       noise list, in the CI run of c29874c
    * - 28
      - The tc bench's operating point failed on 2 of 48 mismatch draws outside the project's seeds
        ("Timestep too small" in QA at the first point of a sweep, or a transient operating point

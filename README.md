@@ -67,7 +67,7 @@ after a supply ramp (doc/notes/wake.md). PWRDN tied low gives the macro as it wa
 
 ## Results
 
-Every figure below is from one `.ci/run` in a fresh clone of commit @CIRUN@ (@CITIME@ on 8 cores),
+Every figure below is from one `.ci/run` in a fresh clone of commit c29874c (27 min 33 s on 8 cores, with the crossings run of doc/notes/corners.md and four layout runs sharing the machine on 8 cores),
 that is `signoff run` of signoff/epigap.toml and signoff/epigap_core.toml, at tt (3.3 V, 27 C),
 ss_cold (ss, 2.7 V, -40 C) and ff_hot (ff, 3.6 V, 125 C), at the default codes (coarse 4, fine 2)
 unless the trim chose others, PWRDN tied low except in the wake bench. In every bench the core
@@ -125,10 +125,17 @@ ss_cold and ff_hot (doc/notes/curvature.md). Two figures are weaker than before 
 far inside their limits: the DC supply rejection at ff_hot fell from 84.5 to 75.6 dB, because the
 closed fine switch's Ron follows VDD, and the hot-end rise at ss_cold went from -0.14 to +0.34 mV,
 the price of the correction (doc/failures/fine-switch-supply-coupling.md, doc/notes/curvature.md).
-VREF moved from 1.043 to 1.027 V at tt. @FAULTS@ The last line is SIGNOFF PASS for both epigap and
+VREF moved from 1.043 to 1.027 V at tt. The planted faults were all caught: kick_stuck by op_kick_released (3.60 V at ff_hot), leak_to_vref by hot_end_rise (+1.69 mV at ss_cold), en_clamp_open by pd_current_typical (299 nA at tt), fine_switch_wrong_tap (the FINE1 switch across the wrong tap) by model_agreement (3.35 mV at ff_hot), r3_short_tap (R3's tap to its rhigh pair drawn two units early, built by `make gds`) by model_agreement (69.9 mV at ff_hot), and layout_missing_via by LVS. The last line is SIGNOFF PASS for both epigap and
 epigap_core. Only SIGNOFF PASS means signed off. [signoff/pending](signoff/pending), which CI
 prints, still lists the specification's own rule script (see below), the drawn macro, which is not
 finished, and what the crossings of the corners outside CI left open.
+
+![VREF against temperature after both trims](doc/img/vref_temperature.png)
+
+![Box TC over 16 mismatch draws](doc/img/tc_draws.png)
+
+VREF(T) at each corner after both trims is from the CI run above, and the box TC over 16 mismatch
+draws at tt from the run recorded in doc/notes/curvature.md.
 
 Runs outside CI, recorded once: the trim over 16 mismatch draws on this circuit
 (doc/notes/curvature.md), the trim over 32 mismatch draws on the circuit before the correction
@@ -174,23 +181,22 @@ batch mode and checks the pin order against `.subckt epigap`.
 
 | Bench | What it does | Runs | Longest run |
 |---|---|---|---|
-| op | power-up from 0 V in 10 us, VREF and supply current averaged over 180 to 200 us | 3 | 17 s |
-| tc | -40 to 125 C in 5 C steps for every coarse code at fine code 2 and every fine code at the chosen coarse code, the model's block benches, and the trim search from 27 and 100 C at the default codes | 3 | @TCTIME@ |
-| spread | VREF at 27 C after power-up, one sample a run | 30 | 8 s |
-| psrr | DC sweep of the supply and AC transfer to VREF | 6 | 6 s |
-| loop | Tian probes in the Q3 loop (B to Q3B) and the bias loop (PD to PG) | 12 | 8 s |
-| startup | supply ramp from zero in 1 us or 1 ms through 10 ohm | 12 | 416 s |
-| wake | supply ramp with PWRDN high, wake at 50 us, a 1 us PWRDN pulse at 120 us, 190 us in all | 6 | about 4 min |
-| noise | .noise from 10 Hz to 10 MHz, density at 1 kHz, with every resistor counted by model | 4 | 4 s |
-| trim_ron | on-resistance and leakage of the coarse and fine trim switches | 1 | 1 s |
-| model | block benches of the model (npn13G2, rppd, rhigh, switches, bias, canceller), the macro at every coarse code and every fine code from -40 to 125 C, then the model against it | 3 | @MODELTIME@ |
+| op | power-up from 0 V in 10 us, VREF and supply current averaged over 180 to 200 us | 3 | 30 s |
+| tc | -40 to 125 C in 5 C steps for every coarse code at fine code 2 and every fine code at the chosen coarse code, the model's block benches, and the trim search from 27 and 100 C at the default codes | 3 | 205 s |
+| spread | VREF at 27 C after power-up, one sample a run | 30 | 28 s |
+| psrr | DC sweep of the supply and AC transfer to VREF | 6 | 67 s |
+| loop | Tian probes in the Q3 loop (B to Q3B) and the bias loop (PD to PG) | 12 | 32 s |
+| startup | supply ramp from zero in 1 us or 1 ms through 10 ohm | 12 | 610 s |
+| wake | supply ramp with PWRDN high, wake at 50 us, a 1 us PWRDN pulse at 120 us, 190 us in all | 6 | 261 s |
+| noise | .noise from 10 Hz to 10 MHz, density at 1 kHz, with every resistor counted by model | 4 | 8 s |
+| trim_ron | on-resistance and leakage of the coarse and fine trim switches | 1 | under 1 s |
+| model | block benches of the model (npn13G2, rppd, rhigh, switches, bias, canceller), the macro at every coarse code and every fine code from -40 to 125 C, then the model against it | 3 | 159 s |
 | core_op | the drawn core alone with the schematic bias, start-up, trim and leakage cells (signoff/epigap_core.toml) | 3 | |
 
-The times of every bench but wake are from the CI run of commit 6cab193, read from the run
-folders' file times, which leave out each run's start. Wake's is from `signoff sim
-signoff/epigap.toml wake --corner tt,ss_cold,ff_hot --at cload=0,1e-10` on commit 1fd865c. In the CI run of commit 084efb9
-the spec check of epigap took 826 s, its four faults 284 s, and the whole epigap_core
-configuration under a minute.
+The times are from the CI run of commit c29874c, read from the run folders' file times, which
+leave out each run's start. That run shared the machine with the crossings run and four layout runs,
+so they are longer than on an idle machine (the whole CI took 15 min 8 s idle, on commit c838ceb). In it the spec check of epigap took 1184 s, its
+five faults 417 s, and the whole epigap_core configuration under a minute.
 The 1 ms ramps and the wake runs on the extracted core are the longest runs.
 The small-signal benches and tc refuse a solution that is not the running state (VREF outside
 0.95 to 1.25 V, kick still on, or supply current under 5 uA), because the replica also has a

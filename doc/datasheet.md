@@ -2,7 +2,7 @@
 
 # epigap datasheet
 
-epigap is a bandgap voltage reference macro for IHP SG13G2 that needs no operational amplifier. Its core is three npn13G2 transistors with rppd resistors. Q3 holds VREF at VBE3 + R2 IC2, where IC2 is the PTAT current that the VBE difference of Q1 and Q2 (area ratio 1:10) drives through R3, so no amplifier offset enters VREF. A cascoded hv PMOS source, biased from a PTAT replica of the core, feeds VREF. A start-up cell kicks the replica out of its zero-current state, a 3-bit trim on R2 sets the temperature coefficient, and a leakage canceller returns Q2's collector-substrate current. VREF is near 1.04 V.
+epigap is a bandgap voltage reference macro for IHP SG13G2 that needs no operational amplifier. Its core is three npn13G2 transistors with rppd resistors. Q3 holds VREF at VBE3 + R2 IC2, where IC2 is the PTAT current that the VBE difference of Q1 and Q2 (area ratio 1:10) drives through R3, so no amplifier offset enters VREF. A cascoded hv PMOS source, biased from a PTAT replica of the core, feeds VREF. A start-up cell kicks the replica out of its zero-current state, a 3-bit coarse and a 2-bit fine trim on R2 set the temperature coefficient, and a leakage canceller returns Q2's collector-substrate current. Part of R3 is rhigh, whose negative temperature coefficient flattens the bow of VREF. VREF is near 1.03 V.
 
 ## Pins
 
@@ -15,8 +15,10 @@ epigap is a bandgap voltage reference macro for IHP SG13G2 that needs no operati
 | TRIM1 | input | trim code bit 1, static CMOS level in the VDD domain |
 | TRIM2 | input | trim code bit 2, static CMOS level in the VDD domain |
 | PWRDN | input | power-down when high, static or driven CMOS level in the VDD domain |
+| FINE0 | input | fine trim bit 0 (quarter step), static CMOS level in the VDD domain |
+| FINE1 | input | fine trim bit 1 (half step), static CMOS level in the VDD domain |
 
-The TRIM pins must be tied or driven, never left open. Code 4 (TRIM2..0 = 100) is the untrimmed default, and each code step moves the temperature coefficient by about 33 ppm/C.
+The TRIM and FINE pins must be tied or driven, never left open. Coarse code 4 (TRIM2..0 = 100) with fine code 2 (FINE1..0 = 10) is the untrimmed default. Each coarse step moves the temperature coefficient by about 31 ppm/C and each fine step by a quarter of that. With FINE tied to 10 the coarse ladder works alone. The codes are picked from VREF measured at 27 and 100 C at the default codes, with the model's curves (`make trim`).
 
 With PWRDN high the mirror's gate line is held at VDD, the start-up kick is clamped off, VREF is pulled to VSS and the macro draws only leakage. When PWRDN falls, the start-up cell starts the replica as it does after a supply ramp. PWRDN may be tied to VDD while the supply ramps, and tied low the macro runs as without the pin.
 
@@ -27,7 +29,7 @@ With PWRDN high the mirror's gate line is held at VDD, the start-up kick is clam
 | Supply VDD | 2.7 to 3.6 V |
 | Temperature | -40 to 125 C |
 | Load on VREF | 0 to 100 pF, no DC load |
-| Trim code | 0 to 7, static, 4 by default |
+| Trim codes | coarse 0 to 7, 4 by default; fine 0 to 3, 2 by default; static |
 
 The figures are simulated at three corners, in which MOS, HBT, resistor and capacitor corners move together:
 
@@ -39,46 +41,48 @@ The figures are simulated at three corners, in which MOS, HBT, resistor and capa
 
 ## Results
 
-Every figure below is from the sign-off run (`signoff run signoff/epigap.toml`, signoff 1.6c) whose report was written at 2026-12-25 21:58 UTC. The report records no commit, so 084efb9 is the checkout's HEAD when this datasheet was generated. The 23 tracked inputs that the report lists equal that commit's. The run ended SIGNOFF PASS.
+Every figure below is from the sign-off run (`signoff run signoff/epigap.toml`, signoff 1.6c) whose report was written at 2026-12-26 00:16 UTC. The report records no commit, so c29874c is the checkout's HEAD when this datasheet was generated. The 25 tracked inputs that the report lists equal that commit's. The run ended SIGNOFF PASS.
 
 Min and max are over every corner and condition of the row, and typical is the tt value (a range where a row has several conditions at tt). The source says what the row's testbench simulated. signoff's own table says "on the schematic" for all of these rows because each testbench also holds schematic cells.
 
 | Row | Parameter | Limit | Min | Typical | Max | Unit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| `vref_typical` | VREF at 27 C, 3.3 V, typical, mid trim code | 0.98 to 1.2 | 1.043 | 1.043 | 1.043 | V | met | extracted epigap_core, other cells schematic |
-| `vref_corners` | VREF at every corner, mid trim code | 0.95 to 1.25 | 1.0375 | 1.043 | 1.0459 | V | met | extracted epigap_core, other cells schematic |
-| `supply_current` | Supply current at 3.3 V, 27 C, typical, taken from a transient | at most 40 | 25.886 | 25.886 | 25.886 | uA | met | extracted epigap_core, other cells schematic |
-| `box_tc` | Box-method TC, -40 to 125 C in 5 C steps, after trim | at most 50 | 6.463 | 9.748 | 11.24 | ppm/C | met | extracted epigap_core, other cells schematic |
-| `vref_spread` | VREF sigma/mean before trim, 27 C, 30 seeds (3 sigma within 1.5 %) | at most 0.005 | 0.004163 | 0.004163 | 0.004163 |  | met | extracted epigap_core, other cells schematic |
-| `dc_rejection` | DC supply rejection, VDD 2.7 to 3.6 V | at least 45 | 84.455 | 87.326 | 89.346 | dB | met | extracted epigap_core, other cells schematic |
-| `rejection_100k` | Supply rejection at 100 kHz with 10 pF | at least 30 | 32.323 | 32.638 | 32.969 | dB | met (stretch) | extracted epigap_core, other cells schematic |
-| `core_phase_margin` | Phase margin of the Q3 loop, 0 to 100 pF | at least 45 | 73.77 | 75.561 to 122.69 | 124.06 | deg | met | extracted epigap_core, other cells schematic |
-| `bias_phase_margin` | Phase margin of the bias loop, 0 to 100 pF | at least 45 | 87.3 | 87.468 to 87.472 | 87.646 | deg | met | extracted epigap_core, other cells schematic |
-| `startup_settling` | Time from VDD crossing 2.7 V to VREF within 1 % of final, 1 us and 1 ms ramps | at most 50 | 0 | 0 to 10.593 | 20.852 | us | met | extracted epigap_core, other cells schematic |
-| `collector_peak` | Highest collector voltage of Q1 to Q3 during the ramp | at most 1.5 | 1.0376 | 1.043 to 1.0432 | 1.0459 | V | met | extracted epigap_core, other cells schematic |
-| `model_agreement` | Largest model error of VREF over -40 to 125 C | at most 1 | 0.3058 | 0.3479 | 0.3499 | mV | met | model, against extracted epigap_core, other cells schematic |
-| `noise_1k` | Output noise density at 1 kHz, from .noise | at most 200 | 145.87 | 162.47 | 184.05 | nV/rtHz | met (stretch) | extracted epigap_core, other cells schematic |
-| `npn_vce_op` | Highest VCE of any npn13G2 of the macro, power-up and hold | at most 1.5 | 1.0375 | 1.043 | 1.0459 | V | met | extracted epigap_core, other cells schematic |
-| `npn_vce_ramp` | Highest VCE of any npn13G2 of the macro during the supply ramps | at most 1.5 | 1.0376 | 1.043 to 1.0432 | 1.0459 | V | met | extracted epigap_core, other cells schematic |
-| `op_kick_released` | Start-up enable node after power-up and hold (kick off) | at most 0.5 | 0.0075486 | 0.011284 | 0.013928 | V | met | extracted epigap_core, other cells schematic |
-| `psrr_state_vref` | VREF at the psrr bench's operating point, inside the vref_corners window | 0.95 to 1.25 | 1.0375 | 1.043 | 1.0459 | V | met | extracted epigap_core, other cells schematic |
-| `psrr_state_kick` | Start-up enable node at the psrr bench's operating point (kick off) | at most 0.5 | 0.0075486 | 0.011284 | 0.013928 | V | met | extracted epigap_core, other cells schematic |
-| `loop_state_vref` | VREF at the loop bench's operating point, inside the vref_corners window | 0.95 to 1.25 | 1.0375 | 1.043 | 1.0459 | V | met | extracted epigap_core, other cells schematic |
-| `loop_state_kick` | Start-up enable node at the loop bench's operating point (kick off) | at most 0.5 | 0.0075486 | 0.011284 | 0.013928 | V | met | extracted epigap_core, other cells schematic |
-| `noise_state_vref` | VREF at the noise bench's operating point, inside the vref_corners window | 0.95 to 1.25 | 1.0375 | 1.043 | 1.0459 | V | met | extracted epigap_core, other cells schematic |
-| `noise_state_kick` | Start-up enable node at the noise bench's operating point (kick off) | at most 0.5 | 0.0075486 | 0.011284 | 0.013928 | V | met | extracted epigap_core, other cells schematic |
-| `hot_end_rise` | VREF(125 C) - VREF(100 C) at the trimmed code | at most 0.5 | -0.4963 | -0.0227 | -0.0227 | mV | met | extracted epigap_core, other cells schematic |
-| `start_supply_1m` | Source voltage at which VREF first comes within 1 % of its final value, 1 ms ramp | at most 2.5 | 1.3396 | 1.8863 to 1.9066 | 2.4076 | V | met | extracted epigap_core, other cells schematic |
-| `noise_1k_ss_hot` | Output noise density at 1 kHz at ss, 2.7 V, 125 C | at most 200 | 223.53 | not at tt | 223.53 | nV/rtHz | missed (stretch, gates nothing) | extracted epigap_core, other cells schematic |
-| `pd_current_typical` | Supply current with PWRDN high, last 5 us of power-down, from the transient | at most 50 | 0.097539 | 0.097539 to 0.097549 | 0.097549 | nA | met | extracted epigap_core, other cells schematic |
-| `pd_current` | Supply current with PWRDN high, last 5 us of power-down, from the transient | at most 1000 | 0.0019739 | 0.097539 to 0.097549 | 2.0756 | nA | met | extracted epigap_core, other cells schematic |
-| `pd_vref` | Highest VREF with PWRDN high, last 5 us of power-down | at most 10 | 1.0182e-05 | 0.00082179 to 0.00085826 | 0.011536 | mV | met | extracted epigap_core, other cells schematic |
-| `wake_time` | PWRDN falling edge to VREF within 1 % of final (last exit) | at most 30 | 1.6499 | 2.5292 to 8.3895 | 18.183 | us | met | extracted epigap_core, other cells schematic |
-| `wake_collector_peak` | Highest collector voltage of Q1 to Q3 from the wake to the end of the run | at most 1.5 | 1.0384 | 1.0431 to 1.0434 | 1.0462 | V | met | extracted epigap_core, other cells schematic |
-| `pulse_recovery` | End of a 1 us PWRDN pulse to VREF within 1 % of final (last exit) | at most 30 | 2.363 | 3.5395 to 7.7927 | 16.536 | us | met | extracted epigap_core, other cells schematic |
-| `wake_kick_released` | Start-up enable node over the last 5 us before the pulse (kick off) | at most 0.5 | 0.0075486 | 0.011284 | 0.013928 | V | met | extracted epigap_core, other cells schematic |
-| `pulldown_leakage` | Off current of the VREF pull-down while running, a DC load on VREF | at most 1 | 0.0067762 | not at tt | 0.0067762 | nA | met | extracted epigap_core, other cells schematic |
-| `trim_switch_ron` | On-resistance of a closed trim switch at ss, 2.7 V, 125 C | at most 100 | 84.878 | not at tt | 84.878 | ohm | met | schematic epigap_trim |
+| `vref_typical` | VREF at 27 C, 3.3 V, typical, mid trim code | 0.98 to 1.2 | 1.027 | 1.027 | 1.027 | V | met | extracted epigap_core, other cells schematic |
+| `vref_corners` | VREF at every corner, mid trim code | 0.95 to 1.25 | 1.0255 | 1.027 | 1.0286 | V | met | extracted epigap_core, other cells schematic |
+| `supply_current` | Supply current at 3.3 V, 27 C, typical, taken from a transient | at most 40 | 24.59 | 24.59 | 24.59 | uA | met | extracted epigap_core, other cells schematic |
+| `box_tc` | Box-method TC, -40 to 125 C in 5 C steps, after trim | at most 50 | 3.037 | 4.15 | 4.15 | ppm/C | met | extracted epigap_core, other cells schematic |
+| `vref_spread` | VREF sigma/mean before trim, 27 C, 30 seeds (3 sigma within 1.5 %) | at most 0.005 | 0.0038415 | 0.0038415 | 0.0038415 |  | met | extracted epigap_core, other cells schematic |
+| `dc_rejection` | DC supply rejection, VDD 2.7 to 3.6 V | at least 45 | 75.581 | 78.051 | 80.172 | dB | met | extracted epigap_core, other cells schematic |
+| `rejection_100k` | Supply rejection at 100 kHz with 10 pF | at least 30 | 31.386 | 31.679 | 31.987 | dB | met (stretch) | extracted epigap_core, other cells schematic |
+| `core_phase_margin` | Phase margin of the Q3 loop, 0 to 100 pF | at least 45 | 74.44 | 76.633 to 120.79 | 122.11 | deg | met | extracted epigap_core, other cells schematic |
+| `bias_phase_margin` | Phase margin of the bias loop, 0 to 100 pF | at least 45 | 87.283 | 87.455 to 87.46 | 87.638 | deg | met | extracted epigap_core, other cells schematic |
+| `startup_settling` | Time from VDD crossing 2.7 V to VREF within 1 % of final, 1 us and 1 ms ramps | at most 50 | 0 | 0 to 10.825 | 21.38 | us | met | extracted epigap_core, other cells schematic |
+| `collector_peak` | Highest collector voltage of Q1 to Q3 during the ramp | at most 1.5 | 1.0265 | 1.027 to 1.0276 | 1.0286 | V | met | extracted epigap_core, other cells schematic |
+| `model_agreement` | Largest model error of VREF over -40 to 125 C | at most 1 | 0.2403 | 0.2887 | 0.2998 | mV | met | model, against extracted epigap_core, other cells schematic |
+| `noise_1k` | Output noise density at 1 kHz, from .noise | at most 200 | 145.77 | 162.99 | 185.52 | nV/rtHz | met (stretch) | extracted epigap_core, other cells schematic |
+| `npn_vce_op` | Highest VCE of any npn13G2 of the macro, power-up and hold | at most 1.5 | 1.0255 | 1.027 | 1.0286 | V | met | extracted epigap_core, other cells schematic |
+| `npn_vce_ramp` | Highest VCE of any npn13G2 of the macro during the supply ramps | at most 1.5 | 1.0265 | 1.027 to 1.0276 | 1.0286 | V | met | extracted epigap_core, other cells schematic |
+| `op_kick_released` | Start-up enable node after power-up and hold (kick off) | at most 0.5 | 0.0077231 | 0.011516 | 0.014137 | V | met | extracted epigap_core, other cells schematic |
+| `psrr_state_vref` | VREF at the psrr bench's operating point, inside the vref_corners window | 0.95 to 1.25 | 1.0255 | 1.027 | 1.0286 | V | met | extracted epigap_core, other cells schematic |
+| `psrr_state_kick` | Start-up enable node at the psrr bench's operating point (kick off) | at most 0.5 | 0.0077232 | 0.011516 | 0.014137 | V | met | extracted epigap_core, other cells schematic |
+| `loop_state_vref` | VREF at the loop bench's operating point, inside the vref_corners window | 0.95 to 1.25 | 1.0255 | 1.027 | 1.0286 | V | met | extracted epigap_core, other cells schematic |
+| `loop_state_kick` | Start-up enable node at the loop bench's operating point (kick off) | at most 0.5 | 0.0077232 | 0.011516 | 0.014137 | V | met | extracted epigap_core, other cells schematic |
+| `noise_state_vref` | VREF at the noise bench's operating point, inside the vref_corners window | 0.95 to 1.25 | 1.0255 | 1.027 | 1.0286 | V | met | extracted epigap_core, other cells schematic |
+| `noise_state_kick` | Start-up enable node at the noise bench's operating point (kick off) | at most 0.5 | 0.0077232 | 0.011516 | 0.014137 | V | met | extracted epigap_core, other cells schematic |
+| `hot_end_rise` | VREF(125 C) - VREF(100 C) at the trimmed code | at most 0.5 | 0.0622 | 0.3324 | 0.3417 | mV | met | extracted epigap_core, other cells schematic |
+| `box_tc_trimmed` | Box-method TC, -40 to 125 C in 5 C steps, at the coarse and fine codes that the search picks | at most 8 | 3.037 | 4.15 | 4.15 | ppm/C | met | extracted epigap_core, other cells schematic |
+| `start_supply_1m` | Source voltage at which VREF first comes within 1 % of its final value, 1 ms ramp | at most 2.5 | 1.3243 | 1.8865 to 1.9076 | 2.409 | V | met | extracted epigap_core, other cells schematic |
+| `noise_1k_ss_hot` | Output noise density at 1 kHz at ss, 2.7 V, 125 C | at most 200 | 223.17 | not at tt | 223.17 | nV/rtHz | missed (stretch, gates nothing) | extracted epigap_core, other cells schematic |
+| `pd_current_typical` | Supply current with PWRDN high, last 5 us of power-down, from the transient | at most 50 | 0.097815 | 0.097815 to 0.097825 | 0.097825 | nA | met | extracted epigap_core, other cells schematic |
+| `pd_current` | Supply current with PWRDN high, last 5 us of power-down, from the transient | at most 1000 | 0.0020104 | 0.097815 to 0.097825 | 2.4449 | nA | met | extracted epigap_core, other cells schematic |
+| `pd_vref` | Highest VREF with PWRDN high, last 5 us of power-down | at most 10 | 1.0182e-05 | 0.00082184 to 0.00085833 | 0.011535 | mV | met | extracted epigap_core, other cells schematic |
+| `wake_time` | PWRDN falling edge to VREF within 1 % of final (last exit) | at most 30 | 1.6208 | 2.5621 to 8.6225 | 18.717 | us | met | extracted epigap_core, other cells schematic |
+| `wake_collector_peak` | Highest collector voltage of Q1 to Q3 from the wake to the end of the run | at most 1.5 | 1.0265 | 1.027 to 1.0274 | 1.0289 | V | met | extracted epigap_core, other cells schematic |
+| `pulse_recovery` | End of a 1 us PWRDN pulse to VREF within 1 % of final (last exit) | at most 30 | 2.2788 | 3.5748 to 7.9417 | 16.816 | us | met | extracted epigap_core, other cells schematic |
+| `wake_kick_released` | Start-up enable node over the last 5 us before the pulse (kick off) | at most 0.5 | 0.0077231 | 0.011516 | 0.014137 | V | met | extracted epigap_core, other cells schematic |
+| `pulldown_leakage` | Off current of the VREF pull-down while running, a DC load on VREF | at most 1 | 0.0067723 | not at tt | 0.0067723 | nA | met | extracted epigap_core, other cells schematic |
+| `trim_switch_ron` | On-resistance of a closed coarse trim switch at ss, 2.7 V, 125 C | at most 100 | 84.878 | not at tt | 84.878 | ohm | met | schematic epigap_trim |
+| `fine_switch_ron` | On-resistance of a closed fine trim switch at ss, 2.7 V, 125 C | at most 375 | 339.77 | not at tt | 339.77 | ohm | met | schematic epigap_trim |
 
 In this run the core was extracted from build/gds/epigap_core.gds, and netgen matched the extracted netlist to cells/epigap_core.spice.
 
@@ -88,37 +92,42 @@ The Python model is fitted at each corner to block simulations of the same run (
 
 | Quantity, model / circuit | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| VREF at 27 C, code 4 (V) | 1.0432 / 1.043 | 1.0492 / 1.049 | 1.0396 / 1.0394 |
-| Trim code, circuit's best code beside it | 4 / 4 | 3 / 3 | 4 / 4 |
-| Box TC after trim (ppm/C) | 9.708 / 9.748 | 6.512 / 6.463 | 10.749 / 11.24 |
-| VREF sigma/mean before trim | 0.00309 / 0.004163 | 0.0031 / no circuit figure | 0.00309 / no circuit figure |
-| Noise at 1 kHz (nV/rtHz) | 159.98 / 162.47 | 144.39 / 145.87 | 180.54 / 184.05 |
+| VREF at 27 C, default codes (V) | 1.0271 / 1.027 | 1.0304 / 1.0303 | 1.0268 / 1.0267 |
+| Coarse code, best swept code beside it | 4 / 4 | 3 / 3 | 4 / 4 |
+| Fine code, best swept fine code beside it | 2 / 2 | 3 / 2 | 3 / 3 |
+| Box TC after trim (ppm/C) | 4.597 / 4.15 | 3.016 / 3.037 | 3.427 / 3.544 |
+| VREF sigma/mean before trim | 0.00306 / 0.0038415 | 0.00306 / no circuit figure | 0.00306 / no circuit figure |
+| Noise at 1 kHz (nV/rtHz) | 160.77 / 162.99 | 144.49 / 145.77 | 182.22 / 185.52 |
 
 ## Plots
 
-![VREF against temperature after trim](img/vref_temperature.png)
+![VREF against temperature after the coarse and fine trims](img/vref_temperature.png)
 
-VREF against temperature after trim, from the tc bench at tt (code 4), ss_cold (code 3), ff_hot (code 4) in the sign-off run of 2026-12-25 21:58 UTC (commit 084efb9).
+VREF against temperature after the coarse and fine trims, from the tc bench at tt (coarse/fine 4/2), ss_cold (coarse/fine 3/3), ff_hot (coarse/fine 4/3) in the sign-off run of 2026-12-26 00:16 UTC (commit c29874c).
 
 ![VREF against supply](img/vref_supply.png)
 
-VREF against supply, from the psrr bench at tt, ss_cold, ff_hot with 0 pF in the sign-off run of 2026-12-25 21:58 UTC (commit 084efb9).
+VREF against supply, from the psrr bench at tt, ss_cold, ff_hot with 0 pF in the sign-off run of 2026-12-26 00:16 UTC (commit c29874c).
 
 ![Small-signal supply rejection against frequency with 10 pF](img/rejection.png)
 
-Small-signal supply rejection against frequency with 10 pF, from the psrr bench at tt, ss_cold, ff_hot with 10 pF in the sign-off run of 2026-12-25 21:58 UTC (commit 084efb9). Each curve is the AC transfer at its corner's own supply, so its low-frequency end is the slope of VREF against VDD there. The DC supply rejection row instead takes the span of VREF over 2.7 to 3.6 V, which is why the two differ at ff_hot.
+Small-signal supply rejection against frequency with 10 pF, from the psrr bench at tt, ss_cold, ff_hot with 10 pF in the sign-off run of 2026-12-26 00:16 UTC (commit c29874c). Each curve is the AC transfer at its corner's own supply, so its low-frequency end is the slope of VREF against VDD there. The DC supply rejection row instead takes the span of VREF over 2.7 to 3.6 V, which is why the two differ at ff_hot.
 
 ![Start-up from a 1 us supply ramp at ss_cold](img/startup.png)
 
-Start-up from a 1 us supply ramp at ss_cold, from the startup bench at ss_cold with 0 and 100 pF in the sign-off run of 2026-12-25 21:58 UTC (commit 084efb9).
+Start-up from a 1 us supply ramp at ss_cold, from the startup bench at ss_cold with 0 and 100 pF in the sign-off run of 2026-12-26 00:16 UTC (commit c29874c).
 
 ![Power-down through the supply ramp, wake-up at 50 us and a 1 us PWRDN pulse at 120 us](img/wake.png)
 
-Power-down through the supply ramp, wake-up at 50 us and a 1 us PWRDN pulse at 120 us, from the wake bench at ss_cold with 100 pF in the sign-off run of 2026-12-25 21:58 UTC (commit 084efb9).
+Power-down through the supply ramp, wake-up at 50 us and a 1 us PWRDN pulse at 120 us, from the wake bench at ss_cold with 100 pF in the sign-off run of 2026-12-26 00:16 UTC (commit c29874c).
 
 ![Output noise density](img/noise.png)
 
-Output noise density, from the noise bench at tt, ss_cold, ff_hot with 0 pF in the sign-off run of 2026-12-25 21:58 UTC (commit 084efb9).
+Output noise density, from the noise bench at tt, ss_cold, ff_hot with 0 pF in the sign-off run of 2026-12-26 00:16 UTC (commit c29874c).
+
+![Box TC over mismatch draws](img/tc_draws.png)
+
+Box TC at tt over 16 mismatch draws after both trims, from `signoff sim signoff/epigap.toml tc --corner tt --samples 16` (`make draws`) in build/sim/draws. The search's codes give 2.25 to 4.30 ppm/C, and they are the best of the swept codes in 16 of 16 draws. The tc bench sweeps every coarse code at the default fine code and every fine code at the coarse code that the search picked.
 
 ![Drawn core](img/epigap_core.png)
 

@@ -64,7 +64,7 @@ and prints the best of those beside the search's pick (best_code, best_fine, bes
 
 ## Results
 
-On the extracted core, with the codes that the search picked, in the CI run of @CIRUN@:
+On the extracted core, with the codes that the search picked, in the CI run of c29874c:
 
 | Corner | Codes, coarse / fine | Box TC | Model's predicted box TC | VREF(125 C) - VREF(100 C) | Box TC before the correction |
 |---|---|---|---|---|---|
