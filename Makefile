@@ -62,10 +62,11 @@ signoff: $(VENV)/ready gds
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # The layout scripts need Python with the klayout module: the machine's PYTHON_EXE
-LEAVES := core replica leak startup trim
+LEAVES := core replica mirror leak startup trim
 
 gds:
 	@for leaf in $(LEAVES); do $(or $(PYTHON_EXE),python3) layout/epigap_$$leaf.py || exit 1; done
+	@$(or $(PYTHON_EXE),python3) layout/epigap.py
 
 layout: $(VENV)/ready gds
 	@status=0; for leaf in $(LEAVES); do \

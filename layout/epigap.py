@@ -1,0 +1,288 @@
+"""Layout of the macro epigap from the drawn leaves: writes build/gds/epigap.gds and build/lef/epigap.lef."""
+
+import os
+import sys
+
+import klayout.db as db
+
+LEAF_GDS = "build/gds/epigap_{}.gds"
+OUTPUT = "build/gds/epigap.gds"
+LEF_OUTPUT = "build/lef/epigap.lef"
+
+# GDS layers
+ACTIV, PSD, CONT, M1, VIA1, M2, VIA2, M3, M4, M5, TOPMETAL1 = (
+    (1, 0), (14, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (50, 0), (67, 0), (126, 0))
+BOUNDARY = (189, 4)
+LABEL = {M2: (10, 25), M3: (30, 25)}
+LEF_NAME = {M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Metal5", TOPMETAL1: "TopMetal1"}
+
+# Floorplan: leaves 3.5 um inside the edge, substrate ring in the outer 1.5 um
+EDGE = 3.5
+RING = (0.5, 1.5)
+WIDTH, PITCH = 0.5, 1.0
+LANE_WIDTH = 0.4
+PIN_DEPTH = 2.0
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("epigap")
+
+
+def grid(value):
+    return int(round(value / 0.005)) * 5
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(*layer)).insert(
+        db.Box(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2))))
+
+
+def hwire(layer, y, x1, x2, width=WIDTH):
+    box(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+
+def vwire(layer, x, y1, y2, width=WIDTH):
+    box(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+
+def via(cut, below, above, x, y):
+    box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for layer in (below, above):
+        box(layer, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def via1(x, y):
+    via(VIA1, M1, M2, x, y)
+
+
+def via2(x, y):
+    via(VIA2, M2, M3, x, y)
+
+
+def label(layer, text, x, y):
+    top.shapes(layout.layer(*LABEL[layer])).insert(db.Text(text, grid(x), grid(y)))
+
+
+# Leaves
+
+class Port:
+    def __init__(self, layer, x, y, shape):
+        self.layer, self.x, self.y, self.box = layer, x, y, shape
+
+
+class Leaf:
+    """A leaf read from its own GDS, placed with its bounding box's lower left corner at (x, y)."""
+
+    def __init__(self, name, orientation, x, y):
+        path = LEAF_GDS.format(name)
+        if not os.path.isfile(path):
+            sys.exit(f"{path} is missing: run the leaf scripts first")
+        source = db.Layout()
+        source.read(path)
+        source_top = source.cell(f"epigap_{name}")
+        cell = layout.create_cell(source_top.name)
+        cell.copy_tree(source_top)
+        turned = cell.dbbox().transformed(db.DTrans(orientation))
+        self.trans = db.DTrans(orientation, db.DVector(x - turned.left, y - turned.bottom))
+        top.insert(db.DCellInstArray(cell.cell_index(), self.trans))
+        self.box = cell.dbbox().transformed(self.trans)
+        self.ports = {}
+        for metal, text_layer in LABEL.items():
+            texts, metal_index = layout.find_layer(*text_layer), layout.find_layer(*metal)
+            if texts is None:
+                continue
+            pieces = db.Region(cell.begin_shapes_rec(metal_index)).merged()
+            for text in cell.shapes(texts).each(db.Shapes.STexts):
+                point = db.Point(text.text.x, text.text.y)
+                shape = next(piece for piece in pieces.each() if piece.bbox().contains(point))
+                where = self.trans * text.dtext.position()
+                self.ports[text.text.string] = Port(metal, where.x, where.y,
+                                                    shape.bbox().to_dtype(layout.dbu).transformed(self.trans))
+
+    def __getitem__(self, name):
+        return self.ports[name]
+
+
+# The core is mirrored so that its trunks and its S and F lanes face the right-hand column. Leak and
+# replica are mirrored so that their ports face the channels, leak up and replica towards the mirror.
+core = Leaf("core", db.DTrans.M90, EDGE, EDGE)
+V1 = {net: core.box.right + 1.5 + PITCH * k for k, net in enumerate(["S0", "S1", "S2", "F1", "F0", "B", "VDD"])}
+column_left = V1["VDD"] + 2.0
+trim = Leaf("trim", db.DTrans.R0, column_left, EDGE)
+leak_height = 30.26 + 2.5
+leak = Leaf("leak", db.DTrans.M0, column_left, core.box.top - leak_height)
+C3 = {net: trim.box.top + 1.25 + PITCH * k for k, net in enumerate(["B", "S0", "S1", "S2", "F0", "F1"])}
+C1 = {net: core.box.top + 1.25 + PITCH * k for k, net in enumerate(["B", "VSS", "VDD", "VREF", "A"])}
+mirror = Leaf("mirror", db.DTrans.R0, EDGE + 1.0, C1["A"] + 1.5)
+C2 = {net: mirror.box.top + 1.25 + PITCH * k
+      for k, net in enumerate(["VREF", "PWRDN", "PC", "PG", "KICK", "SENSE", "VSS", "VDD"])}
+replica = Leaf("replica", db.DTrans.M90, EDGE + 1.0, C2["VDD"] + 1.5)
+startup = Leaf("startup", db.DTrans.R0, replica.box.right + 4.5, replica.box.bottom)
+if abs(leak.box.top - core.box.top) > 0.01:
+    sys.exit(f"epigap: the leak's top {leak.box.top:.2f} is not level with the core's {core.box.top:.2f}")
+
+width = max(startup.box.right, trim.box.right, leak.box.right) + 4.0
+height = replica.box.top + EDGE
+# Verticals right of the mirror, between the two channels
+V2 = {"VDD": mirror.box.right + 20.0, "VREF": mirror.box.right + 22.0}
+PWRDN_X = startup.box.right + 1.2
+
+
+# Routing: Metal2 along x, Metal3 along y, a Via2 wherever they join
+
+def reach(port, y):
+    """Metal3 from a port to the Metal2 track at y. A Metal2 port gets a Via2 where its label is."""
+    if port.layer == M2:
+        start = port.y
+        via2(port.x, start)
+    else:
+        start = port.box.top - 0.3 if y > port.y else port.box.bottom + 0.3
+    vwire(M3, port.x, start, y)
+    via2(port.x, y)
+    return port.x
+
+
+def track(y, xs):
+    hwire(M2, y, min(xs), max(xs))
+
+
+def riser(x, y1, y2):
+    """Metal3 between two Metal2 tracks."""
+    vwire(M3, x, y1, y2)
+    via2(x, y1)
+    via2(x, y2)
+
+
+pins = {}
+
+
+def pin(name, layer, x1, y1, x2, y2):
+    box(layer, x1, y1, x2, y2)
+    pins[name] = (layer, (x1, y1, x2, y2))
+    label(layer, name, (x1 + x2) / 2, (y1 + y2) / 2)
+
+
+# Upper channel, between mirror and replica
+track(C2["KICK"], [reach(replica["NA"], C2["KICK"]), reach(mirror["NA"], C2["KICK"]),
+                   reach(startup["KICK"], C2["KICK"])])
+track(C2["PG"], [reach(replica["NB"], C2["PG"]), reach(mirror["PD"], C2["PG"]), reach(mirror["PG"], C2["PG"])])
+track(C2["PC"], [reach(replica["PC"], C2["PC"]), reach(mirror["PC"], C2["PC"])])
+track(C2["SENSE"], [reach(replica["SENSE"], C2["SENSE"]), reach(startup["SENSE"], C2["SENSE"])])
+
+# PWRDN: pin on the right edge, the mirror's pull-down and the start-up's M2 port at its right side
+hwire(M2, startup["PWRDN"].y, startup["PWRDN"].x, PWRDN_X)
+riser(PWRDN_X, startup["PWRDN"].y, C2["PWRDN"])
+track(C2["PWRDN"], [reach(mirror["PWRDN"], C2["PWRDN"]), width - PIN_DEPTH])
+pin("PWRDN", M2, width - PIN_DEPTH, C2["PWRDN"] - WIDTH / 2, width, C2["PWRDN"] + WIDTH / 2)
+
+# VDD: pin on the top edge on the start-up's Metal3 strap, which runs on down into the upper channel,
+# to the mirror's left end and down the right-hand verticals to the lower channel
+vdd_x = startup["VDD"].x
+vwire(M3, vdd_x, startup["VDD"].box.top - 0.3, height - PIN_DEPTH)
+pin("VDD", M3, vdd_x - WIDTH / 2, height - PIN_DEPTH, vdd_x + WIDTH / 2, height)
+reach(startup["VDD"], C2["VDD"])
+mirror_vdd_x = mirror.box.left - 0.8
+hwire(M2, mirror["VDD"].y, mirror["VDD"].x, mirror_vdd_x)
+riser(mirror_vdd_x, mirror["VDD"].y, C2["VDD"])
+riser(V2["VDD"], C1["VDD"], C2["VDD"])
+track(C2["VDD"], [mirror_vdd_x, vdd_x, V2["VDD"]])
+riser(V1["VDD"], trim["VDD"].y, C1["VDD"])
+hwire(M2, trim["VDD"].y, trim["VDD"].x, V1["VDD"])
+track(C1["VDD"], [V1["VDD"], reach(leak["VDD"], C1["VDD"]), V2["VDD"]])
+
+# VSS: pin on the left edge, every leaf's VSS, and the substrate ring at the ends
+ring_left, ring_right = sum(RING) / 2, width - sum(RING) / 2
+track(C1["VSS"], [PIN_DEPTH, reach(core["VSS"], C1["VSS"]), reach(leak["VSS"], C1["VSS"])])
+pin("VSS", M2, 0.0, C1["VSS"] - WIDTH / 2, PIN_DEPTH, C1["VSS"] + WIDTH / 2)
+track(C2["VSS"], [ring_left, reach(replica["VSS"], C2["VSS"])])
+hwire(M2, mirror["VSS"].y, mirror["VSS"].x, ring_left)
+for leaf in (startup, trim):
+    hwire(M2, leaf["VSS"].y, leaf["VSS"].box.right - 0.3, ring_right, width=0.6)
+for x, y in ((ring_left, C1["VSS"]), (ring_left, C2["VSS"]), (ring_left, mirror["VSS"].y),
+             (ring_right, startup["VSS"].y), (ring_right, trim["VSS"].y)):
+    via1(x, y)
+
+# VREF: pin on the right edge, the core's collector trunk of Q3, the leakage dummies and the mirror's output
+track(C1["VREF"], [reach(core["VREF"], C1["VREF"]), reach(leak["VREF"], C1["VREF"]), V2["VREF"], width - PIN_DEPTH])
+riser(V2["VREF"], C1["VREF"], C2["VREF"])
+track(C2["VREF"], [reach(mirror["VREF"], C2["VREF"]), V2["VREF"]])
+pin("VREF", M2, width - PIN_DEPTH, C1["VREF"] - WIDTH / 2, width, C1["VREF"] + WIDTH / 2)
+
+# A: the start-up's Metal3 port drops past the mirror's right end into the lower channel
+track(C1["A"], [reach(core["A"], C1["A"]), reach(startup["A"], C1["A"])])
+
+# B: the core's B and Q3B trunks, the leakage dummies, and the trim's B bus through V1
+track(C1["B"], [reach(core["B"], C1["B"]), reach(core["Q3B"], C1["B"]), reach(leak["B"], C1["B"]), V1["B"]])
+riser(V1["B"], C3["B"], C1["B"])
+track(C3["B"], [V1["B"], reach(trim["B"], C3["B"])])
+
+# S0 to S2, F0, F1: the core's lanes leave its right side into V1 and meet the trim's buses above it
+for net in ["S0", "S1", "S2", "F0", "F1"]:
+    lane = core[net]
+    hwire(M2, lane.y, lane.box.right - 0.3, V1[net], width=LANE_WIDTH)
+    riser(V1[net], lane.y, C3[net])
+    track(C3[net], [V1[net], reach(trim[net], C3[net])])
+
+# Trim and fine code pins on the bottom edge, on the trim's Metal3 inputs
+for name in ["TRIM0", "TRIM1", "TRIM2", "FINE0", "FINE1"]:
+    port = trim[name]
+    vwire(M3, port.x, PIN_DEPTH, port.box.bottom + 0.3, width=0.3)
+    pin(name, M3, port.x - 0.15, 0.0, port.x + 0.15, PIN_DEPTH)
+
+# Substrate ring
+def ptap(x1, y1, x2, y2, pitch=0.5):
+    box(ACTIV, x1, y1, x2, y2)
+    box(PSD, x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+    box(M1, x1, y1, x2, y2)
+    horizontal = x2 - x1 > y2 - y1
+    length = x2 - x1 if horizontal else y2 - y1
+    count = int((length - 0.6) / pitch) + 1
+    start = (x1 if horizontal else y1) + (length - (count - 1) * pitch) / 2
+    for k in range(count):
+        along = start + k * pitch
+        x, y = (along, (y1 + y2) / 2) if horizontal else ((x1 + x2) / 2, along)
+        box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
+inner, outer = RING[1], RING[0]
+ptap(outer, outer, width - outer, inner)
+ptap(outer, height - inner, width - outer, height - outer)
+ptap(outer, inner, inner, height - inner)
+ptap(width - inner, inner, width - outer, height - inner)
+box(BOUNDARY, 0.0, 0.0, width, height)
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+options = db.SaveLayoutOptions()
+options.write_context_info = False
+layout.write(OUTPUT, options)
+print(f"{OUTPUT}: {width:.2f} by {height:.2f} um, {width * height:.0f} um2")
+
+
+# LEF abstract: a rectangle for each pin, and obstructions over the rest of each metal
+DIRECTION = {"VDD": "INOUT", "VSS": "INOUT", "VREF": "OUTPUT"}
+USE = {"VDD": "POWER", "VSS": "GROUND"}
+inset = PIN_DEPTH + 0.5
+inner_box = db.Box(grid(inset), grid(inset), grid(width - inset), grid(height - inset))
+lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", "MACRO epigap",
+         "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  SIZE {width:.3f} BY {height:.3f} ;", "  SYMMETRY X Y ;"]
+for name, (layer, rect) in pins.items():
+    lines += [f"  PIN {name}", f"    DIRECTION {DIRECTION.get(name, 'INPUT')} ;", f"    USE {USE.get(name, 'SIGNAL')} ;",
+              "    PORT", f"      LAYER {LEF_NAME[layer]} ;", "        RECT " + " ".join(f"{value:.3f}" for value in rect) + " ;",
+              "    END", f"  END {name}"]
+lines.append("  OBS")
+for layer, name in LEF_NAME.items():
+    drawn = db.Region(top.begin_shapes_rec(layout.layer(*layer)))
+    if drawn.is_empty():
+        continue
+    for pin_layer, rect in pins.values():
+        if pin_layer == layer:
+            drawn -= db.Region(db.Box(*(grid(value) for value in rect)))
+    rects = [inner_box] + [piece.bbox() for piece in (drawn - db.Region(inner_box)).merged().each()]
+    lines.append(f"    LAYER {name} ;")
+    lines += ["      RECT " + " ".join(f"{value * layout.dbu:.3f}" for value in (r.left, r.bottom, r.right, r.top)) + " ;"
+              for r in rects]
+lines += ["  END", "END epigap", "", "END LIBRARY", ""]
+os.makedirs(os.path.dirname(LEF_OUTPUT), exist_ok=True)
+with open(LEF_OUTPUT, "w") as lef:
+    lef.write("\n".join(lines))
+print(f"{LEF_OUTPUT}: {len(pins)} pins")
