@@ -71,9 +71,9 @@ class Port:
 
 
 class Leaf:
-    """A leaf read from its own GDS, placed with its bounding box's lower left corner at (x, y)."""
+    """A leaf read from its own GDS, its bounding box's left edge at x and its bottom at y (or top at top_edge)."""
 
-    def __init__(self, name, orientation, x, y):
+    def __init__(self, name, orientation, x, y=None, top_edge=None):
         path = LEAF_GDS.format(name)
         if not os.path.isfile(path):
             sys.exit(f"{path} is missing: run the leaf scripts first")
@@ -83,6 +83,8 @@ class Leaf:
         cell = layout.create_cell(source_top.name)
         cell.copy_tree(source_top)
         turned = cell.dbbox().transformed(db.DTrans(orientation))
+        if y is None:
+            y = top_edge - turned.height()
         self.trans = db.DTrans(orientation, db.DVector(x - turned.left, y - turned.bottom))
         top.insert(db.DCellInstArray(cell.cell_index(), self.trans))
         self.box = cell.dbbox().transformed(self.trans)
@@ -103,28 +105,27 @@ class Leaf:
         return self.ports[name]
 
 
+# Floorplan, bottom up: core with the trim and leak column at its right, the lower channel, the
+# mirror, the upper channel, then replica and start-up. Verticals run in SIDE, between the core and
+# the column, and in RISERS, right of the mirror.
 # The core is mirrored so that its trunks and its S and F lanes face the right-hand column. Leak and
 # replica are mirrored so that their ports face the channels, leak up and replica towards the mirror.
 core = Leaf("core", db.DTrans.M90, EDGE, EDGE)
-V1 = {net: core.box.right + 1.5 + PITCH * k for k, net in enumerate(["S0", "S1", "S2", "F1", "F0", "B", "VDD"])}
-column_left = V1["VDD"] + 2.0
+SIDE = {net: core.box.right + 1.5 + PITCH * k for k, net in enumerate(["S0", "S1", "S2", "F1", "F0", "B", "VDD"])}
+column_left = SIDE["VDD"] + 2.0
 trim = Leaf("trim", db.DTrans.R0, column_left, EDGE)
-leak_height = 30.26 + 2.5
-leak = Leaf("leak", db.DTrans.M0, column_left, core.box.top - leak_height)
-C3 = {net: trim.box.top + 1.25 + PITCH * k for k, net in enumerate(["B", "S0", "S1", "S2", "F0", "F1"])}
-C1 = {net: core.box.top + 1.25 + PITCH * k for k, net in enumerate(["B", "VSS", "VDD", "VREF", "A"])}
-mirror = Leaf("mirror", db.DTrans.R0, EDGE + 1.0, C1["A"] + 1.5)
-C2 = {net: mirror.box.top + 1.25 + PITCH * k
+leak = Leaf("leak", db.DTrans.M0, column_left, top_edge=core.box.top)
+OVER_TRIM = {net: trim.box.top + 1.25 + PITCH * k for k, net in enumerate(["B", "S0", "S1", "S2", "F0", "F1"])}
+LOWER = {net: core.box.top + 1.25 + PITCH * k for k, net in enumerate(["B", "VSS", "VDD", "VREF", "A"])}
+mirror = Leaf("mirror", db.DTrans.R0, EDGE + 1.0, LOWER["A"] + 1.5)
+UPPER = {net: mirror.box.top + 1.25 + PITCH * k
       for k, net in enumerate(["VREF", "PWRDN", "PC", "PG", "KICK", "SENSE", "VSS", "VDD"])}
-replica = Leaf("replica", db.DTrans.M90, EDGE + 1.0, C2["VDD"] + 1.5)
+replica = Leaf("replica", db.DTrans.M90, EDGE + 1.0, UPPER["VDD"] + 1.5)
 startup = Leaf("startup", db.DTrans.R0, replica.box.right + 4.5, replica.box.bottom)
-if abs(leak.box.top - core.box.top) > 0.01:
-    sys.exit(f"epigap: the leak's top {leak.box.top:.2f} is not level with the core's {core.box.top:.2f}")
 
 width = max(startup.box.right, trim.box.right, leak.box.right) + 4.0
 height = replica.box.top + EDGE
-# Verticals right of the mirror, between the two channels
-V2 = {"VDD": mirror.box.right + 20.0, "VREF": mirror.box.right + 22.0}
+RISERS = {"VDD": mirror.box.right + 20.0, "VREF": mirror.box.right + 22.0}
 PWRDN_X = startup.box.right + 1.2
 
 
@@ -163,65 +164,68 @@ def pin(name, layer, x1, y1, x2, y2):
 
 
 # Upper channel, between mirror and replica
-track(C2["KICK"], [reach(replica["NA"], C2["KICK"]), reach(mirror["NA"], C2["KICK"]),
-                   reach(startup["KICK"], C2["KICK"])])
-track(C2["PG"], [reach(replica["NB"], C2["PG"]), reach(mirror["PD"], C2["PG"]), reach(mirror["PG"], C2["PG"])])
-track(C2["PC"], [reach(replica["PC"], C2["PC"]), reach(mirror["PC"], C2["PC"])])
-track(C2["SENSE"], [reach(replica["SENSE"], C2["SENSE"]), reach(startup["SENSE"], C2["SENSE"])])
+track(UPPER["KICK"], [reach(replica["NA"], UPPER["KICK"]), reach(mirror["NA"], UPPER["KICK"]),
+                      reach(startup["KICK"], UPPER["KICK"])])
+track(UPPER["PG"], [reach(replica["NB"], UPPER["PG"]), reach(mirror["PD"], UPPER["PG"]),
+                    reach(mirror["PG"], UPPER["PG"])])
+track(UPPER["PC"], [reach(replica["PC"], UPPER["PC"]), reach(mirror["PC"], UPPER["PC"])])
+track(UPPER["SENSE"], [reach(replica["SENSE"], UPPER["SENSE"]), reach(startup["SENSE"], UPPER["SENSE"])])
 
 # PWRDN: pin on the right edge, the mirror's pull-down and the start-up's M2 port at its right side
 hwire(M2, startup["PWRDN"].y, startup["PWRDN"].x, PWRDN_X)
-riser(PWRDN_X, startup["PWRDN"].y, C2["PWRDN"])
-track(C2["PWRDN"], [reach(mirror["PWRDN"], C2["PWRDN"]), width - PIN_DEPTH])
-pin("PWRDN", M2, width - PIN_DEPTH, C2["PWRDN"] - WIDTH / 2, width, C2["PWRDN"] + WIDTH / 2)
+riser(PWRDN_X, startup["PWRDN"].y, UPPER["PWRDN"])
+track(UPPER["PWRDN"], [reach(mirror["PWRDN"], UPPER["PWRDN"]), width - PIN_DEPTH])
+pin("PWRDN", M2, width - PIN_DEPTH, UPPER["PWRDN"] - WIDTH / 2, width, UPPER["PWRDN"] + WIDTH / 2)
 
 # VDD: pin on the top edge on the start-up's Metal3 strap, which runs on down into the upper channel,
 # to the mirror's left end and down the right-hand verticals to the lower channel
 vdd_x = startup["VDD"].x
 vwire(M3, vdd_x, startup["VDD"].box.top - 0.3, height - PIN_DEPTH)
 pin("VDD", M3, vdd_x - WIDTH / 2, height - PIN_DEPTH, vdd_x + WIDTH / 2, height)
-reach(startup["VDD"], C2["VDD"])
+reach(startup["VDD"], UPPER["VDD"])
 mirror_vdd_x = mirror.box.left - 0.8
 hwire(M2, mirror["VDD"].y, mirror["VDD"].x, mirror_vdd_x)
-riser(mirror_vdd_x, mirror["VDD"].y, C2["VDD"])
-riser(V2["VDD"], C1["VDD"], C2["VDD"])
-track(C2["VDD"], [mirror_vdd_x, vdd_x, V2["VDD"]])
-riser(V1["VDD"], trim["VDD"].y, C1["VDD"])
-hwire(M2, trim["VDD"].y, trim["VDD"].x, V1["VDD"])
-track(C1["VDD"], [V1["VDD"], reach(leak["VDD"], C1["VDD"]), V2["VDD"]])
+riser(mirror_vdd_x, mirror["VDD"].y, UPPER["VDD"])
+riser(RISERS["VDD"], LOWER["VDD"], UPPER["VDD"])
+track(UPPER["VDD"], [mirror_vdd_x, vdd_x, RISERS["VDD"]])
+riser(SIDE["VDD"], trim["VDD"].y, LOWER["VDD"])
+hwire(M2, trim["VDD"].y, trim["VDD"].x, SIDE["VDD"])
+track(LOWER["VDD"], [SIDE["VDD"], reach(leak["VDD"], LOWER["VDD"]), RISERS["VDD"]])
 
 # VSS: pin on the left edge, every leaf's VSS, and the substrate ring at the ends
 ring_left, ring_right = sum(RING) / 2, width - sum(RING) / 2
-track(C1["VSS"], [PIN_DEPTH, reach(core["VSS"], C1["VSS"]), reach(leak["VSS"], C1["VSS"])])
-pin("VSS", M2, 0.0, C1["VSS"] - WIDTH / 2, PIN_DEPTH, C1["VSS"] + WIDTH / 2)
-track(C2["VSS"], [ring_left, reach(replica["VSS"], C2["VSS"])])
+track(LOWER["VSS"], [PIN_DEPTH, reach(core["VSS"], LOWER["VSS"]), reach(leak["VSS"], LOWER["VSS"])])
+pin("VSS", M2, 0.0, LOWER["VSS"] - WIDTH / 2, PIN_DEPTH, LOWER["VSS"] + WIDTH / 2)
+track(UPPER["VSS"], [ring_left, reach(replica["VSS"], UPPER["VSS"])])
 hwire(M2, mirror["VSS"].y, mirror["VSS"].x, ring_left)
 for leaf in (startup, trim):
     hwire(M2, leaf["VSS"].y, leaf["VSS"].box.right - 0.3, ring_right, width=0.6)
-for x, y in ((ring_left, C1["VSS"]), (ring_left, C2["VSS"]), (ring_left, mirror["VSS"].y),
+for x, y in ((ring_left, LOWER["VSS"]), (ring_left, UPPER["VSS"]), (ring_left, mirror["VSS"].y),
              (ring_right, startup["VSS"].y), (ring_right, trim["VSS"].y)):
     via1(x, y)
 
 # VREF: pin on the right edge, the core's collector trunk of Q3, the leakage dummies and the mirror's output
-track(C1["VREF"], [reach(core["VREF"], C1["VREF"]), reach(leak["VREF"], C1["VREF"]), V2["VREF"], width - PIN_DEPTH])
-riser(V2["VREF"], C1["VREF"], C2["VREF"])
-track(C2["VREF"], [reach(mirror["VREF"], C2["VREF"]), V2["VREF"]])
-pin("VREF", M2, width - PIN_DEPTH, C1["VREF"] - WIDTH / 2, width, C1["VREF"] + WIDTH / 2)
+track(LOWER["VREF"], [reach(core["VREF"], LOWER["VREF"]), reach(leak["VREF"], LOWER["VREF"]), RISERS["VREF"],
+                      width - PIN_DEPTH])
+riser(RISERS["VREF"], LOWER["VREF"], UPPER["VREF"])
+track(UPPER["VREF"], [reach(mirror["VREF"], UPPER["VREF"]), RISERS["VREF"]])
+pin("VREF", M2, width - PIN_DEPTH, LOWER["VREF"] - WIDTH / 2, width, LOWER["VREF"] + WIDTH / 2)
 
 # A: the start-up's Metal3 port drops past the mirror's right end into the lower channel
-track(C1["A"], [reach(core["A"], C1["A"]), reach(startup["A"], C1["A"])])
+track(LOWER["A"], [reach(core["A"], LOWER["A"]), reach(startup["A"], LOWER["A"])])
 
-# B: the core's B and Q3B trunks, the leakage dummies, and the trim's B bus through V1
-track(C1["B"], [reach(core["B"], C1["B"]), reach(core["Q3B"], C1["B"]), reach(leak["B"], C1["B"]), V1["B"]])
-riser(V1["B"], C3["B"], C1["B"])
-track(C3["B"], [V1["B"], reach(trim["B"], C3["B"])])
+# B: the core's B and Q3B trunks, the leakage dummies, and the trim's B bus through SIDE
+track(LOWER["B"], [reach(core["B"], LOWER["B"]), reach(core["Q3B"], LOWER["B"]), reach(leak["B"], LOWER["B"]),
+                   SIDE["B"]])
+riser(SIDE["B"], OVER_TRIM["B"], LOWER["B"])
+track(OVER_TRIM["B"], [SIDE["B"], reach(trim["B"], OVER_TRIM["B"])])
 
-# S0 to S2, F0, F1: the core's lanes leave its right side into V1 and meet the trim's buses above it
+# S0 to S2, F0, F1: the core's lanes leave its right side into SIDE and meet the trim's buses above it
 for net in ["S0", "S1", "S2", "F0", "F1"]:
     lane = core[net]
-    hwire(M2, lane.y, lane.box.right - 0.3, V1[net], width=LANE_WIDTH)
-    riser(V1[net], lane.y, C3[net])
-    track(C3[net], [V1[net], reach(trim[net], C3[net])])
+    hwire(M2, lane.y, lane.box.right - 0.3, SIDE[net], width=LANE_WIDTH)
+    riser(SIDE[net], lane.y, OVER_TRIM[net])
+    track(OVER_TRIM[net], [SIDE[net], reach(trim[net], OVER_TRIM[net])])
 
 # Trim and fine code pins on the bottom edge, on the trim's Metal3 inputs
 for name in ["TRIM0", "TRIM1", "TRIM2", "FINE0", "FINE1"]:
@@ -261,26 +265,34 @@ print(f"{OUTPUT}: {width:.2f} by {height:.2f} um, {width * height:.0f} um2")
 # LEF abstract: a rectangle for each pin, and obstructions over the rest of each metal
 DIRECTION = {"VDD": "INOUT", "VSS": "INOUT", "VREF": "OUTPUT"}
 USE = {"VDD": "POWER", "VSS": "GROUND"}
+
+
+def rect(x1, y1, x2, y2):
+    return f"RECT {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f} ;"
+
+
+lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", "MACRO epigap", "  CLASS BLOCK ;",
+         "  ORIGIN 0 0 ;", f"  SIZE {width:.3f} BY {height:.3f} ;", "  SYMMETRY X Y ;"]
+for name, (layer, corners) in pins.items():
+    lines += [f"  PIN {name}", f"    DIRECTION {DIRECTION.get(name, 'INPUT')} ;",
+              f"    USE {USE.get(name, 'SIGNAL')} ;", "    PORT", f"      LAYER {LEF_NAME[layer]} ;",
+              "        " + rect(*corners), "    END", f"  END {name}"]
+
+# One obstruction a layer over everything deeper than the pins, and each piece nearer the edge
 inset = PIN_DEPTH + 0.5
-inner_box = db.Box(grid(inset), grid(inset), grid(width - inset), grid(height - inset))
-lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", "MACRO epigap",
-         "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  SIZE {width:.3f} BY {height:.3f} ;", "  SYMMETRY X Y ;"]
-for name, (layer, rect) in pins.items():
-    lines += [f"  PIN {name}", f"    DIRECTION {DIRECTION.get(name, 'INPUT')} ;", f"    USE {USE.get(name, 'SIGNAL')} ;",
-              "    PORT", f"      LAYER {LEF_NAME[layer]} ;", "        RECT " + " ".join(f"{value:.3f}" for value in rect) + " ;",
-              "    END", f"  END {name}"]
+inner = db.Box(grid(inset), grid(inset), grid(width - inset), grid(height - inset))
 lines.append("  OBS")
 for layer, name in LEF_NAME.items():
     drawn = db.Region(top.begin_shapes_rec(layout.layer(*layer)))
     if drawn.is_empty():
         continue
-    for pin_layer, rect in pins.values():
+    for pin_layer, corners in pins.values():
         if pin_layer == layer:
-            drawn -= db.Region(db.Box(*(grid(value) for value in rect)))
-    rects = [inner_box] + [piece.bbox() for piece in (drawn - db.Region(inner_box)).merged().each()]
+            drawn -= db.Region(db.Box(*(grid(value) for value in corners)))
+    pieces = [inner] + [piece.bbox() for piece in (drawn - db.Region(inner)).merged().each()]
     lines.append(f"    LAYER {name} ;")
-    lines += ["      RECT " + " ".join(f"{value * layout.dbu:.3f}" for value in (r.left, r.bottom, r.right, r.top)) + " ;"
-              for r in rects]
+    for piece in (piece.to_dtype(layout.dbu) for piece in pieces):
+        lines.append("      " + rect(piece.left, piece.bottom, piece.right, piece.top))
 lines += ["  END", "END epigap", "", "END LIBRARY", ""]
 os.makedirs(os.path.dirname(LEF_OUTPUT), exist_ok=True)
 with open(LEF_OUTPUT, "w") as lef:
