@@ -63,6 +63,20 @@ def label(layer, text, x, y):
     top.shapes(layout.layer(*LABEL[layer])).insert(db.Text(text, grid(x), grid(y)))
 
 
+def ptap(x1, y1, x2, y2, pitch=0.5):
+    box(ACTIV, x1, y1, x2, y2)
+    box(PSD, x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+    box(M1, x1, y1, x2, y2)
+    horizontal = x2 - x1 > y2 - y1
+    length = x2 - x1 if horizontal else y2 - y1
+    count = int((length - 0.6) / pitch) + 1
+    start = (x1 if horizontal else y1) + (length - (count - 1) * pitch) / 2
+    for k in range(count):
+        along = start + k * pitch
+        x, y = (along, (y1 + y2) / 2) if horizontal else ((x1 + x2) / 2, along)
+        box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
 # Leaves
 
 class Port:
@@ -119,7 +133,7 @@ OVER_TRIM = {net: trim.box.top + 1.25 + PITCH * k for k, net in enumerate(["B", 
 LOWER = {net: core.box.top + 1.25 + PITCH * k for k, net in enumerate(["B", "VSS", "VDD", "VREF", "A"])}
 mirror = Leaf("mirror", db.DTrans.R0, EDGE + 1.0, LOWER["A"] + 1.5)
 UPPER = {net: mirror.box.top + 1.25 + PITCH * k
-      for k, net in enumerate(["VREF", "PWRDN", "PC", "PG", "KICK", "SENSE", "VSS", "VDD"])}
+         for k, net in enumerate(["VREF", "PWRDN", "PC", "PG", "KICK", "SENSE", "VSS", "VDD"])}
 replica = Leaf("replica", db.DTrans.M90, EDGE + 1.0, UPPER["VDD"] + 1.5)
 startup = Leaf("startup", db.DTrans.R0, replica.box.right + 4.5, replica.box.bottom)
 
@@ -171,7 +185,7 @@ track(UPPER["PG"], [reach(replica["NB"], UPPER["PG"]), reach(mirror["PD"], UPPER
 track(UPPER["PC"], [reach(replica["PC"], UPPER["PC"]), reach(mirror["PC"], UPPER["PC"])])
 track(UPPER["SENSE"], [reach(replica["SENSE"], UPPER["SENSE"]), reach(startup["SENSE"], UPPER["SENSE"])])
 
-# PWRDN: pin on the right edge, the mirror's pull-down and the start-up's M2 port at its right side
+# PWRDN: pin on the right edge, the mirror's port and the start-up's Metal2 port at its right side
 hwire(M2, startup["PWRDN"].y, startup["PWRDN"].x, PWRDN_X)
 riser(PWRDN_X, startup["PWRDN"].y, UPPER["PWRDN"])
 track(UPPER["PWRDN"], [reach(mirror["PWRDN"], UPPER["PWRDN"]), width - PIN_DEPTH])
@@ -234,20 +248,6 @@ for name in ["TRIM0", "TRIM1", "TRIM2", "FINE0", "FINE1"]:
     pin(name, M3, port.x - 0.15, 0.0, port.x + 0.15, PIN_DEPTH)
 
 # Substrate ring
-def ptap(x1, y1, x2, y2, pitch=0.5):
-    box(ACTIV, x1, y1, x2, y2)
-    box(PSD, x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
-    box(M1, x1, y1, x2, y2)
-    horizontal = x2 - x1 > y2 - y1
-    length = x2 - x1 if horizontal else y2 - y1
-    count = int((length - 0.6) / pitch) + 1
-    start = (x1 if horizontal else y1) + (length - (count - 1) * pitch) / 2
-    for k in range(count):
-        along = start + k * pitch
-        x, y = (along, (y1 + y2) / 2) if horizontal else ((x1 + x2) / 2, along)
-        box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-
-
 inner, outer = RING[1], RING[0]
 ptap(outer, outer, width - outer, inner)
 ptap(outer, height - inner, width - outer, height - outer)
@@ -280,7 +280,7 @@ for name, (layer, corners) in pins.items():
 
 # One obstruction a layer over everything deeper than the pins, and each piece nearer the edge
 inset = PIN_DEPTH + 0.5
-inner = db.Box(grid(inset), grid(inset), grid(width - inset), grid(height - inset))
+deep = db.Box(grid(inset), grid(inset), grid(width - inset), grid(height - inset))
 lines.append("  OBS")
 for layer, name in LEF_NAME.items():
     drawn = db.Region(top.begin_shapes_rec(layout.layer(*layer)))
@@ -289,7 +289,7 @@ for layer, name in LEF_NAME.items():
     for pin_layer, corners in pins.values():
         if pin_layer == layer:
             drawn -= db.Region(db.Box(*(grid(value) for value in corners)))
-    pieces = [inner] + [piece.bbox() for piece in (drawn - db.Region(inner)).merged().each()]
+    pieces = [deep] + [piece.bbox() for piece in (drawn - db.Region(deep)).merged().each()]
     lines.append(f"    LAYER {name} ;")
     for piece in (piece.to_dtype(layout.dbu) for piece in pieces):
         lines.append("      " + rect(piece.left, piece.bottom, piece.right, piece.top))
