@@ -66,10 +66,11 @@ LEAVES := core mirror replica leak startup trim
 
 gds:
 	@for leaf in $(LEAVES); do $(or $(PYTHON_EXE),python3) layout/epigap_$$leaf.py || exit 1; done
+	@$(or $(PYTHON_EXE),python3) layout/epigap.py
 
 layout: $(VENV)/ready gds
-	@status=0; for leaf in $(LEAVES); do \
-	  signoff run signoff/epigap_$$leaf.toml -j $(JOBS) || status=1; \
+	@status=0; for cell in $(LEAVES) macro; do \
+	  signoff run signoff/epigap_$$cell.toml -j $(JOBS) || status=1; \
 	done; exit $$status
 
 # Block data and the model against the macro at every corner; the logs hold the fitted parameters
