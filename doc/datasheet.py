@@ -29,6 +29,9 @@ RUN = "build/signoff/epigap"
 DRAWS = "build/sim/draws"
 DRAWS_PNG = "tc_draws.png"
 LAYOUT_PNG = "epigap_core.png"
+MACRO_PNG = "epigap.png"
+LEF = "build/lef/epigap.lef"
+MACRO_RUN = "build/signoff/epigap_macro"
 MAX_PNG_BYTES = 80_000
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -523,7 +526,7 @@ def corner_text(corner):
     return ", ".join(parts + passives)
 
 
-def document(config, report, run, identity, rows, models, captions, draws=None,
+def document(config, report, run, identity, rows, models, captions, layout, draws=None,
              draws_name=""):
     date, commit, commit_sentence = identity
     lines = [
@@ -600,10 +603,12 @@ def document(config, report, run, identity, rows, models, captions, draws=None,
                 text += f" signoff/pending lists it as {row['pending'].rstrip('.')}."
             lines += [text, ""]
 
-    core = run / "cells" / "epigap_core" / "netgen.out"
-    if core.is_file() and "Circuits match uniquely" in core.read_text():
-        lines += ["In this run the core was extracted from build/gds/epigap_core.gds, and netgen "
-                  "matched the extracted netlist to cells/epigap_core.spice.", ""]
+    matched = sorted(path.parent.name for path in (run / "cells").glob("*/netgen.out")
+                     if "Circuits match uniquely" in path.read_text())
+    if matched:
+        lines += ["In this run " + ", ".join(matched) + " were extracted from their layouts in "
+                  "build/gds, and netgen matched each extracted netlist to its schematic in cells/. "
+                  "The unit cells that the model's block benches use alone are schematics.", ""]
 
     lines += ["## Model", "", *model_lines(models)]
 
@@ -613,10 +618,51 @@ def document(config, report, run, identity, rows, models, captions, draws=None,
                   f"{title}, from the {source} in the sign-off run of {date} "
                   f"(commit {commit})." + (f" {NOTES[name]}" if name in NOTES else ""), ""]
     lines += draws_lines(draws, draws_name)
-    lines += [f"![Drawn core](img/{LAYOUT_PNG})", "",
-              "Drawn core (Q1 to Q3, R1 to R3 and Cc), drawn by doc/layout_png.py from "
-              "build/gds/epigap_core.gds.", ""]
+    lines += ["## Layout", "", *layout_lines(layout)]
     return "\n".join(lines)
+
+
+def read_lef(path):
+    """Size and pin rectangles of the macro's LEF abstract."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing: run make gds")
+    text = path.read_text()
+    size = re.search(r"^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;", text, re.MULTILINE)
+    if not size:
+        raise DatasheetError(f"{path} has no SIZE")
+    width, height = float(size.group(1)), float(size.group(2))
+    pins = {}
+    for name, body in re.findall(r"^\s*PIN (\w+)\n(.*?)^\s*END \1", text, re.MULTILINE | re.DOTALL):
+        rect = re.search(r"LAYER (\w+) ;\s*RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;", body)
+        if not rect:
+            raise DatasheetError(f"{path}: pin {name} has no rectangle")
+        x1, y1, x2, y2 = (float(value) for value in rect.groups()[1:])
+        gaps = {"left": x1, "right": width - x2, "bottom": y1, "top": height - y2}
+        pins[name] = (rect.group(1), min(gaps, key=gaps.get), (x1 + x2) / 2, (y1 + y2) / 2)
+    return width, height, pins
+
+
+def read_area(macro_run):
+    """The macro's area from its sign-off report, or None where there is no such run."""
+    report = macro_run / "report.json"
+    if not report.is_file():
+        return None
+    return json.loads(report.read_text()).get("figures", {}).get("epigap.area_um2")
+
+
+def layout_lines(layout):
+    width, height, pins, area, macro_run = layout
+    rows = [(name, side, metal, f"{x:.1f}, {y:.1f}") for name, (metal, side, x, y) in pins.items()]
+    area_text = (f"Its area in the macro's sign-off run ({macro_run}) is {area:.0f} um2."
+                 if area is not None else "No sign-off run of the macro was found, so its area "
+                 "is not given here.")
+    return [f"![Drawn macro](img/{MACRO_PNG})", "",
+            f"The macro as drawn by layout/epigap.py, {width:.1f} by {height:.1f} um from its LEF "
+            f"abstract ({LEF}). {area_text} The pins are on metal at the macro's edge:", "",
+            *table_lines(["Pin", "Side", "Metal", "Centre (um)"], rows), "",
+            f"![Drawn core](img/{LAYOUT_PNG})", "",
+            "Drawn core (Q1 to Q3, R1 to R3 and Cc). Both pictures are drawn by doc/layout_png.py "
+            "from build/gds.", ""]
 
 
 def main(argv=None):
@@ -626,6 +672,9 @@ def main(argv=None):
     parser.add_argument("--run", type=Path, help=f"sign-off run folder, ROOT/{RUN} by default")
     parser.add_argument("--out", type=Path, default=PROJECT / "doc",
                         help="folder of datasheet.md and img/")
+    parser.add_argument("--lef", type=Path, help=f"the macro's LEF, ROOT/{LEF} by default")
+    parser.add_argument("--macro-run", type=Path,
+                        help=f"the macro's sign-off run folder, ROOT/{MACRO_RUN} by default")
     parser.add_argument("--draws", type=Path,
                         help=f"tc run over mismatch draws at tt, ROOT/{DRAWS} if it is there")
     args = parser.parse_args(argv)
@@ -637,6 +686,13 @@ def main(argv=None):
         values = read_values(run)
         rows = results(config, report, run, values)
         identity = run_identity(args.root, run, report)
+        width, height, pins = read_lef(args.lef or args.root / LEF)
+        macro_run = args.macro_run or args.root / MACRO_RUN
+        layout = (width, height, pins, read_area(macro_run), args.macro_run or MACRO_RUN)
+        for picture in (LAYOUT_PNG, MACRO_PNG):
+            if not (args.out / "img" / picture).is_file():
+                raise DatasheetError(f"{args.out / 'img' / picture} is missing: "
+                                     "run doc/layout_png.py after make gds")
         if not (args.out / "img" / LAYOUT_PNG).is_file():
             raise DatasheetError(f"{args.out / 'img' / LAYOUT_PNG} is missing: "
                                  "run doc/layout_png.py after make gds")
@@ -652,7 +708,7 @@ def main(argv=None):
             draws = read_draws(draws_folder)
             limits = [spec["max"] for spec in config["spec"] if spec["name"] == "box_tc_trimmed"]
             pictures[DRAWS_PNG] = plot_draws(draws, limits[0] if limits else None)
-        text = document(config, report, run, identity, rows, models, captions, draws,
+        text = document(config, report, run, identity, rows, models, captions, layout, draws,
                         f"`signoff sim {CONFIG} tc --corner tt --samples {len(draws or {})}` "
                         f"(`make draws`) in {args.draws or DRAWS}")
     except (DatasheetError, OSError, ValueError, KeyError) as error:

@@ -82,11 +82,15 @@ def out(tmp_path):
     folder = tmp_path / "doc"
     (folder / "img").mkdir(parents=True)
     (folder / "img" / "epigap_core.png").write_bytes(b"\x89PNG\r\n\x1a\n layout")
+    (folder / "img" / "epigap.png").write_bytes(b"\x89PNG\r\n\x1a\n macro")
     return folder
 
 
+LEF = CASE / "epigap.lef"
+
+
 def generate(run, out):
-    datasheet.main(["--root", str(CASE), "--run", str(run), "--out", str(out)])
+    datasheet.main(["--root", str(CASE), "--run", str(run), "--out", str(out), "--lef", str(LEF)])
     return (out / "datasheet.md").read_text()
 
 
@@ -175,7 +179,7 @@ def test_model_figures_shown_beside_the_circuit(run, out):
 
 def assert_nothing_written(out):
     assert not (out / "datasheet.md").exists()
-    assert sorted(path.name for path in (out / "img").iterdir()) == ["epigap_core.png"]
+    assert sorted(path.name for path in (out / "img").iterdir()) == ["epigap.png", "epigap_core.png"]
 
 
 @pytest.mark.parametrize("missing, message", [
@@ -244,7 +248,7 @@ def test_draws_plotted_with_the_search_against_the_best(tmp_path, run, out):
     draws = tmp_path / "draws"
     write_draws(draws, [(3.1, 3.1), (5.2, 4.4), (2.9, 2.9)])
     datasheet.main(["--root", str(CASE), "--run", str(run), "--out",
-                    str(out), "--draws", str(draws)])
+                    str(out), "--draws", str(draws), "--lef", str(LEF)])
     text = (out / "datasheet.md").read_text()
     assert png_size(out / "img" / datasheet.DRAWS_PNG) == (600, 400)
     assert "over 3 mismatch draws after both trims" in text
@@ -258,5 +262,21 @@ def test_draw_without_its_codes_fails(tmp_path, run, out):
     log.write_text(log.read_text().replace("best_box_tc", "best_tc"))
     with pytest.raises(SystemExit, match="does not print best_box_tc once"):
         datasheet.main(["--root", str(CASE), "--run", str(run), "--out",
-                        str(out), "--draws", str(draws)])
+                        str(out), "--draws", str(draws), "--lef", str(LEF)])
+    assert not (out / "datasheet.md").exists()
+
+
+def test_pins_with_their_sides_from_the_lef(run, out):
+    lines = generate(run, out).splitlines()
+    assert "| VDD | top | Metal3 | 100.0, 149.0 |" in lines
+    assert "| VSS | left | Metal2 | 1.0, 75.0 |" in lines
+    assert "| TRIM0 | bottom | Metal3 | 150.0, 1.0 |" in lines
+    assert any(line.startswith("The macro as drawn by layout/epigap.py, 200.0 by 150.0 um")
+               and "No sign-off run of the macro was found" in line for line in lines)
+
+
+def test_missing_lef_fails_and_writes_nothing(run, out, tmp_path):
+    with pytest.raises(SystemExit, match="epigap.lef is missing"):
+        datasheet.main(["--root", str(CASE), "--run", str(run), "--out", str(out),
+                        "--lef", str(tmp_path / "epigap.lef")])
     assert not (out / "datasheet.md").exists()
