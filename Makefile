@@ -63,10 +63,14 @@ signoff: $(VENV)/ready gds
 
 # The layout scripts need Python with the klayout module: the machine's PYTHON_EXE
 LEAVES := core mirror replica leak startup trim
+LAYOUT_PYTHON = TMPDIR=$(CURDIR)/build/tmp $(or $(PYTHON_EXE),python3)
 
+# The kit's PCell library writes and deletes a fixed file in the temporary folder while it loads,
+# so builds of several checkouts at once (the planted faults) each get a folder of their own.
 gds:
-	@for leaf in $(LEAVES); do $(or $(PYTHON_EXE),python3) layout/epigap_$$leaf.py || exit 1; done
-	@$(or $(PYTHON_EXE),python3) layout/epigap.py
+	@mkdir -p build/tmp
+	@for leaf in $(LEAVES); do $(LAYOUT_PYTHON) layout/epigap_$$leaf.py || exit 1; done
+	@$(LAYOUT_PYTHON) layout/epigap.py
 
 layout: $(VENV)/ready gds
 	@status=0; for cell in $(LEAVES) macro; do \
