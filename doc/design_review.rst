@@ -351,4 +351,49 @@ during a 1 us ramp nothing started, the supply current fell to tens of pA, and t
 with 100 pF took 18.3 to 23.3 us against 30 us. The wake bench now runs that sequence at every
 corner with 0 and 100 pF, with the 1 us pulse and the power-down current at tt that the reviewer
 did not run, and holds each figure to a project row (doc/notes/wake.md). The LEF, the assembly's
-DRC and CI time with the new configurations are for the drawn macro.
+DRC and CI time with the new configurations are covered by the macro's configuration and the CI
+run of @CIRUN12@ (doc/notes/layout.md).
+
+Found while building the correction and drawing the macro
+---------------------------------------------------------
+
+These cases were not in any review. They turned up in runs of this project while the curvature
+correction, the fine trim and the drawn leaves were built, and each has a failure note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - Fine switches as wide as the coarse ones couple supply ripple into R2 through their gates,
+       and the 100 kHz rejection fell to 29.2 dB (doc/failures/fine-switch-supply-coupling.md)
+     - medium
+     - Fine switches at a quarter of the coarse width, with their Ron in the model and the row
+       fine_switch_ron
+     - rejection_100k at every corner, fine_switch_ron at ss, 2.7 V, 125 C, in the CI run of
+       @CIRUN12@
+   * - 30
+     - Once the leaves are extracted, the planted faults that patch their schematics no longer
+       change what is simulated, so a fault would go uncaught for the wrong reason
+     - high
+     - Each of the four is a patch of its leaf's layout script, built by ``make gds``, and LVS of
+       the leaf refuses each one
+     - The five faults of signoff/epigap.toml caught in the CI run of @CIRUN12@
+   * - 31
+     - Extracted leaves drop the unit cells, the names of unlabelled inner nets and the names of
+       devices, which the benches probe (doc/failures/extracted-leaf-probes.md)
+     - high
+     - Unit cells listed for the model's block decks, every probed inner net labelled in its
+       layout, and the pull-down's off current taken from a copy of the device
+     - Every bench of signoff/epigap.toml on the extracted leaves in the CI run of @CIRUN12@
+   * - 32
+     - Parallel fault builds race on a fixed file that the kit's PCell library writes in the
+       temporary folder (doc/failures/gds-temp-race.md)
+     - medium
+     - ``make gds`` gives the library a temporary folder inside its own checkout
+     - The five layout-built faults in the CI run of @CIRUN12@

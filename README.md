@@ -9,8 +9,9 @@ trim on R2 set the temperature coefficient, and a leakage canceller returns Q2's
 collector-substrate current into B. Part of R3 and of the replica's RB is rhigh, whose negative
 temperature coefficient flattens the bow of VREF(T).
 With PWRDN high the macro is off, VREF is held at VSS and only leakage flows.
-The core is drawn (layout/epigap_core.py), and every bench simulates its extracted netlist. A
-Python model of the core (epigap/model.py), fitted at every corner to block simulations of the
+Every leaf is drawn (layout/), the macro is assembled from them with its pins on metal, a LEF
+abstract and a substrate ring (layout/epigap.py, 223.5 by 184.6 um), and every bench simulates
+the extracted leaves. A Python model of the core (epigap/model.py), fitted at every corner to block simulations of the
 same run, predicts VREF(T) within 0.30 mV of the extracted core and picks both trim codes.
 The macro's xschem symbol is cells/epigap.sym. The
 trim pins are static and decoded by the transistor-level inverters of epigap_trim, so the macro
@@ -51,13 +52,14 @@ figure (voltage reference source with bipolar transistors).
 | epigap_leak | 20 leakage dummies behind an hv NMOS cascode, hv PMOS 1:4 mirror into B | VDD VSS VREF B |
 | epigap_npn8, epigap_runit, epigap_hunit | matched units: eight npn13G2, one rppd of 1 um by 23 um, one rhigh of 4 um by 5.35 um | |
 
-| Pin | Direction | Use |
-|---|---|---|
-| VDD, VSS | supply | 2.7 to 3.6 V |
-| VREF | output | near 1.03 V, 0 to 100 pF and no DC load |
-| TRIM2..0 | input | coarse trim code, static CMOS levels in the VDD domain, tied or driven |
-| FINE1..0 | input | fine trim code, static CMOS levels in the VDD domain, tied or driven |
-| PWRDN | input | power-down when high, CMOS level in the VDD domain, tied or driven |
+| Pin | Direction | Side of the drawn macro | Use |
+|---|---|---|---|
+| VDD | supply | top, Metal3 | 2.7 to 3.6 V |
+| VSS | supply | left, Metal2 | ground and substrate |
+| VREF | output | right, Metal2 | near 1.03 V, 0 to 100 pF and no DC load |
+| TRIM2..0 | input | bottom, Metal3 | coarse trim code, static CMOS levels in the VDD domain, tied or driven |
+| FINE1..0 | input | bottom, Metal3 | fine trim code, static CMOS levels in the VDD domain, tied or driven |
+| PWRDN | input | right, Metal2 | power-down when high, CMOS level in the VDD domain, tied or driven |
 
 Coarse code 4 (TRIM2..0 = 100) with fine code 2 (FINE1..0 = 10) is the untrimmed default and the
 zero-TC setting at tt. Each coarse step moves the TC by about 31 ppm/C and each fine step by a
@@ -67,7 +69,7 @@ after a supply ramp (doc/notes/wake.md). PWRDN tied low gives the macro as it wa
 
 ## Results
 
-Every figure below is from one `.ci/run` in a fresh clone of commit c29874c (27 min 33 s on 8 cores, with the crossings run of doc/notes/corners.md and four layout runs sharing the machine on 8 cores),
+Every figure below is from one `.ci/run` in a fresh clone of commit c29874c (27 min 33 s on 8 cores, with the crossings run of doc/notes/corners.md and four layout runs sharing the machine),
 that is `signoff run` of signoff/epigap.toml and signoff/epigap_core.toml, at tt (3.3 V, 27 C),
 ss_cold (ss, 2.7 V, -40 C) and ff_hot (ff, 3.6 V, 125 C), at the default codes (coarse 4, fine 2)
 unless the trim chose others, PWRDN tied low except in the wake bench. In every bench the core
@@ -159,9 +161,10 @@ make test         # pytest, then signoff run on each configuration, then signoff
 `make sim CORNER=ss TEMP=-40 VDD=2.7` runs one corner with its conditions. `make corners` runs
 every corner, `make mc SEEDS=30` the fixed-seed mismatch set, and `make startup RAMP=1m` the
 ramp from zero together with the 1 us ramp. `make gmid` regenerates the gm/ID table in char/.
-`make gds` draws the core into build/gds and checks its centroids, and `make layout` also runs
-its DRC, LVS and extraction through signoff (signoff/epigap_core.toml) and simulates the
-extracted core fed by the real bias cells. `make model` simulates the block benches and the
+`make gds` draws every leaf and the macro into build/gds (checking each array's centroids) and
+writes the macro's LEF into build/lef, and `make layout` also runs every analog configuration
+(signoff/epigap_<leaf>.toml and signoff/epigap_macro.toml: DRC, LVS, extraction, and rows on the
+extracted cell inside the macro; doc/notes/layout.md). `make model` simulates the block benches and the
 macro at every corner and prints the fitted parameters and the model's VREF beside the circuit's.
 `make trim CORNER=ss` prints the coarse and fine codes that the model picks from VREF at 27 and
 100 C at the default codes, with the predicted and the simulated box TC, and the best swept codes.
@@ -210,7 +213,7 @@ zero-current solution.
 | benches/ | ngspice decks, their post scripts and the tc command |
 | epigap/ | the core model, its block benches, measurement code (box TC, settling, phase margin, rejection) and the ngspice runner |
 | char/ | gm/ID sweep of the hv devices, the mirror-matching run and the crossings of the corners |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| layout/ | the KLayout script of the drawn core |
+| signoff/ | the sign-off configurations (the macro's benches, each drawn leaf, the assembled macro), the locked limits and the pending list |
+| layout/ | one KLayout script a drawn leaf, and layout/epigap.py for the macro and its LEF |
 | doc/ | datasheet with its generator and plots, design review, design notes, one note for each design failure, and the layout picture with its script |
 | tests/ | pytest tests of the measurement code, the model, the benches' post scripts, the datasheet and the symbol; inputs in tests/cases/, planted faults in tests/faults/ |

@@ -1,0 +1,55 @@
+# Layout
+
+Every leaf is drawn by a short KLayout script of its own in layout/, from the kit's PCells and the
+kit's npn13G2 cell, and layout/epigap.py places the leaves into the macro and writes its LEF
+abstract. `make gds` runs them all into build/gds and build/lef. Each leaf has an analog sign-off
+configuration of its own (signoff/epigap_<leaf>.toml: DRC, LVS, extraction and one row with that
+leaf extracted inside the macro, the other cells as schematics), and signoff/epigap.toml simulates
+every bench with all leaves extracted. signoff/epigap_macro.toml judges the assembled macro.
+
+## Leaves
+
+| Cell | Size (um) | Matching and placement | Row of its own configuration |
+|---|---|---|---|
+| epigap_core | 145.31 by 86.86 | Q1 to Q3 in a 16 by 6 npn array with a common centroid; R1, R2 with its coarse and fine segments, and R3 interdigitated in one rppd row with dummies; R3's two rhigh units side by side at the row's centre between rhigh dummies | core_vref |
+| epigap_replica | 149.00 by 46.68 | QA and QB in the core's array pattern, QA at the centre with the two sink units beside it and dummies; RB's six rppd units and its rhigh unit in a row with dummies; the collector cascodes side by side | replica_vref |
+| epigap_mirror | 160.76 by 27.56 | the 15 units of 12.8/5.6 um each drawn as two halves, in two rows of 17 slots with a dummy at each end; the lower row is the upper one turned about the array's centre, so the diode, the 1:1 copy and the 13 output units share one centroid | mirror_vref |
+| epigap_leak | 58.02 by 32.76 | the 20 leakage dummies at the core's npn pitch inside a substrate ring at the core's distance; the 1:4 PMOS mirror in a column with the diode at the centre and dummies at the ends | leak_vref |
+| epigap_startup | 61.50 by 29.50 | the five 50 um pull-up devices in one well, snaking with short links; the MIM holds above them | startup_release |
+| epigap_trim | 59.20 by 12.20 | the five switches in one row with R2's taps as shared Metal2 buses between them, each inverter under its switch's gate; wire resistance extracted | trim_switch_ron, fine_switch_ron |
+
+Each script checks its unit counts against the schematic, and the array scripts check that the
+centroids of their matched groups agree. Every port is labelled on metal, and so is every inner
+net that a bench probes or sets a nodeset on (doc/failures/extracted-leaf-probes.md). The estimated
+wire loads of the schematics were removed once the leaves were drawn, because the extraction now
+gives them. Some are larger than the estimates: SENSE sees about 56 fF to VSS and 71 fF to EB
+against the 20 fF estimated, mostly from the replica array's Metal4 lines.
+
+## Macro
+
+The macro is 223.5 by 184.6 um. The core sits at the lower left, turned left to right so that its
+trunks and its trim taps face the routing channels. A column right of the core holds the trim
+cell at the bottom and the leakage canceller, turned so its ports face up, beside the core's npn
+array. The mirror sits above the core, and the replica and the start-up cell share the top band.
+Two horizontal channels on Metal2 and a vertical one on Metal3 carry the top-level nets, each
+route written out in the script from the leaves' port labels, with vias where the layers meet. A
+substrate-tie ring runs round the macro's edge. The PMOS leaves have their own n-well ties.
+
+| Pin | Side | Metal |
+|---|---|---|
+| VDD | top | Metal3 |
+| VSS | left | Metal2 |
+| VREF | right | Metal2 |
+| PWRDN | right | Metal2 |
+| TRIM0, TRIM1, TRIM2, FINE0, FINE1 | bottom | Metal3 |
+
+The LEF abstract (build/lef/epigap.lef, CLASS BLOCK) gives the size, each pin's rectangle and an
+obstruction over the rest of every metal layer used. signoff/epigap_macro.toml runs DRC, LVS of
+the flattened macro against cells/epigap.spice and the leaves, extraction with wire resistance,
+the LEF check, VREF after power-up at every corner (macro_vref) and the 100 kHz supply rejection
+with 10 pF as a stretch row (macro_rejection_100k, a transient with a 10 mV sine on VDD, because a
+DC solution of the flat macro can land in the replica's zero-current state). Its planted fault,
+tests/faults/macro_missing_via.patch, leaves out the Via2 from the core's Q3B riser to the B
+track, and LVS refuses it.
+
+Not run on any layout: the kit's density and antenna rules, which the sign-off's DRC leaves out.
