@@ -101,23 +101,6 @@ def sweep_alone(paths, folder, setting, starts):
     raise spice.SimulationError(f"{name(setting)}: no start gave a running state; " + "; ".join(refused))
 
 
-def powerup(paths, folder):
-    """State nets after the power-up at the default codes, with a finer step limit where the
-    first stalls.
-
-    Under mismatch at ff_hot some power-ups stop with "Timestep too small" just after the ramp,
-    at the kick's release, and the same draw runs with a 50 ns limit
-    (doc/failures/tc-sweep-operating-point.md).
-    """
-    for step in ["100n", "50n", "20n"]:
-        try:
-            return spice.powerup_state(paths, folder, code=DEFAULT[0], temp=25,
-                                       name=f"powerup_{step}", step=step, fine=DEFAULT[1])
-        except spice.SimulationError:
-            print(f"# power-up with a {step} step limit stopped, see powerup_{step}.log")
-    raise spice.SimulationError("the power-up at the default codes stopped at every step limit")
-
-
 class Sweeper:
     """VREF(T) of trim settings: all in one deck from the default power-up, and a setting that
     missed the running state again from other power-ups."""
@@ -173,7 +156,8 @@ def main():
     paths["macro"] = Path.cwd() / "benches" / "macro.inc"
     folder = paths["SIGNOFF_DIR"]
     spice.write_spiceinit(folder)
-    sweeper = Sweeper(paths, folder, powerup(paths, folder))
+    start = spice.powerup_state_retried(paths, folder, DEFAULT[0], temp=25, fine=DEFAULT[1])
+    sweeper = Sweeper(paths, folder, start)
 
     # Every coarse code at the default fine code
     results = sweeper.sweep([(code, DEFAULT[1]) for code in CODES], "sweeps")

@@ -113,6 +113,21 @@ def powerup_state(paths, folder, code, temp=None, name="powerup", step="100n", f
     return {net: values[f"state{index}"] for index, net in enumerate(STATE_NETS)}
 
 
+def powerup_state_retried(paths, folder, code, temp=None, fine=DEFAULT_FINE, name="powerup"):
+    """powerup_state with a finer step limit where the first stalls.
+
+    Some power-ups at ff_hot stop with "Timestep too small" just after the ramp, at the kick's
+    release, and the same deck runs with a 50 ns limit (doc/failures/tc-sweep-operating-point.md).
+    """
+    for step in ["100n", "50n", "20n"]:
+        try:
+            return powerup_state(paths, folder, code, temp=temp, name=f"{name}_{step}", step=step,
+                                 fine=fine)
+        except SimulationError:
+            print(f"# power-up with a {step} step limit stopped, see {name}_{step}.log")
+    raise SimulationError(f"{name}: the power-up stopped at every step limit")
+
+
 def powerup_nodes(paths, folder, code, temp, name="powerup_nodes", fine=DEFAULT_FINE):
     """Every node voltage, internal ones too, after a power-up from 0 V, for nodesets."""
     deck = powerup_deck(paths, code, temp, "epigap power-up, every node", fine)

@@ -387,7 +387,7 @@ def macro_deck(paths, start):
 
 
 def macro_block(paths, folder):
-    start = spice.powerup_state(paths, folder, code=4, temp=25)
+    start = spice.powerup_state_retried(paths, folder, 4, temp=25)
     spice.run(macro_deck(paths, start), "macro", folder)
     parts = []
     for code, fine in MACRO_SETTINGS:

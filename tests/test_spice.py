@@ -71,3 +71,25 @@ def test_read_nodes_refuses_an_empty_or_missing_file(tmp_path):
         spice.read_nodes(path)
     with pytest.raises(spice.SimulationError, match="missing"):
         spice.read_nodes(tmp_path / "absent.txt")
+
+
+def test_powerup_is_retried_with_finer_steps(monkeypatch, capsys):
+    steps = []
+
+    def powerup_state(paths, folder, code, temp=None, name="powerup", step="100n", fine=2):
+        steps.append(step)
+        if step != "20n":
+            raise spice.SimulationError(f"{name}: Timestep too small")
+        return {"vref": 1.03}
+    monkeypatch.setattr(spice, "powerup_state", powerup_state)
+    assert spice.powerup_state_retried({}, ".", 4, temp=25) == {"vref": 1.03}
+    assert steps == ["100n", "50n", "20n"]
+    assert "powerup_50n.log" in capsys.readouterr().out
+
+
+def test_powerup_that_stalls_at_every_step_fails(monkeypatch):
+    def powerup_state(*args, **kwargs):
+        raise spice.SimulationError("Timestep too small")
+    monkeypatch.setattr(spice, "powerup_state", powerup_state)
+    with pytest.raises(spice.SimulationError, match="every step limit"):
+        spice.powerup_state_retried({}, ".", 4)
