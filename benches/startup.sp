@@ -2,7 +2,7 @@
 
 .include cells/epigap.spice
 .param cload=0 code=4 fine=2 ramp=1u
-.param slowstep=20n
+.param slowstep=50n
 .csparam slowstep={slowstep}
 .option reltol=1e-4
 
@@ -18,8 +18,8 @@ save v(vref) v(sup) v(xdut.a) v(xdut.b) v(xdut.xstartup.en) i(vsup) v(xdut.xcore
 + v(xdut.xbias.xreplica.xa) v(xdut.sense) v(xdut.xbias.xreplica.eb) v(xdut.xbias.xreplica.xc)
 
 * Run to 100 us past the end of the ramp. Steps are 2 ns at most for the 1 us ramp. The 1 ms
-* ramp runs at slowstep (20 ns), because 2 ns there costs about 20 minutes a run; the two were
-* compared at every corner (doc/notes/startup.md).
+* ramp runs at slowstep (50 ns), because 2 ns there costs about 40 minutes a run; 2, 20 and 50 ns
+* were compared at every corner (doc/notes/startup.md).
 let ramp_time = @vsup[pwl][2]
 let stop = ramp_time + 100u
 let step_limit = 2n

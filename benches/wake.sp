@@ -3,7 +3,7 @@
 .include cells/epigap.spice
 .param cload=0 code=4 fine=2
 .param twake=50u tpulse=120u
-.param step=5n
+.param step=20n
 .csparam step={step}
 .option reltol=1e-4
 
@@ -37,7 +37,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vref) v(sup) v(drive) v(xdut.a) v(xdut.b) v(xdut.xstartup.en) i(vsup) i(vpulldown)
 
-* 5 ns steps at most; every edge of the sources is a breakpoint (doc/notes/wake.md)
+* 20 ns steps at most; every edge of the sources is a breakpoint (doc/notes/wake.md)
 tran 20n 190u 0 $&step
 
 * Off current of the VREF pull-down, a DC load on VREF while running

@@ -30,7 +30,7 @@ started. The settling time was 12.04 to 12.71 us and the final VREF 1.0459 to 1.
 ## Time step
 
 The 1 us ramp runs with a 2 ns maximum step from start to end (about 2 minutes a run). The 1 ms
-ramp runs with 20 ns (the deck's parameter slowstep), because 2 ns there takes about 40 minutes a
+ramp runs with 50 ns (the deck's parameter slowstep), because 2 ns there takes about 40 minutes a
 run on the extracted core, beyond signoff's 30-minute limit for one run, and the 1 ms cases would
 then hold CI for far longer than its budget. We compared the two limits on the 1 ms ramp at every
 corner with 0 and 100 pF, on the circuit with the power-down pin (commit c1e3f27). The 20 ns runs
@@ -59,3 +59,21 @@ Every printed figure agrees to the digits printed. On the 1 ms ramp VREF is alre
 1 % band when the source reaches 2.7 V, so the settling time is zero at every corner. An earlier
 comparison of the 1 us ramp at 2 and 20 ns, at ss_cold with 0 pF on the first design, gave
 8.8453 and 8.8487 us, and that ramp keeps its 2 ns limit.
+
+Once every leaf was drawn and extracted, a 1 ms run at 20 ns took about 7 minutes, and the 1 ms
+runs alone were a quarter of CI's simulation time. We compared 50 ns with 20 ns on the circuit of
+commit 8d4a313 (all leaves extracted): the 20 ns runs are those of its CI run, and the 50 ns runs
+are `signoff sim signoff/epigap.toml startup --at ramp=1e-3 --at cload=0,1e-10 --at
+slowstep=5e-8` on the same commit, about 2.5 minutes each.
+
+| Corner | Load | start_supply, 20 / 50 ns | Collector peak | Highest npn13G2 VCE | Final VREF |
+|---|---|---|---|---|---|
+| tt | 0 pF | 1.8998 / 1.8998 V | 1.0276 / 1.0276 V | 1.027589 / 1.027589 V | 1.02699 / 1.02699 V |
+| tt | 100 pF | 1.9208 / 1.9208 V | 1.0276 / 1.0276 V | 1.027566 / 1.027566 V | 1.02699 / 1.02699 V |
+| ss_cold | 0 pF | 2.3942 / 2.3942 V | 1.0286 / 1.0286 V | 1.028592 / 1.028592 V | 1.02859 / 1.02859 V |
+| ss_cold | 100 pF | 2.4176 / 2.4177 V | 1.0286 / 1.0286 V | 1.028592 / 1.028592 V | 1.02859 / 1.02859 V |
+| ff_hot | 0 pF | 1.3237 / 1.3237 V | 1.0267 / 1.0267 V | 1.026696 / 1.026696 V | 1.02556 / 1.02556 V |
+| ff_hot | 100 pF | 1.3259 / 1.3259 V | 1.0267 / 1.0267 V | 1.026696 / 1.026696 V | 1.02556 / 1.02556 V |
+
+The settling time is zero in every run. The only difference is 0.1 mV of start_supply at ss_cold
+with 100 pF, so the 1 ms ramp now runs at 50 ns.

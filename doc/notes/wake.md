@@ -44,10 +44,25 @@ running macro once more. The post script benches/wake.py reads the transient:
 
 The run fails unless the macro is in its running state (VREF in the vref_corners window, kick
 off, supply above 5 uA) before the pulse and at the end, and unless the PWRDN source shows exactly
-the three edges that the figures assume. The time step is 5 ns at most (the deck's parameter step),
-and every corner of the source waveforms is a breakpoint. A run at 5 ns takes about 4 minutes. The
-5 ns limit has not been compared with 2 ns, the limit of the 1 us ramp in the startup bench; such
-a run is `signoff sim signoff/epigap.toml wake --at step=2e-9`.
+the three edges that the figures assume. The time step is 20 ns at most (the deck's parameter step),
+and every corner of the source waveforms is a breakpoint, so the 10 ns edges still get fine steps.
+The first limit was 5 ns, at about 4.5 minutes a run with every leaf extracted. We compared 20 ns
+with it on commit 8d4a313: the 5 ns runs are those of its CI run, and the 20 ns runs are `signoff
+sim signoff/epigap.toml wake --at cload=0,1e-10 --at step=2e-8` on the same commit, about 1 minute
+each.
+
+| Corner | Load | Wake time, 5 / 20 ns | Pulse recovery | Collector peak | Power-down current |
+|---|---|---|---|---|---|
+| tt | 0 pF | 2.6564 / 2.6565 us | 3.7024 / 3.7030 us | 1.0280 / 1.0279 V | 0.0602 / 0.0604 nA |
+| tt | 100 pF | 8.7081 / 8.7082 us | 8.0831 / 8.0835 us | 1.0270 / 1.0270 V | 0.0602 / 0.0603 nA |
+| ss_cold | 0 pF | 10.3552 / 10.3562 us | 12.0299 / 12.0318 us | 1.0294 / 1.0295 V | 0.0262 / 0.0259 nA |
+| ss_cold | 100 pF | 19.1410 / 19.1426 us | 17.3065 / 17.3069 us | 1.0286 / 1.0286 V | 0.0262 / 0.0259 nA |
+| ff_hot | 0 pF | 1.6902 / 1.6901 us | 2.3620 / 2.3624 us | 1.0266 / 1.0266 V | 1.8713 / 1.8714 nA |
+| ff_hot | 100 pF | 6.0613 / 6.0615 us | 5.8834 / 5.8843 us | 1.0257 / 1.0257 V | 1.8714 / 1.8715 nA |
+
+The times agree within 2 ns, the peaks within 0.1 mV, and the power-down current, a leakage far
+below its limits, within 1.3 %. VREF with PWRDN high, EN after the wake and the pull-down's off
+current agree to the digits printed. A 2 ns limit has not been tried.
 
 ## Results
 
