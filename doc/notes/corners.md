@@ -24,45 +24,54 @@ alone. The crossings are run outside CI, as the specification places them.
 
 ## Results
 
-From `make crossings` on commit 82ae06a (the circuit with the power-down pin, tied low outside the
-wake bench), extracted core, code 4 except in tc, which chooses its own:
+From `CROSSING_JOBS=1 make crossings` on commit 2b84f3e (the circuit with the curvature correction
+and the fine trim, the same cells, benches and model as the CI run of c29874c), extracted core,
+default codes except in tc, which chooses its own:
 
 | Figure | ss, 2.7 V, 125 C | ff, 3.6 V, -40 C | ff, 2.7 V, 125 C | ss_res_bcs | ff_res_wcs |
 |---|---|---|---|---|---|
-| VREF (V) | 1.0513 | stalled | 1.0375 | 1.0500 | 1.0304 |
-| supply current (uA) | 31.1 | stalled | 38.1 | 22.2 | 31.4 |
-| kick enable at the end (V) | 0.026 | stalled | 0.007 | 0.007 | 0.015 |
-| Q3 loop phase margin, 0 / 10 / 100 pF (deg) | 125.2 / 80.2 / 96.8 | 120.9 / 73.0 / 91.4 | 121.2 / 73.9 / 92.0 | 121.0 / 75.1 / 93.1 | 124.4 / 75.0 / 91.9 |
-| bias loop phase margin, worst (deg) | 87.3 | 87.6 | 87.6 | 87.3 | 87.6 |
-| DC supply rejection (dB) | 84.1 | 91.0 | 84.5 | 87.0 | no operating point |
-| rejection at 100 kHz, 10 pF (dB) | 32.5 | 33.1 | 33.1 | 34.1 | no operating point |
-| noise at 1 kHz (nV/rtHz) | **223.5** | 129.0 | 184.2 | 133.6 | no operating point |
-| trim switch Ron, worst (ohm) | 84.9 | 30.6 | 71.8 | 84.9 (125 C) | 53.3 (125 C) |
-| tc: code, box TC (ppm/C) | 3, 6.46 | 4, 11.24 | 4, 11.39 | 2, 15.33 | 5, 9.77 |
-| tc: VREF(125 C) - VREF(100 C) (mV) | -0.137 | -0.496 | -0.506 | -0.590 | +0.001 |
-| power-down current (nA) | no result | 0.086 | 1.49 | 0.002 | 2.08 |
-| wake time, 0 / 100 pF (us) | no result | 2.12 / 7.94 | 2.45 / 6.85 | 8.93 / 15.78 | 1.77 / 6.97 |
-| recovery after a 1 us pulse, 0 / 100 pF (us) | no result | 2.69 / 7.15 | 3.78 / 7.14 | 10.55 / 14.75 | 2.53 / 6.68 |
-| startup 1 us, 0 pF: settling (us), collector peak (V) | 6.14, 1.053 | 4.25, 1.039 | 4.71, 1.038 | 11.90, 1.050 | 2.77, 1.031 |
-| startup 1 us, 100 pF: settling (us), collector peak (V) | 11.92, 1.053 | 9.72, 1.039 | 9.01, 1.039 | 18.72, 1.050 | 8.03, 1.031 |
-| startup 1 ms, 0 pF: source voltage when VREF first comes within 1 % (V) | 1.427 | 2.153 | 1.339 | 2.383 | 1.304 |
+| VREF (V) | 1.0328 | 1.0267 | 1.0257 | 1.0380 | 1.0121 |
+| supply current (uA) | 29.7 | 21.3 | 36.9 | 21.1 | 30.0 |
+| kick enable at the end (V) | 0.027 | 0.005 | 0.008 | 0.007 | 0.016 |
+| Q3 loop phase margin, 0 / 10 / 100 pF (deg) | 123.4 / 81.2 / 97.6 | 119.0 / 74.1 / 92.2 | 119.3 / 74.6 / 92.4 | 119.4 / 76.3 / 94.0 | 122.0 / 75.9 / 92.5 |
+| DC supply rejection (dB) | 74.9 | 81.5 | 75.6 | 78.1 | 78.1 |
+| rejection at 100 kHz, 10 pF (dB) | 31.5 | 32.1 | 32.1 | 33.1 | 30.3 |
+| noise at 1 kHz (nV/rtHz) | **223.2** | 129.6 | 185.8 | 134.1 | 200.8 |
+| fine trim switch Ron, worst (ohm) | 339.8 | 122.3 | 287.5 | 339.8 (125 C) | 213.3 (125 C) |
+| tc: codes, box TC (ppm/C) | 3/3, 3.04 | 4/3, 3.54 | 4/3, 3.70 | 3/0, 4.98 | 5/2, 2.41 |
+| tc: VREF(125 C) - VREF(100 C) (mV) | +0.34 | +0.06 | +0.05 | +0.28 | +0.33 |
+| power-down current (nA) | 0.53 | 0.087 | 1.77 | 0.002 | 2.45 |
+| wake time, 0 / 100 pF (us) | 3.53 / 9.54 | 2.15 / 8.18 | 2.41 / 7.00 | 9.00 / 16.13 | 1.78 / 7.14 |
+| recovery after a 1 us pulse, 0 / 100 pF (us) | 5.49 / 9.86 | 2.72 / 7.35 | 3.68 / 7.25 | 10.61 / 14.93 | 2.54 / 6.83 |
+| startup 1 us, 0 pF: settling (us), collector peak (V) | not finished in 30 min | 4.54, 1.027 | 4.68, 1.027 | 11.98, 1.038 | 2.80, 1.013 |
+| startup 1 us, 100 pF: settling (us), collector peak (V) | not finished in 30 min | 9.96, 1.027 | 9.15, 1.027 | 19.06, 1.038 | 8.21, 1.013 |
+| startup 1 ms, 0 pF: source voltage when VREF first comes within 1 % (V) | not run | 2.153 | 1.325 | 2.383 | 1.286 |
 
 The startup runs exit with 1 because signoff sim judges the row start_supply_1m at the 1 us ramp
 too, where the figure is just the corner's supply. At the 1 ms ramp every case holds it. The tc
-rows of the first two cases equal those of their locked corners, because tc sweeps the
-temperature itself, and trim_ron holds its own temperature of 125 C in the two passives cases.
+rows of the first two cases equal those of their locked corners, because tc sweeps the temperature
+itself.
 
-Four results are not clean. At ss, 2.7 V and 125 C the wake bench did not finish within signoff's
-30 minutes for one run, at 0 or at 100 pF, where a run takes about 4 minutes at the locked corners
-(the machine was loaded by other runs at the time). Each 1 us startup run there took more than
-17 minutes of processor time, where such a run took about 2 minutes on the circuit before the
-power-down pin, and both then held their rows. The cause of the slowness was not traced. The op bench at ff, 3.6 V, -40 C stopped at 10.52 us with "Timestep
-too small" in Q1, where the circuit before the power-down pin had run (1.0388 V). It is
-numerical, because the same deck ran with any other step limit that was tried
-(doc/failures/op-crossing-timestep.md). At ff_res_wcs the DC operating point of the psrr and noise
-decks failed (gmin and source stepping, then the transient operating point, "Timestep too small"
-in QA after 6 minutes), where the circuit before the pin had given 81.1 dB and 199.9 nV/rtHz. The
-nodesets of benches/state.inc set neither the pull-up's new node U5 nor the inverter output RUN,
-which the tc bench needed (doc/failures/tc-sweep-operating-point.md), but this was not tried
-here. These stay on signoff/pending. Every other bench ran at every case and held its rows, and the stretch row noise_1k at ss, 2.7 V and 125 C is still the one miss among
-the figures (223.5 nV/rtHz against 200), kept as the project's stretch row noise_1k_ss_hot.
+With the curvature correction and the fine trim the trimmed box TC is under 5 ppm/C at every
+crossing (it was 15.33 ppm/C at ss_res_bcs before), and the hot-end rise stays under 0.5 mV. The
+stretch row noise_1k_ss_hot, which the copy of the configuration runs at 125 C in the two passives
+cases, reads 207.8 nV/rtHz at ss_res_bcs (2.7 V, 125 C) and 200.8 at ff_res_wcs against 200, and
+so does the stretch row noise_1k at ff_res_wcs itself (200.8). Both are stretch rows and gate
+nothing.
+
+Two results of the earlier run on commit 82ae06a (the power-down pin, before the correction) are
+cleared. The op bench at ff, 3.6 V, -40 C now runs to the end (it had stopped at 10.52 us with
+"Timestep too small", doc/failures/op-crossing-timestep.md). The psrr and noise decks at
+ff_res_wcs now find the running state, since benches/state.inc also sets the start-up pull-up's
+inner nodes U1 to U5 and the power-down inverter's output RUN.
+
+One case is not clean. At ss, 2.7 V and 125 C both 1 us startup runs were stopped by signoff's
+30-minute limit for one run, and the 1 ms run of that case was not reached, because the whole
+crossings run was stopped by our own two-hour limit. The wake runs there finished, in 27 minutes
+each on a loaded machine, and held every row. This is the third look at that slowness. The wake
+deck at ss, 2.7 V and 125 C took 77 s with the schematic core, 2.5 minutes with the schematic
+core and the npn13G2 self-heating on (as the extraction gives it), and 27 minutes with the
+extracted core, each run accepting the same 38,092 time points. So the time goes into Newton
+iterations or rejected steps of the extracted core at that corner, not into more steps, and we
+have not traced it further. It stays on signoff/pending as crossing_ss_125_slow. The stretch row
+noise_1k_ss_hot is there, as at its own corner, 223.2 nV/rtHz against 200.
