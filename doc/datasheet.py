@@ -584,8 +584,8 @@ def document(config, report, run, identity, rows, models, captions, layout, draw
         "",
         "Min and max are over every corner and condition of the row, and typical is the tt "
         "value (a range where a row has several conditions at tt). The source says what the "
-        "row's testbench simulated. signoff's own table says \"on the schematic\" for all of "
-        "these rows because each testbench also holds schematic cells.",
+        "row's testbench simulated. signoff's own table says \"on the schematic\" for a row "
+        "whose testbench also holds schematic cells.",
         "",
         *table_lines(
             ["Row", "Parameter", "Limit", "Min", "Typical", "Max", "Unit", "Status", "Source"],
@@ -653,7 +653,7 @@ def read_area(macro_run):
 def layout_lines(layout):
     width, height, pins, area, macro_run = layout
     rows = [(name, side, metal, f"{x:.1f}, {y:.1f}") for name, (metal, side, x, y) in pins.items()]
-    area_text = (f"Its area in the macro's sign-off run ({macro_run}) is {area:.0f} um2."
+    area_text = (f"Its area in the macro's sign-off run (`signoff run {macro_run}`) is {area:.0f} um2."
                  if area is not None else "No sign-off run of the macro was found, so its area "
                  "is not given here.")
     return [f"![Drawn macro](img/{MACRO_PNG})", "",
@@ -688,7 +688,7 @@ def main(argv=None):
         identity = run_identity(args.root, run, report)
         width, height, pins = read_lef(args.lef or args.root / LEF)
         macro_run = args.macro_run or args.root / MACRO_RUN
-        layout = (width, height, pins, read_area(macro_run), args.macro_run or MACRO_RUN)
+        layout = (width, height, pins, read_area(macro_run), "signoff/epigap_macro.toml")
         for picture in (LAYOUT_PNG, MACRO_PNG):
             if not (args.out / "img" / picture).is_file():
                 raise DatasheetError(f"{args.out / 'img' / picture} is missing: "

@@ -352,7 +352,7 @@ with 100 pF took 18.3 to 23.3 us against 30 us. The wake bench now runs that seq
 corner with 0 and 100 pF, with the 1 us pulse and the power-down current at tt that the reviewer
 did not run, and holds each figure to a project row (doc/notes/wake.md). The LEF, the assembly's
 DRC and CI time with the new configurations are covered by the macro's configuration and the CI
-run of @CIRUN12@ (doc/notes/layout.md).
+run of 5a06665 (doc/notes/layout.md).
 
 Found while building the correction and drawing the macro
 ---------------------------------------------------------
@@ -376,24 +376,24 @@ correction, the fine trim and the drawn leaves were built, and each has a failur
      - Fine switches at a quarter of the coarse width, with their Ron in the model and the row
        fine_switch_ron
      - rejection_100k at every corner, fine_switch_ron at ss, 2.7 V, 125 C, in the CI run of
-       @CIRUN12@
+       5a06665
    * - 30
      - Once the leaves are extracted, the planted faults that patch their schematics no longer
        change what is simulated, so a fault would go uncaught for the wrong reason
      - high
      - Each of the four is a patch of its leaf's layout script, built by ``make gds``, and LVS of
        the leaf refuses each one
-     - The five faults of signoff/epigap.toml caught in the CI run of @CIRUN12@
+     - The five faults of signoff/epigap.toml caught in the CI run of 5a06665
    * - 31
      - Extracted leaves drop the unit cells, the names of unlabelled inner nets and the names of
        devices, which the benches probe (doc/failures/extracted-leaf-probes.md)
      - high
      - Unit cells listed for the model's block decks, every probed inner net labelled in its
        layout, and the pull-down's off current taken from a copy of the device
-     - Every bench of signoff/epigap.toml on the extracted leaves in the CI run of @CIRUN12@
+     - Every bench of signoff/epigap.toml on the extracted leaves in the CI run of 5a06665
    * - 32
      - Parallel fault builds race on a fixed file that the kit's PCell library writes in the
        temporary folder (doc/failures/gds-temp-race.md)
      - medium
      - ``make gds`` gives the library a temporary folder inside its own checkout
-     - The five layout-built faults in the CI run of @CIRUN12@
+     - The five layout-built faults in the CI run of 5a06665

@@ -12,7 +12,7 @@ With PWRDN high the macro is off, VREF is held at VSS and only leakage flows.
 Every leaf is drawn (layout/), the macro is assembled from them with its pins on metal, a LEF
 abstract and a substrate ring (layout/epigap.py, 223.5 by 184.6 um), and every bench simulates
 the extracted leaves. A Python model of the core (epigap/model.py), fitted at every corner to block simulations of the
-same run, predicts VREF(T) within 0.30 mV of the extracted core and picks both trim codes.
+same run, predicts VREF(T) within 0.32 mV of the extracted macro and picks both trim codes.
 The macro's xschem symbol is cells/epigap.sym. The
 trim pins are static and decoded by the transistor-level inverters of epigap_trim, so the macro
 has no logic block and no OpenROAD flow. The datasheet is [doc/datasheet.md](doc/datasheet.md).
@@ -69,81 +69,103 @@ after a supply ramp (doc/notes/wake.md). PWRDN tied low gives the macro as it wa
 
 ## Results
 
-Every figure below is from one `.ci/run` in a fresh clone of commit c29874c (27 min 33 s on 8 cores, with the crossings run of doc/notes/corners.md and four layout runs sharing the machine),
-that is `signoff run` of signoff/epigap.toml and signoff/epigap_core.toml, at tt (3.3 V, 27 C),
-ss_cold (ss, 2.7 V, -40 C) and ff_hot (ff, 3.6 V, 125 C), at the default codes (coarse 4, fine 2)
-unless the trim chose others, PWRDN tied low except in the wake bench. In every bench the core
-(Q1 to Q3, R1 to R3, Cc) is the netlist that signoff extracts from the drawn cell, with 878 fF of
-wiring capacitance and no wiring resistance. The other cells are schematics with estimated wire
-loads. signoff's own table says "met on the schematic" for these rows, because each bench also
-holds the schematic cells. Its notes name those cells, and epigap_core is not among them. Model
-figures come from the Python model.
+Every figure below is from one `.ci/run` in a fresh clone of commit 5a06665 (20 min 26 s on 8
+cores, the machine otherwise idle), that is `signoff run` of every configuration in signoff/, at
+tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C) and ff_hot (ff, 3.6 V, 125 C), at the default codes
+(coarse 4, fine 2) unless the trim chose others, PWRDN tied low except in the wake bench. In every
+bench of signoff/epigap.toml all six leaves (core, mirror, replica, leak, start-up, trim) are the
+netlists that signoff extracts from their drawn cells, with their wiring capacitance (878 fF in the
+core) and, in the trim cell, the wiring resistance. Only the unit cells that the model's block
+benches use alone (one npn13G2 cluster, one rppd and one rhigh unit) are schematics, which is why
+signoff's table says "met on the schematic" for the tc and model rows. Model figures come from the
+Python model. Each configuration ended SIGNOFF PASS.
 
-| Row | Limit | Worst | At | Source | Status |
-|---|---|---|---|---|---|
-| VREF, typical | 0.98 to 1.2 V | 1.0270 V | tt | extracted core | met |
-| VREF, every corner | 0.95 to 1.25 V | 1.0255 to 1.0286 V | ff_hot, ss_cold | extracted core | met |
-| Supply current | 40 uA at most | 24.6 uA | tt | extracted core | met |
-| Box TC after trim, -40 to 125 C | 50 ppm/C at most | 4.15 ppm/C (codes 4/2) | tt | extracted core | met |
-| Box TC after both trims, the search's codes (own row) | 8 ppm/C at most | 4.15 ppm/C | tt | extracted core | met |
-| VREF sigma/mean, 30 samples | 0.005 at most | 0.0038 | tt | extracted core | met |
-| DC supply rejection | 45 dB at least | 75.6 dB | ff_hot | extracted core | met |
-| Rejection at 100 kHz, 10 pF (stretch) | 30 dB at least | 31.4 dB | ss_cold | extracted core | met |
-| Q3 loop phase margin, 0 to 100 pF | 45 deg at least | 74.4 deg | ff_hot, 10 pF | extracted core | met |
-| Bias loop phase margin, 0 to 100 pF | 45 deg at least | 87.3 deg | ss_cold, 0 pF | extracted core | met |
-| Start-up settling, 1 us and 1 ms ramps | 50 us at most | 21.4 us | ss_cold, 100 pF, 1 us | extracted core | met |
-| Collector peak of Q1 to Q3 | 1.5 V at most | 1.029 V | ss_cold | extracted core | met |
-| Model against extracted core, every swept setting and 5 C step | 1 mV at most | 0.30 mV | ff_hot | model against extracted core | met |
-| Output noise at 1 kHz (stretch) | 200 nV/rtHz at most | 185.5 nV/rtHz | ff_hot | extracted core | met |
-| Highest npn13G2 VCE, hold and ramps (own row) | 1.5 V at most | 1.029 V | ss_cold | extracted core | met |
-| Kick off and VREF in window at the op, psrr, loop and noise operating points (own rows) | 0.5 V, 0.95 to 1.25 V | 0.014 V, 1.0255 to 1.0286 V | ff_hot, ss_cold | extracted core | met |
-| VREF(125 C) - VREF(100 C) at the trimmed codes (own row) | 0.5 mV at most | 0.34 mV | ss_cold | extracted core | met |
-| Supply at which VREF first comes within 1 %, 1 ms ramp (own row) | 2.5 V at most | 2.409 V | ss_cold, 100 pF | extracted core | met |
-| Coarse trim switch Ron at ss, 2.7 V, 125 C (own row) | 100 ohm at most | 84.9 ohm | ss_cold at 125 C | schematic epigap_trim | met |
-| Fine trim switch Ron at ss, 2.7 V, 125 C (own row) | 375 ohm at most | 339.8 ohm | ss_cold at 125 C | schematic epigap_trim | met |
-| Noise at 1 kHz at ss, 2.7 V, 125 C (own stretch row) | 200 nV/rtHz at most | 223.2 nV/rtHz | ss_cold at 125 C | extracted core | missed, gates nothing |
-| Supply current with PWRDN high (own row) | 50 nA at tt, 1 uA | 0.098 nA at tt, 2.44 nA | tt, ff_hot | extracted core | met |
-| VREF with PWRDN high (own row) | 10 mV at most | 0.012 mV | ff_hot | extracted core | met |
-| Wake time, PWRDN falling to VREF within 1 %, 0 and 100 pF (own row) | 30 us at most | 18.7 us | ss_cold, 100 pF | extracted core | met |
-| VREF back within 1 % after a 1 us PWRDN pulse (own row) | 30 us at most | 16.8 us | ss_cold, 100 pF | extracted core | met |
-| Collector peak of Q1 to Q3 from the wake on (own row) | 1.5 V at most | 1.029 V | ss_cold | extracted core | met |
-| Kick off after the wake (own row) | 0.5 V at most | 0.014 V | ff_hot | extracted core | met |
-| VREF pull-down off current while running (own row) | 1 nA at most | 6.8 pA | ff_hot | schematic epigap_mirror | met |
-| Drawn core: DRC, LVS | 0 errors, match | 0, 163 devices and 10 ports match | | drawn core | met |
-| Drawn core fed by the real bias cells (own row) | 0.95 to 1.25 V | 1.0255 to 1.0286 V | ff_hot, ss_cold | extracted core | met |
+| Row | Limit | Worst | At | Status |
+|---|---|---|---|---|
+| VREF, typical | 0.98 to 1.2 V | 1.0270 V | tt | met |
+| VREF, every corner | 0.95 to 1.25 V | 1.0256 to 1.0286 V | ff_hot, ss_cold | met |
+| Supply current | 40 uA at most | 24.6 uA | tt | met |
+| Box TC after trim, -40 to 125 C | 50 ppm/C at most | 4.15 ppm/C (codes 4/2) | tt | met |
+| Box TC after both trims, the search's codes (own row) | 8 ppm/C at most | 4.15 ppm/C | tt | met |
+| VREF sigma/mean, 30 samples | 0.005 at most | 0.0035 | tt | met |
+| DC supply rejection | 45 dB at least | 75.7 dB | ff_hot | met |
+| Rejection at 100 kHz, 10 pF (stretch) | 30 dB at least | 31.9 dB | ss_cold | met |
+| Q3 loop phase margin, 0 to 100 pF | 45 deg at least | 74.5 deg | ff_hot, 10 pF | met |
+| Bias loop phase margin, 0 to 100 pF | 45 deg at least | 84.8 deg | ss_cold, 0 pF | met |
+| Start-up settling, 1 us and 1 ms ramps | 50 us at most | 21.8 us | ss_cold, 100 pF, 1 us | met |
+| Collector peak of Q1 to Q3 | 1.5 V at most | 1.029 V | ss_cold | met |
+| Model against the macro, every swept setting and 5 C step | 1 mV at most | 0.32 mV | ff_hot | met |
+| Output noise at 1 kHz (stretch) | 200 nV/rtHz at most | 185.6 nV/rtHz | ff_hot | met |
+| Highest npn13G2 VCE, hold and ramps (own row) | 1.5 V at most | 1.029 V | ss_cold | met |
+| Kick off and VREF in window at the op, psrr, loop and noise operating points (own rows) | 0.5 V, 0.95 to 1.25 V | 0.014 V, 1.0256 to 1.0286 V | ff_hot, ss_cold | met |
+| VREF(125 C) - VREF(100 C) at the trimmed codes (own row) | 0.5 mV at most | 0.34 mV | ss_cold | met |
+| Supply at which VREF first comes within 1 %, 1 ms ramp (own row) | 2.5 V at most | 2.418 V | ss_cold, 100 pF | met |
+| Coarse trim switch Ron at ss, 2.7 V, 125 C, drawn (own row) | 100 ohm at most | 86.6 ohm | ss_cold at 125 C | met |
+| Fine trim switch Ron at ss, 2.7 V, 125 C, drawn (own row) | 375 ohm at most | 343.6 ohm | ss_cold at 125 C | met |
+| Noise at 1 kHz at ss, 2.7 V, 125 C (own stretch row) | 200 nV/rtHz at most | 223.3 nV/rtHz | ss_cold at 125 C | missed, gates nothing |
+| Supply current with PWRDN high (own row) | 50 nA at tt, 1 uA | 0.060 nA at tt, 1.87 nA | tt, ff_hot | met |
+| VREF with PWRDN high (own row) | 10 mV at most | 0.0074 mV | ff_hot | met |
+| Wake time, PWRDN falling to VREF within 1 %, 0 and 100 pF (own row) | 30 us at most | 19.1 us | ss_cold, 100 pF | met |
+| VREF back within 1 % after a 1 us PWRDN pulse (own row) | 30 us at most | 17.3 us | ss_cold, 100 pF | met |
+| Collector peak of Q1 to Q3 from the wake on (own row) | 1.5 V at most | 1.029 V | ss_cold | met |
+| Kick off after the wake (own row) | 0.5 V at most | 0.014 V | ff_hot | met |
+| VREF pull-down off current while running, a copy of the device (own row) | 1 nA at most | 6.8 pA | ff_hot | met |
+
+Each drawn cell has a configuration of its own, with the kit's DRC, LVS against its schematic,
+extraction, and a row simulated with that cell extracted inside the macro:
+
+| Configuration | Size (um), area | DRC, LVS | Row | Worst |
+|---|---|---|---|---|
+| epigap_core | 145.31 by 86.86, 12622 um2 | 0, match | core_vref, 0.95 to 1.25 V | 1.0255 V (ff_hot) |
+| epigap_mirror | 160.76 by 27.56, 4431 um2 | 0, match | mirror_vref | 1.0256 V (ff_hot) |
+| epigap_replica | 149.00 by 46.68, 6955 um2 | 0, match | replica_vref | 1.0256 V (ff_hot) |
+| epigap_leak | 58.02 by 32.76, 1901 um2 | 0, match | leak_vref | 1.0256 V (ff_hot) |
+| epigap_startup | 61.50 by 29.50, 1814 um2 | 0, match | startup_release, EN at most 0.5 V | 0.014 V (ff_hot) |
+| epigap_trim | 59.20 by 12.20, 722 um2 | 0, match | trim_switch_ron, fine_switch_ron | 86.6 ohm, 343.6 ohm |
+| epigap (macro) | 223.5 by 184.6, 41258 um2 (limit 50000) | 0, 342 devices and 9 ports match; LEF checked | macro_vref; macro_rejection_100k (stretch, 30 dB) | 1.0254 V (ff_hot); 31.4 dB (ss_cold) |
 
 The model's predictions in the same run, beside the circuit's figures:
 
 | Figure | tt, model / circuit | ss_cold | ff_hot |
 |---|---|---|---|
 | Coarse and fine codes, search / best swept | 4, 2 / 4, 2 | 3, 3 / 3, 3 | 4, 3 / 4, 3 |
-| Box TC after both trims (ppm/C) | 4.60 / 4.15 | 3.02 / 3.04 | 3.43 / 3.54 |
-| VREF sigma/mean before trim | 0.00306 / 0.00384 | 0.00306 / | 0.00306 / |
-| Noise at 1 kHz (nV/rtHz) | 160.8 / 163.0 | 144.5 / 145.8 | 182.2 / 185.5 |
+| Box TC after both trims (ppm/C) | 4.60 / 4.15 | 3.03 / 3.05 | 3.43 / 3.53 |
+| VREF sigma/mean before trim | 0.00306 / 0.00353 | 0.00306 / | 0.00306 / |
+| Noise at 1 kHz (nV/rtHz) | 160.9 / 163.1 | 144.6 / 145.9 | 182.3 / 185.6 |
 
 The curvature correction (two rhigh units in R3, one in RB) and the fine trim (FINE1, FINE0)
-took the trimmed box TC from 9.75, 6.46 and 11.24 ppm/C to 4.15, 3.04 and 3.54 ppm/C at tt,
-ss_cold and ff_hot (doc/notes/curvature.md). Two figures are weaker than before them, both still
-far inside their limits: the DC supply rejection at ff_hot fell from 84.5 to 75.6 dB, because the
-closed fine switch's Ron follows VDD, and the hot-end rise at ss_cold went from -0.14 to +0.34 mV,
-the price of the correction (doc/failures/fine-switch-supply-coupling.md, doc/notes/curvature.md).
-VREF moved from 1.043 to 1.027 V at tt. The planted faults were all caught: kick_stuck by op_kick_released (3.60 V at ff_hot), leak_to_vref by hot_end_rise (+1.69 mV at ss_cold), en_clamp_open by pd_current_typical (299 nA at tt), fine_switch_wrong_tap (the FINE1 switch across the wrong tap) by model_agreement (3.35 mV at ff_hot), r3_short_tap (R3's tap to its rhigh pair drawn two units early, built by `make gds`) by model_agreement (69.9 mV at ff_hot), and layout_missing_via by LVS. The last line is SIGNOFF PASS for both epigap and
-epigap_core. Only SIGNOFF PASS means signed off. [signoff/pending](signoff/pending), which CI
-prints, still lists the specification's own rule script (see below), the drawn macro, which is not
-finished, and what the crossings of the corners outside CI left open.
+took the trimmed box TC from 9.75, 6.46 and 11.24 ppm/C to 4.15, 3.05 and 3.53 ppm/C at tt,
+ss_cold and ff_hot (doc/notes/curvature.md). Three figures are weaker than before the correction
+and the drawn leaves, each still inside its limit: the DC supply rejection at ff_hot fell from 84.5
+to 75.7 dB, because the closed fine switch's Ron follows VDD; the hot-end rise at ss_cold went from
+-0.14 to +0.34 mV, the price of the correction; and the bias loop's phase margin went from 87.3 to
+84.8 deg with the drawn mirror and replica. VREF moved from 1.043 to 1.027 V at tt. The planted
+faults were all caught: kick_stuck (the second sense device's gate drawn onto VSS) by
+op_kick_released (3.60 V at ff_hot), leak_to_vref (the canceller's outputs drawn onto VREF) by
+hot_end_rise (+1.69 mV at ss_cold), en_clamp_open (the clamp's drain via left out) by
+pd_current_typical (601 nA at tt), fine_switch_wrong_tap (the FINE1 switch drawn across the wrong
+tap) by model_agreement (3.36 mV at ff_hot), r3_short_tap (R3's tap to its rhigh pair drawn two
+units early) by model_agreement (69.9 mV at ff_hot), each built by `make gds`, and
+layout_missing_via and macro_missing_via by LVS. Only SIGNOFF PASS means signed off.
+[signoff/pending](signoff/pending), which CI prints, still lists the specification's own rule
+script (see below) and the slowness of the extracted core at one crossing of the corners outside
+CI (doc/notes/corners.md).
+
+![Drawn macro](doc/img/epigap.png)
 
 ![VREF against temperature after both trims](doc/img/vref_temperature.png)
 
 ![Box TC over 16 mismatch draws](doc/img/tc_draws.png)
 
 VREF(T) at each corner after both trims is from the CI run above, and the box TC over 16 mismatch
-draws at tt from the run recorded in doc/notes/curvature.md.
+draws at tt from the run recorded in doc/notes/curvature.md, on the circuit before the leaves
+were drawn (the same circuit, with only the core extracted). The layout and the pins are described
+in doc/notes/layout.md.
 
-Runs outside CI, recorded once: the trim over 16 mismatch draws on this circuit
-(doc/notes/curvature.md), the trim over 32 mismatch draws on the circuit before the correction
-(doc/notes/trim.md), the 1 ms ramps at 2 and 20 ns in doc/notes/startup.md, the power-down
-sequence in doc/notes/wake.md, and the crossings of the corners (`make crossings`) in
-doc/notes/corners.md.
+Runs outside CI, recorded once: the trim over 16 mismatch draws (doc/notes/curvature.md), the trim
+over 32 mismatch draws on the circuit before the correction (doc/notes/trim.md), the 1 ms ramps at
+2, 20 and 50 ns in doc/notes/startup.md, the wake at 5 and 20 ns and the power-down sequence in
+doc/notes/wake.md, and the crossings of the corners (`make crossings`) in doc/notes/corners.md.
 
 ![Drawn core](doc/img/epigap_core.png)
 
@@ -184,23 +206,23 @@ batch mode and checks the pin order against `.subckt epigap`.
 
 | Bench | What it does | Runs | Longest run |
 |---|---|---|---|
-| op | power-up from 0 V in 10 us, VREF and supply current averaged over 180 to 200 us | 3 | 30 s |
-| tc | -40 to 125 C in 5 C steps for every coarse code at fine code 2 and every fine code at the chosen coarse code, the model's block benches, and the trim search from 27 and 100 C at the default codes | 3 | 205 s |
-| spread | VREF at 27 C after power-up, one sample a run | 30 | 28 s |
-| psrr | DC sweep of the supply and AC transfer to VREF | 6 | 67 s |
-| loop | Tian probes in the Q3 loop (B to Q3B) and the bias loop (PD to PG) | 12 | 32 s |
-| startup | supply ramp from zero in 1 us or 1 ms through 10 ohm | 12 | 610 s |
-| wake | supply ramp with PWRDN high, wake at 50 us, a 1 us PWRDN pulse at 120 us, 190 us in all | 6 | 261 s |
-| noise | .noise from 10 Hz to 10 MHz, density at 1 kHz, with every resistor counted by model | 4 | 8 s |
+| op | power-up from 0 V in 10 us, VREF and supply current averaged over 180 to 200 us | 3 | 15 s |
+| tc | -40 to 125 C in 5 C steps for every coarse code at fine code 2 and every fine code at the chosen coarse code, the model's block benches, and the trim search from 27 and 100 C at the default codes | 3 | 154 s |
+| spread | VREF at 27 C after power-up, one sample a run | 30 | 11 s |
+| psrr | DC sweep of the supply and AC transfer to VREF | 6 | 14 s |
+| loop | Tian probes in the Q3 loop (B to Q3B) and the bias loop (PD to PG) | 12 | 14 s |
+| startup | supply ramp from zero in 1 us (2 ns steps) or 1 ms (50 ns steps) through 10 ohm | 12 | 333 s |
+| wake | supply ramp with PWRDN high, wake at 50 us, a 1 us PWRDN pulse at 120 us, 190 us in all, 20 ns steps at most | 6 | 72 s |
+| noise | .noise from 10 Hz to 10 MHz, density at 1 kHz, with every resistor counted by model | 4 | 13 s |
 | trim_ron | on-resistance and leakage of the coarse and fine trim switches | 1 | under 1 s |
-| model | block benches of the model (npn13G2, rppd, rhigh, switches, bias, canceller), the macro at every coarse code and every fine code from -40 to 125 C, then the model against it | 3 | 159 s |
-| core_op | the drawn core alone with the schematic bias, start-up, trim and leakage cells (signoff/epigap_core.toml) | 3 | |
+| model | block benches of the model (npn13G2, rppd, rhigh, switches, bias, canceller), the macro at every coarse code and every fine code from -40 to 125 C, then the model against it | 3 | 121 s |
+| core_op, mirror_op, replica_op, leak_op, startup_op | the macro with one drawn leaf extracted and the others as schematics (signoff/epigap_<leaf>.toml) | 3 each | |
+| macro_op, macro_psrr | the extracted macro: VREF after power-up, and a 10 mV, 100 kHz sine on VDD after it (signoff/epigap_macro.toml) | 3 each | |
 
-The times are from the CI run of commit c29874c, read from the run folders' file times, which
-leave out each run's start. That run shared the machine with the crossings run and four layout runs,
-so they are longer than on an idle machine (the whole CI took 15 min 8 s idle, on commit c838ceb). In it the spec check of epigap took 1184 s, its
-five faults 417 s, and the whole epigap_core configuration under a minute.
-The 1 ms ramps and the wake runs on the extracted core are the longest runs.
+The times are from the CI run of commit 5a06665 on an otherwise idle machine, read from the run
+folders' file times, which leave out each run's start. In it the spec check of epigap took 576 s,
+its five faults 406 s, the macro's configuration under three minutes and each leaf's under one.
+The startup runs are the longest.
 The small-signal benches and tc refuse a solution that is not the running state (VREF outside
 0.95 to 1.25 V, kick still on, or supply current under 5 uA), because the replica also has a
 zero-current solution.
