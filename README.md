@@ -11,9 +11,9 @@ temperature coefficient flattens the bow of VREF(T).
 With PWRDN high the macro is off, VREF is held at VSS and only leakage flows.
 Every leaf is drawn (layout/), the macro is assembled from them with its pins on metal, a LEF
 abstract and a substrate ring (layout/epigap.py, 223.5 by 184.6 um), and every bench simulates
-the extracted leaves. A Python model of the core (epigap/model.py), fitted at every corner to block simulations of the
-same run, predicts VREF(T) within 0.32 mV of the extracted macro and picks both trim codes.
-The macro's xschem symbol is cells/epigap.sym. The
+the extracted leaves. A Python model of the core (epigap/model.py), fitted at every corner to
+block simulations of the same run, predicts VREF(T) within 0.32 mV of the macro with its
+extracted leaves and picks both trim codes. The macro's xschem symbol is cells/epigap.sym. The
 trim pins are static and decoded by the transistor-level inverters of epigap_trim, so the macro
 has no logic block and no OpenROAD flow. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
