@@ -693,9 +693,6 @@ def main(argv=None):
             if not (args.out / "img" / picture).is_file():
                 raise DatasheetError(f"{args.out / 'img' / picture} is missing: "
                                      "run doc/layout_png.py after make gds")
-        if not (args.out / "img" / LAYOUT_PNG).is_file():
-            raise DatasheetError(f"{args.out / 'img' / LAYOUT_PNG} is missing: "
-                                 "run doc/layout_png.py after make gds")
 
         pictures, captions = {}, []
         for name, title, plot in PLOTS:

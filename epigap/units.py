@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from epigap import measure, spice, state
-from epigap.model import BLOCK_TITLE, CODES, DEFAULT_FINE, FINE_CODES, TEMPERATURES
+from epigap.model import BLOCK_TITLE, BLOCKS, CODES, DEFAULT, FINE_CODES, TEMPERATURES
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -197,7 +197,7 @@ def resistor_block(paths, folder, name="rppd", cell="epigap_runit", levels=RPPD_
 # Trim switches
 
 SWITCH_NODES = ["b", "s0", "s1", "s2", "f0", "f1"]
-SWITCH_NAMES = ["ron0", "ron1", "ron2", "ronf0", "ronf1"]
+SWITCH_NAMES = BLOCKS["switch"][2:]
 
 
 def switch_deck(paths):
@@ -369,14 +369,14 @@ def leak_block(paths, folder):
 MACRO_VECTORS = ["v(vref)", "v(xdut.a)", "v(xdut.b)", "i(vsup)", "v(xdut.xstartup.en)"]
 
 
-# Every coarse code at the default fine code, and every fine code at coarse code 4
-MACRO_SETTINGS = ([(code, DEFAULT_FINE) for code in CODES]
-                  + [(4, fine) for fine in FINE_CODES if fine != DEFAULT_FINE])
+# Every coarse code at the default fine code, and every fine code at the default coarse code
+MACRO_SETTINGS = ([(code, DEFAULT[1]) for code in CODES]
+                  + [(DEFAULT[0], fine) for fine in FINE_CODES if fine != DEFAULT[1]])
 
 
 def macro_deck(paths, start):
     deck = head("epigap block macro", paths, parents=True)
-    deck += f".param code=4 fine={DEFAULT_FINE} cload=0\n"
+    deck += f".param code={DEFAULT[0]} fine={DEFAULT[1]} cload=0\n"
     deck += spice.TESTBENCH.format(supply="dc {vdd}", macro=paths["macro"])
     deck += spice.nodeset(start)
     body = ""
@@ -387,7 +387,7 @@ def macro_deck(paths, start):
 
 
 def macro_block(paths, folder):
-    start = spice.powerup_state_retried(paths, folder, 4, temp=25)
+    start = spice.powerup_state_retried(paths, folder, DEFAULT[0], temp=25, fine=DEFAULT[1])
     spice.run(macro_deck(paths, start), "macro", folder)
     parts = []
     for code, fine in MACRO_SETTINGS:
