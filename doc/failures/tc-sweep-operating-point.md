@@ -126,3 +126,9 @@ bias (selft=0), or failed with "Timestep too small" (selft=1). With the default 
 deleted, a canceller without off npn13G2 units may let every sweep start from its own power-up.
 That changes a matched cell and its model, and it was not tried. The model bench's macro sweep (epigap/units.py) still starts every code from one
 deck and was not given the fallback, because it runs on the project's seeds only.
+
+The model bench's power-up before that macro sweep then met the same stall. In the CI run of
+8d4a313, with every leaf extracted, the planted fault r3_short_tap stopped it at ff_hot
+("Timestep too small" at 10.7 us in Q1), so model_agreement had no value there and the fault was
+not counted as caught. The retry at 50 and 20 ns now lives in epigap/spice.py
+(powerup_state_retried) and serves both benches; with it the fault reads 69.9 mV at ff_hot.

@@ -9,6 +9,9 @@ every bench with all leaves extracted. signoff/epigap_macro.toml judges the asse
 
 ## Leaves
 
+Sizes are the drawn cells' bounding boxes, as the scripts print them and as signoff's area
+figures of the CI run of 5a06665 give them.
+
 | Cell | Size (um) | Matching and placement | Row of its own configuration |
 |---|---|---|---|
 | epigap_core | 145.31 by 86.86 | Q1 to Q3 in a 16 by 6 npn array with a common centroid; R1, R2 with its coarse and fine segments, and R3 interdigitated in one rppd row with dummies; R3's two rhigh units side by side at the row's centre between rhigh dummies | core_vref |
@@ -22,12 +25,13 @@ Each script checks its unit counts against the schematic, and the array scripts 
 centroids of their matched groups agree. Every port is labelled on metal, and so is every inner
 net that a bench probes or sets a nodeset on (doc/failures/extracted-leaf-probes.md). The estimated
 wire loads of the schematics were removed once the leaves were drawn, because the extraction now
-gives them. Some are larger than the estimates: SENSE sees about 56 fF to VSS and 71 fF to EB
-against the 20 fF estimated, mostly from the replica array's Metal4 lines.
+gives them. Some are larger than the estimates: in the extraction of the replica's own sign-off
+run (`signoff run signoff/epigap_replica.toml` on commit d76b53c), SENSE sees about 56 fF to VSS
+and 71 fF to EB against the 20 fF estimated, mostly from the replica array's Metal4 lines.
 
 ## Macro
 
-The macro is 223.5 by 184.6 um. The core sits at the lower left, turned left to right so that its
+The macro is 223.5 by 184.6 um (41,258 um2 in the CI run of 5a06665). The core sits at the lower left, turned left to right so that its
 trunks and its trim taps face the routing channels. A column right of the core holds the trim
 cell at the bottom and the leakage canceller, turned so its ports face up, beside the core's npn
 array. The mirror sits above the core, and the replica and the start-up cell share the top band.
