@@ -11,6 +11,7 @@
 .include cells/epigap_npn8.spice
 .include cells/epigap_runit.spice
 .include cells/epigap_hunit.spice
+.include cells/epigap_shift.spice
 .param cload=0 code=4 fine=2
 .option reltol=1e-4
 
@@ -20,13 +21,13 @@ rsup sup vdd 10
 .include benches/macro.inc
 
 .control
-save v(vref) v(vdd) i(vsup) v(xdut.a) v(xdut.b) v(xdut.xbias.pg) v(xdut.xbias.pc) v(xdut.xstartup.en)
+save v(vref) v(vdd) i(vsup) v(xdut.a) v(xdut.b) v(xdut.pg) v(xdut.xbias.pc) v(xdut.xstartup.en)
 tran 20n 200u 0 100n
 meas tran vref_hold avg v(vref) from=180u to=200u
 meas tran supply_amps avg i(vsup) from=180u to=200u
 meas tran kick_enable find v(xdut.xstartup.en) at=200u
 meas tran supply_voltage find v(vdd) at=200u
-meas tran gate_voltage find v(xdut.xbias.pg) at=200u
+meas tran gate_voltage find v(xdut.pg) at=200u
 let supply_current = -supply_amps*1e6
 print supply_current
 let gate_drop = supply_voltage - gate_voltage

@@ -24,4 +24,4 @@ print(f"rejection_100k = {measure.ac_rejection(ac['frequency'], ac['v(vref)'], 1
 # Beside them: the QB branch top (NB) at the ends of the supply range. I0 is not printed,
 # because the drawn mirror's devices cannot be probed by name once extracted.
 for end, index in [("low", 0), ("high", -1)]:
-    print(f"vnb_{end} = {sweep['v(xdut.xbias.pg)'][inside][index]:.4f}")
+    print(f"vnb_{end} = {sweep['v(xdut.pg)'][inside][index]:.4f}")

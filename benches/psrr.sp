@@ -13,7 +13,7 @@ rsup sup vdd 10
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(vdd) v(xdut.xstartup.en) v(xdut.xbias.pg) i(vsup)
+save v(vref) v(vdd) v(xdut.xstartup.en) v(xdut.pg) i(vsup)
 
 op
 let op_vref = v(vref)
@@ -25,6 +25,6 @@ ac dec 20 10 100meg
 wrdata psrr_ac.txt v(vref)
 
 dc vsup 2.6 3.7 0.01
-wrdata psrr_dc.txt v(vdd) v(vref) v(xdut.xstartup.en) v(xdut.xbias.pg) i(vsup)
+wrdata psrr_dc.txt v(vdd) v(vref) v(xdut.xstartup.en) v(xdut.pg) i(vsup)
 .endc
 .end

@@ -11,6 +11,7 @@
 .include cells/epigap_npn8.spice
 .include cells/epigap_runit.spice
 .include cells/epigap_hunit.spice
+.include cells/epigap_shift.spice
 .param cload=0 code=4 fine=2
 .option reltol=1e-4
 

@@ -18,9 +18,9 @@ PULSE_END = PULSE + 1.01e-6
 WINDOW = 5e-6
 
 
-def edges(time, drive, vdd):
-    """Falling and rising edges of the PWRDN source at half the supply."""
-    high = drive > vdd / 2
+def edges(time, drive, level):
+    """Falling and rising edges of the PWRDN source at half its high level."""
+    high = drive > level / 2
     change = np.flatnonzero(np.diff(high.astype(int)))
     return [(time[index + 1], "rise" if high[index + 1] else "fall") for index in change]
 
@@ -33,7 +33,7 @@ def window(time, values, end, length=WINDOW):
     return values[inside]
 
 
-def figures(data, vdd):
+def figures(data, level):
     """Every figure of the wake bench from its transient, as a dict of printed values."""
     time = data["time"]
     vref = data["v(vref)"]
@@ -41,7 +41,7 @@ def figures(data, vdd):
     supply = -data["i(vsup)"]
 
     # After the ramp, the source must show exactly the edges that the figures assume
-    seen = [edge for edge in edges(time, data["v(drive)"], vdd) if edge[0] > RAMP]
+    seen = [edge for edge in edges(time, data["v(drive)"], level) if edge[0] > RAMP]
     expected = [(WAKE, "fall"), (PULSE, "rise"), (PULSE_END, "fall")]
     if len(seen) != len(expected) or any(
             kind != want or abs(at - when) > 20e-9 for (at, kind), (when, want) in zip(seen, expected)):
@@ -78,10 +78,10 @@ def figures(data, vdd):
 
 
 def main():
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    level = float(os.environ["SIGNOFF_DVDD"])
     try:
         data = measure.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "wake.txt")
-        result = figures(data, vdd)
+        result = figures(data, level)
     except measure.MeasureError as error:
         raise SystemExit(f"wake: {error}") from None
     for name, value in result.items():

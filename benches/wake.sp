@@ -12,18 +12,28 @@ vsup sup 0 pwl(0 0 1u {vdd})
 rsup sup vdd 10
 vss vss 0 0
 
-* PWRDN through 1 kohm with 10 ns edges: high with the supply, falls at twake, then one pulse
-vpwrdn drive 0 pwl(0 0 1u {vdd} {twake} {vdd} {twake+10n} 0 {tpulse} 0 {tpulse+10n} {vdd}
-+ {tpulse+1u} {vdd} {tpulse+1.01u} 0)
+* The chip's logic supply, up with AVDD
+vlogic logic 0 pwl(0 0 1u {dvdd})
+rlogic logic dvdd 10
+
+* PWRDN from a DVDD-level source through 1 kohm with 10 ns edges: high with the supply, falls at
+* twake, then one pulse
+vpwrdn drive 0 pwl(0 0 1u {dvdd} {twake} {dvdd} {twake+10n} 0 {tpulse} 0 {tpulse+10n} {dvdd}
++ {tpulse+1u} {dvdd} {tpulse+1.01u} 0)
 rpwrdn drive pwrdn 1k
 
-* Trim pins tied by the coarse and fine codes, VREF loaded by cload
-et0 t0 0 vdd 0 {code-2*floor(code/2)}
-et1 t1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
-et2 t2 0 vdd 0 {floor(code/4)}
-ef0 f0 0 vdd 0 {fine-2*floor(fine/2)}
-ef1 f1 0 vdd 0 {floor(fine/2)}
-xdut vdd vss vref t0 t1 t2 pwrdn f0 f1 epigap
+* Trim pins from DVDD-level sources by the coarse and fine codes, VREF loaded by cload
+et0 t0s 0 dvdd 0 {code-2*floor(code/2)}
+et1 t1s 0 dvdd 0 {floor(code/2)-2*floor(code/4)}
+et2 t2s 0 dvdd 0 {floor(code/4)}
+ef0 f0s 0 dvdd 0 {fine-2*floor(fine/2)}
+ef1 f1s 0 dvdd 0 {floor(fine/2)}
+rt0 t0s t0 1k
+rt1 t1s t1 1k
+rt2 t2s t2 1k
+rf0 f0s f0 1k
+rf1 f1s f1 1k
+xdut vdd dvdd vss vref t0 t1 t2 pwrdn f0 f1 epigap
 cl vref vss {cload}
 
 * A copy of the VREF pull-down, gate at VSS and drain held at VREF through a 0 V sense source.

@@ -14,18 +14,22 @@ rsup sup vdd 10
 .include {macro}
 """
 
+# Control pins, each shifted to an AVDD-level copy PINh with its complement PINhb in epigap_shift
+SHIFTED_PINS = ["trim0", "trim1", "trim2", "fine0", "fine1", "pwrdn"]
+
 # Nets that fix the macro's state, for nodesets taken from a power-up transient. The inner
 # nodes of the start-up pull-up and of the leakage mirror carry only nA, so a DC solve that
 # starts them from 0 V can fail under mismatch; they are set as well
 # (doc/failures/tc-sweep-nodeset.md).
 STATE_NETS = [
-    "vref", "xdut.a", "xdut.b", "xdut.kick", "xdut.sense", "xdut.xbias.pg",
+    "vref", "xdut.a", "xdut.b", "xdut.kick", "xdut.sense", "xdut.pg",
     "xdut.xbias.pc", "xdut.xstartup.en", "xdut.xbias.xreplica.xa",
     "xdut.xstartup.u1", "xdut.xstartup.u2", "xdut.xstartup.u3", "xdut.xstartup.u4",
     "xdut.xstartup.u5", "xdut.xbias.xmirror.run",
     "xdut.xstartup.sm", "xdut.xbias.xmirror.voc", "xdut.xbias.xmirror.nac",
     "xdut.xbias.xreplica.xc", "xdut.xbias.xreplica.eb", "xdut.xleak.x", "xdut.xleak.y",
-]
+    "xdut.xshift.det",
+] + [f"xdut.{pin}h" for pin in SHIFTED_PINS] + [f"xdut.xshift.{pin}hb" for pin in SHIFTED_PINS]
 
 
 class SimulationError(RuntimeError):

@@ -27,7 +27,7 @@ NOISE_RESISTOR = 1.0
 LEAK_VB = [0.35, 0.5, 0.65, 0.8, 0.95]
 
 # Bias nets set from the block's own power-up
-BIAS_NETS = ["kick", "sense", "a", "xbias.pg", "xbias.pc", "xbias.xreplica.xa",
+BIAS_NETS = ["kick", "sense", "a", "pg", "xbias.pc", "xbias.xreplica.xa",
              "xbias.xreplica.xc", "xbias.xreplica.eb", "xbias.xmirror.voc",
              "xbias.xmirror.nac", "xstartup.en", "xstartup.u1", "xstartup.u2",
              "xstartup.u3", "xstartup.u4", "xstartup.sm"]
@@ -252,7 +252,7 @@ def bias_circuit(supply="dc {vdd}", resistor=None):
     else:
         deck += f"vforce hold 0 {NOISE_VREF} ac 1\nrsense hold vref {resistor} noisy=0\n"
     deck += "rpwrdn pwrdn 0 1k\n"
-    deck += "xbias vdd 0 vref kick sense pwrdn epigap_bias\n"
+    deck += "xbias vdd 0 vref kick sense pwrdn pg epigap_bias\n"
     deck += "xstartup vdd 0 kick a sense pwrdn epigap_startup\n"
     deck += f"vfeed feed 0 {NOISE_VREF}\n"
     deck += "xr1a feed r1m1 0 epigap_runit\nxr1b r1m1 r1m2 0 epigap_runit\n"
