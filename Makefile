@@ -13,7 +13,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-BENCHES := op tc psrr loop startup noise trim_ron wake
+BENCHES := op tc psrr loop startup noise trim_ron wake codes sequence
 
 # CORNER names a process; the corner of the specification with that process is run
 corner_tt := tt

@@ -42,6 +42,11 @@ CASES = [
 
 BENCHES = ["op", "loop", "psrr", "noise", "trim_ron", "tc", "wake"]
 
+# The shifters' hardest flip: the weakest input drive (ss, DVDD 1.08 V, -40 C) against the
+# strongest cross-coupled pair (AVDD 3.6 V)
+SHIFT_CASE = ("ss_3v6_cold", "signoff/epigap.toml", "ss_cold", ["vdd=3.6"])
+SHIFT_BENCHES = ["codes", "sequence"]
+
 # The cases run side by side, each with this many cores
 JOBS = os.environ.get("CROSSING_JOBS", "2")
 
@@ -76,7 +81,7 @@ def run(name, config, corner, conditions, benches, extra, tag=None):
 def main():
     # "startup" alone reruns only the 1 us ramps, after a change that touches the power-up
     # only; "slow" runs the 1 ms ramp at 0 pF for the supply at which the macro first works
-    parts = sys.argv[1:] or ["benches", "startup", "slow"]
+    parts = sys.argv[1:] or ["benches", "startup", "slow", "shift"]
     OUT.mkdir(parents=True, exist_ok=True)
     passives_config()
 
@@ -94,8 +99,15 @@ def main():
             failed += run(name, config, corner, conditions, ["loop"], ["cload=0,1e-11,1e-10"]) != 0
         return failed
 
-    with ThreadPoolExecutor(len(CASES)) as pool:
-        failed = sum(pool.map(lambda item: case(*item), CASES))
+    def shift_case(name, config, corner, conditions):
+        if "shift" not in parts:
+            return 0
+        return run(name, config, corner, conditions, SHIFT_BENCHES, ["dramp=1e-6"]) != 0
+
+    with ThreadPoolExecutor(len(CASES) + 1) as pool:
+        futures = [pool.submit(case, *item) for item in CASES]
+        futures.append(pool.submit(shift_case, *SHIFT_CASE))
+        failed = sum(future.result() for future in futures)
     sys.exit(1 if failed else 0)
 
 

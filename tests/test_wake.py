@@ -12,12 +12,14 @@ from benches import wake
 from epigap.measure import MeasureError
 
 VDD = 3.3
+DVDD = 1.2
 STEP = 10e-9
 
 
 @pytest.fixture(autouse=True)
 def corner(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_DVDD", str(DVDD))
 
 
 def transient(wake_tau=2e-6, pulse_tau=3e-6, pd_amps=0.2e-9, pd_vref=2e-3, peak=1.2):
@@ -29,7 +31,7 @@ def transient(wake_tau=2e-6, pulse_tau=3e-6, pd_amps=0.2e-9, pd_vref=2e-3, peak=
     time = np.arange(0, 190e-6 + STEP / 2, STEP)
     drive = np.interp(time, [0, 1e-6, wake.WAKE, wake.WAKE + 10e-9, wake.PULSE,
                              wake.PULSE + 10e-9, wake.PULSE + 1e-6, wake.PULSE_END],
-                      [0, VDD, VDD, 0, 0, VDD, VDD, 0])
+                      [0, DVDD, DVDD, 0, 0, DVDD, DVDD, 0])
     vref = np.full(time.size, pd_vref)
     woken = (time >= wake.WAKE) & (time <= wake.PULSE + 20e-9)
     vref[woken] = 1.04 * (1 - np.exp(-(time[woken] - wake.WAKE) / wake_tau))
@@ -47,7 +49,7 @@ def transient(wake_tau=2e-6, pulse_tau=3e-6, pd_amps=0.2e-9, pd_vref=2e-3, peak=
 
 
 def test_known_transient():
-    result = wake.figures(transient(), VDD)
+    result = wake.figures(transient(), DVDD)
     assert result["pd_current"] == pytest.approx(0.2, rel=1e-9)
     assert result["pd_vref"] == pytest.approx(2.0, rel=1e-9)
     assert result["wake_final"] == pytest.approx(1.04, rel=1e-6)
@@ -58,52 +60,52 @@ def test_known_transient():
 
 
 def test_wake_and_pulse_are_told_apart():
-    slow_wake = wake.figures(transient(wake_tau=4e-6, pulse_tau=1e-6), VDD)
-    slow_pulse = wake.figures(transient(wake_tau=1e-6, pulse_tau=4e-6), VDD)
+    slow_wake = wake.figures(transient(wake_tau=4e-6, pulse_tau=1e-6), DVDD)
+    slow_pulse = wake.figures(transient(wake_tau=1e-6, pulse_tau=4e-6), DVDD)
     assert slow_wake["wake_time"] > 2 * slow_pulse["wake_time"]
     assert slow_pulse["pulse_recovery"] > 2 * slow_wake["pulse_recovery"]
 
 
 def test_negative_vref_in_power_down_counts():
-    assert wake.figures(transient(pd_vref=-3e-3), VDD)["pd_vref"] == pytest.approx(3.0)
+    assert wake.figures(transient(pd_vref=-3e-3), DVDD)["pd_vref"] == pytest.approx(3.0)
 
 
 def test_highest_collector_is_taken():
     data = transient(peak=0.5)
     data["v(xdut.a)"][np.isclose(data["time"], 70e-6)] = 1.3
-    assert wake.figures(data, VDD)["wake_collector_peak"] == pytest.approx(1.3)
+    assert wake.figures(data, DVDD)["wake_collector_peak"] == pytest.approx(1.3)
 
 
 def test_swapped_pwrdn_edges_fail():
     data = transient()
-    data["v(drive)"] = VDD - data["v(drive)"]
+    data["v(drive)"] = DVDD - data["v(drive)"]
     with pytest.raises(MeasureError, match="edges"):
-        wake.figures(data, VDD)
+        wake.figures(data, DVDD)
 
 
 def test_no_pulse_fails():
     data = transient()
     data["v(drive)"][data["time"] > wake.PULSE - 1e-6] = 0.0
     with pytest.raises(MeasureError, match="edges"):
-        wake.figures(data, VDD)
+        wake.figures(data, DVDD)
 
 
 def test_dead_macro_fails():
     data = transient()
     data["v(vref)"][:] = 0.0
     with pytest.raises(SystemExit, match="not in the operating state"):
-        wake.figures(data, VDD)
+        wake.figures(data, DVDD)
 
 
 def test_recovery_short_of_the_window_fails():
     with pytest.raises(SystemExit, match="end of the run"):
-        wake.figures(transient(pulse_tau=40e-6), VDD)
+        wake.figures(transient(pulse_tau=40e-6), DVDD)
 
 
 def test_short_run_fails():
     data = {name: values[:int(100e-6 / STEP)] for name, values in transient().items()}
     with pytest.raises(MeasureError):
-        wake.figures(data, VDD)
+        wake.figures(data, DVDD)
 
 
 def test_garbled_file_fails(tmp_path, monkeypatch):
