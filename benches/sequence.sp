@@ -63,6 +63,8 @@ xleak avdd vss vref b epigap_leak
 cl vref vss {cload}
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(vref) v(avdd) v(dvdd) v(xstartup.en) i(vsup) i(vlogic) i(vshift)
 + v(t0h) v(t1h) v(t2h) v(f0h) v(f1h) v(pwrdnh)
 tran 20n $&tend 0 $&step
@@ -139,5 +141,7 @@ while index < 6
   let index = index + 1
 end
 print read_right
+
+wrdata sequence.txt v(vref) v(avdd) v(dvdd) v(pwrdnh)
 .endc
 .end

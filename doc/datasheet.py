@@ -423,6 +423,26 @@ def plot_wake(run, values):
     return png_bytes(figure, "wake.png"), "wake bench at ss_cold with 100 pF"
 
 
+def plot_sequence(run, values):
+    sequence = data_file(run_folder(run, "sequence", "tt_dramp_1e-06"), "sequence.txt")
+    time = sequence["time"] * 1e6
+    figure, (supplies, output) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True,
+                                              gridspec_kw={"height_ratios": [1, 2]})
+    for axes in (supplies, output):
+        axes.grid(True, which="both", color="0.88", linewidth=0.6)
+    supplies.plot(time, sequence["v(avdd)"], color="0.55", label="AVDD")
+    supplies.plot(time, sequence["v(dvdd)"], color="tab:green", label="DVDD")
+    supplies.set_ylabel("Supply (V)")
+    supplies.legend(loc="center right")
+    output.plot(time, sequence["v(vref)"], color="tab:blue", label="VREF")
+    running = sequence["v(vref)"][sequence["v(vref)"] > 0.5]
+    if running.size:
+        output.set_ylim(running.min() - 0.01, running.max() + 0.01)
+    output.set_xlabel("Time (us)")
+    output.set_ylabel("VREF (V)")
+    return png_bytes(figure, "sequence.png"), "sequence bench at tt with 1 us DVDD ramps"
+
+
 def plot_noise(run, values):
     figure, axes = new_figure()
     at_1k = dict(values.get("noise_1k", []))
@@ -501,10 +521,15 @@ PLOTS = [
     ("wake.png", "Power-down through the supply ramp, wake-up at 50 us and a 1 us PWRDN pulse "
                  "at 120 us", plot_wake),
     ("noise.png", "Output noise density", plot_noise),
+    ("sequence.png", "AVDD up with DVDD at 0 V, then DVDD up with the default code, down, up with "
+                     "coarse 3 and fine 1, down, and up with PWRDN high", plot_sequence),
 ]
 
 # What a plot shows that its caption alone would not
 NOTES = {
+    "sequence.png": "While DVDD is at 0 V the shifters hold the default codes, so VREF stays at "
+                    "the default codes' value through each DVDD fall. The last DVDD ramp carries "
+                    "PWRDN high, and VREF falls to VSS.",
     "rejection.png": "Each curve is the AC transfer at its corner's own supply, so its "
                      "low-frequency end is the slope of VREF against VDD there. The DC supply "
                      "rejection row instead takes the span of VREF over 2.7 to 3.6 V, which is "

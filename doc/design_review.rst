@@ -397,3 +397,54 @@ correction, the fine trim and the drawn leaves were built, and each has a failur
      - medium
      - ``make gds`` gives the library a temporary folder inside its own checkout
      - The five layout-built faults in the CI run of 5a06665
+   * - 33
+     - The macro alone cannot pass the kit's density rules. The kit's fill scripts fill only inside a
+       seal ring, and even filled with the matched arrays kept clear the macro stays under the
+       global minima of Activ, GatPoly, Metal1 to Metal5 and TopMetal1
+     - medium
+     - The macro carries the kit's no-fill marker over its outline, and a test tile (the macro in an
+       800 by 800 um frame with the kit's seal ring and filler) is judged by the kit's density deck
+     - Not built yet (signoff/pending, tapeout_fill_antenna)
+   * - 34
+     - Power straps cannot both be crossed by a chip's TopMetal2 grid and count toward a macro
+       density, because a TopMetal2 strap needs an obstruction that blocks the grid's stripes
+     - medium
+     - Straps on TopMetal1, TopMetal2 left empty with no obstruction, the macro's own density only
+       reported
+     - Not built yet (signoff/pending, tapeout_fill_antenna)
+   * - 35
+     - An RC filter on the trim switches' gate supply leaves the DC rejection where it is. The
+       inverters draw no static current, so at DC the filtered line equals AVDD and the closed fine
+       switch's gate still moves 0.9 V from 2.7 to 3.6 V (75.7 dB at ff_hot against 80)
+     - medium
+     - Gates from a level that does not depend on AVDD, made from I0 and RC-filtered, with the
+       switches resized for their Ron rows at that level
+     - Not built yet (signoff/pending, margins_noise_psrr)
+   * - 36
+     - Raising the mirror's gate area alone cannot take the noise at ss, 2.7 V, 125 C to
+       170 nV/rtHz. With the diode device silent the rest still gives 175.8 nV/rtHz, and the area
+       needed would take the macro far over 0.05 mm^2
+     - medium
+     - Core currents up to the 30 uA cap first, then every mirror unit degenerated with rppd, in a
+       0.06 mm^2 budget
+     - Not built yet (signoff/pending, margins_noise_psrr)
+   * - 37
+     - A 1.2 V PWRDN still reaches the start-up cell if only the mirror's inverter is shifted. Its
+       series PMOS keeps about 2.1 V of gate drive and its clamp stays on, so about 0.1 uA flows
+       through power-down against the 50 nA row at tt
+     - high
+     - The AVDD-level copy of PWRDN from epigap_shift drives every PWRDN port (the mirror's inverter
+       and VREF pull-down, the start-up cell's series device and clamp)
+     - pd_current_typical with PWRDN from a DVDD-level source through 1 kohm (benches/wake.sp), and
+       sequence_pd_vref, in the CI run named in the README
+   * - 38
+     - With AVDD ramping and DVDD at 0 V both input devices of every shifter are off, so the
+       cross-coupled pairs rise with AVDD and every copy reads the same level, never the default
+       state, until a detector node charged by a few nA acts. The sequencing bench alone would
+       judge only the final VREF
+     - high
+     - The detector node DET is held to AVDD by a MIM capacitor, so the force devices take the
+       default state from the first volts of the ramp. The 1 us and 1 ms start-up ramps run with
+       DVDD at 0 V as well
+     - startup_settling_no_dvdd and collector_peak_no_dvdd at every corner, dvdd_off_vref and
+       sequence_read, in the CI run named in the README

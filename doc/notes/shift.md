@@ -1,0 +1,76 @@
+# Control pins in the DVDD domain
+
+The chip's logic runs from its 1.2 V core supply, and the kit's standard cells have no level
+shifter, so the macro shifts its own six control pins. DVDD is the chip's core supply (1.08 to
+1.32 V). TRIM0 to TRIM2, FINE0, FINE1 and PWRDN are CMOS inputs in the DVDD domain, tied to DVDD
+or VSS or driven by standard cells. The 3.3 V supply pin is AVDD, because the digital flow's
+power grid joins every pin named VDD to the core net.
+
+epigap_shift holds one level shifter a pin and a DVDD detector. Its AVDD-level outputs drive the
+trim inverters of epigap_trim and every PWRDN port (the mirror's inverter and VREF pull-down, the
+start-up cell's series device and clamp), which see the same levels as before the shifters.
+
+| Port | Domain | Use |
+|---|---|---|
+| TRIM0..2, FINE0..1, PWRDN | DVDD | the macro's control pins |
+| TRIM0H..2H, FINE0H..1H, PWRDNH | AVDD | copies of the pins, or the default state without DVDD |
+| PG | AVDD | the mirror's gate line, biasing the detector's pull-up |
+| VDD, DVDD, VSS | | AVDD at the top level, the chip's core supply, ground |
+
+## Shifter
+
+Each shifter is the usual cross-coupled cell. A DVDD inverter makes the complement, two input
+NMOS pull one side or the other of a cross-coupled PMOS pair on AVDD, and once the pair has
+flipped no current flows. Every device is sg13_hv, so no device sees more than its rated voltage
+and no thin-oxide voltage row is needed. The input devices (1 by 0.45 um) carry about 40 uA at
+ss, -40 C and 1.08 V of gate drive, against a pair of 0.3 by 2 um, so they flip it with AVDD at
+3.6 V. That flip is the hardest one, and `make crossings` runs it (ss, AVDD 3.6 V, DVDD 1.08 V,
+-40 C). Each pin sees about 3 fF of gate.
+
+## Default state without DVDD
+
+With the logic unpowered the pins mean nothing, so every output takes the default state: coarse
+4 (TRIM2..0 = 100), fine 2 (FINE1..0 = 10) and PWRDN low. The reference then starts and runs
+untrimmed on AVDD alone. A force NMOS on each shifter, gated by DET, holds the default side low.
+
+DET is pulled up by a long PMOS (0.3 by 50 um) on the mirror's gate line, about 6 nA with the
+macro running, and pulled down by an NMOS gated by DVDD. The force devices let go once DVDD is
+above 0.4 to 0.7 V, depending on the corner, which is well below DVDD's 1.08 V minimum. When
+DVDD ramps slowly through that threshold with the default code on the pins, the latches already
+hold the default state and the input devices only push them further into it, so nothing flips.
+
+When AVDD ramps with DVDD at 0 V, both input devices of every shifter are off, and without help
+the cross-coupled pairs would rise together and read the same level on every copy. A MIM
+capacitor from AVDD holds DET up from the first volts of the ramp, before the mirror runs and the
+pull-up conducts, so the force devices act at once.
+
+Note that the pull-up takes its bias from the mirror, so it is off in power-down. If DVDD is
+lost while the macro is powered down, DET stays low, the latches keep PWRDN high and the macro
+stays down until DVDD returns and the pins are read again. A bias-free pull-up of a few nA would
+need several millimetres of channel, so we accept this case.
+
+## Benches and rows
+
+Every bench of the macro drives the control pins from DVDD-level sources through 1 kohm. Two
+benches judge the shifters.
+
+- codes (benches/codes.sp): with both supplies up, the six pins count through all 64 states, one
+  microsecond each, and the bench counts the outputs that read their pin (codes_read, 384 of 384).
+- sequence (benches/sequence.sp): one transient. AVDD ramps with DVDD at 0 V, then DVDD ramps with
+  the default code, falls, ramps with coarse 3 and fine 1 (every trim bit opposite its default),
+  falls, and ramps with PWRDN high. The leaves are wired as in cells/epigap.spice, with a sense
+  source in the shifters' AVDD for their static current.
+
+| Row | Limit |
+|---|---|
+| codes_read, outputs right in every pin state | 384 of 384 |
+| sequence_read, outputs right at the end of each phase | 36 of 36 |
+| dvdd_off_vref, VREF with DVDD at 0 V against the default codes with DVDD up | 1 mV |
+| dvdd_ramp_vref, VREF through a DVDD ramp, hold and fall with the default code, 1 us and 1 ms | 1 % |
+| sequence_pd_vref, VREF after DVDD comes up with PWRDN high | 10 mV |
+| shift_avdd_current and shift_dvdd_current, tt | 10 nA each |
+| startup_settling_no_dvdd and collector_peak_no_dvdd, the start-up rows with DVDD at 0 V | 50 us, 1.5 V |
+| shift_read, the drawn cell extracted in the macro (signoff/epigap_shift.toml) | 6 of 6 |
+
+The power-down rows of the wake bench (benches/wake.sp) now take PWRDN from a DVDD-level source,
+so pd_current_typical also shows that the AVDD-level copy reaches the start-up cell.
