@@ -62,7 +62,7 @@ signoff: $(VENV)/ready gds
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # The layout scripts need Python with the klayout module: the machine's PYTHON_EXE
-LEAVES := core mirror replica leak startup trim
+LEAVES := core mirror replica leak startup trim shift
 LAYOUT_PYTHON = TMPDIR=$(CURDIR)/build/tmp $(or $(PYTHON_EXE),python3)
 
 # The kit's PCell library writes and deletes a fixed file in the temporary folder while it loads,
