@@ -1,21 +1,26 @@
 # epigap
 
 epigap is an op-amp-free bandgap voltage reference macro for IHP SG13G2. It gives VREF near
-1.03 V from a 2.7 to 3.6 V supply, for loads of 0 to 100 pF and no DC load. The core is the
-three-transistor bipolar cell (Q1, Q2, Q3 in npn13G2 with rppd resistors), so no amplifier offset
-enters VREF. A cascoded hv PMOS source, self-biased from a PTAT replica of the core, feeds VREF.
-A start-up cell kicks the replica out of its zero-current state, a 3-bit coarse and a 2-bit fine
-trim on R2 set the temperature coefficient, and a leakage canceller returns Q2's
+1.03 V from a 2.7 to 3.6 V supply (AVDD), for loads of 0 to 100 pF and no DC load. Its six
+control pins (TRIM0 to TRIM2, FINE0, FINE1 and PWRDN) are CMOS inputs in the domain of the
+chip's 1.2 V logic (DVDD, 1.08 to 1.32 V), tied or driven by standard cells, and level shifters
+inside the macro take them to AVDD. With DVDD at 0 V the shifters hold the default codes with
+PWRDN low, so the reference starts and runs untrimmed on AVDD alone.
+
+The core is the three-transistor bipolar cell (Q1, Q2, Q3 in npn13G2 with rppd resistors), so no
+amplifier offset enters VREF. A cascoded hv PMOS source, self-biased from a PTAT replica of the
+core, feeds VREF. A start-up cell kicks the replica out of its zero-current state, a 3-bit coarse
+and a 2-bit fine trim on R2 set the temperature coefficient, and a leakage canceller returns Q2's
 collector-substrate current into B. Part of R3 and of the replica's RB is rhigh, whose negative
 temperature coefficient flattens the bow of VREF(T).
 With PWRDN high the macro is off, VREF is held at VSS and only leakage flows.
 Every leaf is drawn (layout/), the macro is assembled from them with its pins on metal, a LEF
-abstract and a substrate ring (layout/epigap.py, 223.5 by 184.6 um), and every bench simulates
-the extracted leaves. A Python model of the core (epigap/model.py), fitted at every corner to
-block simulations of the same run, predicts VREF(T) within 0.32 mV of the macro with its
-extracted leaves and picks both trim codes. The macro's xschem symbol is cells/epigap.sym. The
-trim pins are static and decoded by the transistor-level inverters of epigap_trim, so the macro
-has no logic block and no OpenROAD flow. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+abstract and a substrate ring (layout/epigap.py), and every bench simulates the extracted leaves.
+A Python model of the core (epigap/model.py), fitted at every corner to block simulations of the
+same run, predicts VREF(T) and picks both trim codes. The macro's xschem symbol is
+cells/epigap.sym. The trim pins are static and decoded by transistor-level shifters and
+inverters, so the macro has no logic block and no OpenROAD flow. The datasheet is
+[doc/datasheet.md](doc/datasheet.md).
 
 The core is the circuit of the lecture notes "Voltage reference sources: basic ideas", third
 figure (voltage reference source with bipolar transistors).
@@ -25,14 +30,18 @@ figure (voltage reference source with bipolar transistors).
 ## Block diagram
 
 ```
-   PWRDN ── power-down: epigap_mirror (PG to VDD, VREF to VSS) and epigap_startup (EN clamped)
-     VDD ──┬───────────────────────────────┬─────────────────┬──────────────┬──────────────┐
+  TRIM2..0, FINE1..0, PWRDN (DVDD domain)
+         │
+   epigap_shift: six level shifters DVDD to AVDD, DVDD detector (default codes without DVDD)
+         │ TRIM2..0H, FINE1..0H                         │ PWRDNH: mirror (PG to AVDD, VREF to VSS)
+         │                                              │ and start-up (EN clamped)
+    AVDD ──┬───────────────────────────────┬─────────────────┬──────────────┬──────────────┐
            │                               │                 │              │              │
    ┌───────┴───────── epigap_bias ───────┐ │          epigap_startup   epigap_trim    epigap_leak
-   │ epigap_mirror  hv PMOS 1:1 and 13:1 │ │          kick into NA     TRIM2..0 and   20 dummy npn13G2,
-   │                cascoded output ─ I0 ┼─┼─┐        until A and      FINE1..0,      hv PMOS 1:4 mirror
-   │                PD ── PG (tied)      │ │ │        SENSE conduct    five hv NMOS   returns Q2's
-   │ epigap_replica QA (8), QB (80),     │ │ │             │           switches on R2 collector leakage
+   │ epigap_mirror  hv PMOS 1:1 and 13:1 │ │          kick into NA     five inverters 20 dummy npn13G2,
+   │                cascoded output ─ I0 ┼─┼─┐        until A and      and five hv    hv PMOS 1:4 mirror
+   │                PD ── PG (tied)      │ │ │        SENSE conduct    NMOS switches  returns Q2's
+   │ epigap_replica QA (8), QB (80),     │ │ │             │           on R2          collector leakage
    │                RB (rppd and rhigh), │ │ │             │           S0..S2, F0, F1       │
    │                hv NMOS cascodes     │ │ │             │              │              │
    └─────────────────────────────────────┘ │ ▼             ▼              ▼              ▼ B
@@ -42,8 +51,9 @@ figure (voltage reference source with bipolar transistors).
 
 | Cell | Contents | Ports |
 |---|---|---|
-| epigap | top level | VDD VSS VREF TRIM0 TRIM1 TRIM2 PWRDN FINE0 FINE1 |
-| epigap_bias | mirror and replica, PD tied to PG | VDD VSS VREF KICK SENSE PWRDN |
+| epigap | top level | AVDD DVDD VSS VREF TRIM0 TRIM1 TRIM2 PWRDN FINE0 FINE1 |
+| epigap_bias | mirror and replica, PD tied to PG | VDD VSS VREF KICK SENSE PWRDN PG |
+| epigap_shift | six level shifters from DVDD to AVDD with their force devices, DVDD detector | VDD DVDD VSS PG TRIM0 TRIM1 TRIM2 FINE0 FINE1 PWRDN TRIM0H TRIM1H TRIM2H FINE0H FINE1H PWRDNH |
 | epigap_core | Q1, Q2, Q3, R1, R2 with coarse and fine trim taps, R3 with its rhigh pair, Cc | VREF VSS A B Q3B S0 S1 S2 F0 F1 |
 | epigap_replica | QA, QB, RB (rppd and one rhigh), collector cascodes, cascode-bias sink | VSS NA NB PC SENSE |
 | epigap_mirror | PMOS diode, 1:1 copy, 13:1 cascoded output, wide-swing bias, PG hold capacitor, power-down inverter, PG switch and VREF pull-down | VDD VSS NA PD PG PC VREF PWRDN |
