@@ -9,7 +9,7 @@
 .option reltol=1e-4
 
 * Phases: A AVDD up alone, B DVDD up with the default code, C DVDD down, D DVDD up with
-* coarse 3 and fine 1, E DVDD down, F DVDD up with PWRDN high
+* coarse 3 and fine 1, E DVDD down, F DVDD up with the default code and PWRDN high
 .param ta=60u
 .param t1={ta+dramp} t2={t1+40u} t3={t2+30u} t4={t3+40u} t5={t4+40u} tend={t5+40u}
 .csparam ta={ta}
@@ -33,11 +33,11 @@ rlogic logic dvdd 10
 
 * Pin levels from the chip's logic, which runs on DVDD, through 1 kohm. Each level changes only
 * while DVDD is at 0 V.
-vbit0 bit0 0 pwl(0 0 {t2+5u} 0 {t2+5.1u} 1)
-vbit1 bit1 0 pwl(0 0 {t2+5u} 0 {t2+5.1u} 1)
-vbit2 bit2 0 pwl(0 1 {t2+5u} 1 {t2+5.1u} 0)
-vbitf0 bitf0 0 pwl(0 0 {t2+5u} 0 {t2+5.1u} 1)
-vbitf1 bitf1 0 pwl(0 1 {t2+5u} 1 {t2+5.1u} 0)
+vbit0 bit0 0 pwl(0 0 {t2+5u} 0 {t2+5.1u} 1 {t4+5u} 1 {t4+5.1u} 0)
+vbit1 bit1 0 pwl(0 0 {t2+5u} 0 {t2+5.1u} 1 {t4+5u} 1 {t4+5.1u} 0)
+vbit2 bit2 0 pwl(0 1 {t2+5u} 1 {t2+5.1u} 0 {t4+5u} 0 {t4+5.1u} 1)
+vbitf0 bitf0 0 pwl(0 0 {t2+5u} 0 {t2+5.1u} 1 {t4+5u} 1 {t4+5.1u} 0)
+vbitf1 bitf1 0 pwl(0 1 {t2+5u} 1 {t2+5.1u} 0 {t4+5u} 0 {t4+5.1u} 1)
 vbitpd bitpd 0 pwl(0 0 {t4+5u} 0 {t4+5.1u} 1)
 bt0 t0s 0 v=v(dvdd)*v(bit0)
 bt1 t1s 0 v=v(dvdd)*v(bit1)
@@ -123,7 +123,7 @@ print shift_avdd_current shift_dvdd_current
 
 * Shifter outputs at the end of each phase against the level they must read
 * Columns TRIM0..2, FINE0..1, PWRDN; rows phases A to F
-compose expected values 0 0 1 0 1 0  0 0 1 0 1 0  0 0 1 0 1 0  1 1 0 1 0 0  0 0 1 0 1 0  1 1 0 1 0 1
+compose expected values 0 0 1 0 1 0  0 0 1 0 1 0  0 0 1 0 1 0  1 1 0 1 0 0  0 0 1 0 1 0  0 0 1 0 1 1
 let read_right = 0
 let index = 0
 while index < 6
