@@ -8,7 +8,8 @@ V {}
 S {}
 E {}
 B 4 -80 -100 80 100 {}
-B 5 -2.5 -122.5 2.5 -117.5 {name=VDD dir=inout}
+B 5 -42.5 -122.5 -37.5 -117.5 {name=AVDD dir=inout}
+B 5 37.5 -122.5 42.5 -117.5 {name=DVDD dir=inout}
 B 5 -2.5 117.5 2.5 122.5 {name=VSS dir=inout}
 B 5 97.5 -2.5 102.5 2.5 {name=VREF dir=out}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=TRIM0 dir=in}
@@ -17,8 +18,10 @@ B 5 -102.5 7.5 -97.5 12.5 {name=TRIM2 dir=in}
 B 5 -102.5 -52.5 -97.5 -47.5 {name=PWRDN dir=in}
 B 5 -102.5 27.5 -97.5 32.5 {name=FINE0 dir=in}
 B 5 -102.5 47.5 -97.5 52.5 {name=FINE1 dir=in}
-L 4 0 -120 0 -100 {}
-T {VDD} -10 -95 0 0 0.2 0.2 {}
+L 4 -40 -120 -40 -100 {}
+T {AVDD} -52 -95 0 0 0.2 0.2 {}
+L 4 40 -120 40 -100 {}
+T {DVDD} 28 -95 0 0 0.2 0.2 {}
 L 4 0 100 0 120 {}
 T {VSS} -10 82 0 0 0.2 0.2 {}
 L 4 80 0 100 0 {}
