@@ -119,28 +119,32 @@ class Leaf:
         return self.ports[name]
 
 
-# Floorplan, bottom up: core with the trim and leak column at its right, the lower channel, the
-# mirror, the upper channel, then replica and start-up. Verticals run in SIDE, between the core and
-# the column, and in RISERS, right of the mirror.
+# Floorplan, bottom up: core with the right-hand column beside it (level shifter at the bottom edge,
+# the trim cell over it and the leak canceller on top), the lower channel, the mirror, the upper
+# channel, then replica and start-up. Verticals run in SIDE, between the core and the column, in
+# RISERS, right of the mirror, and in RIGHT, between the column and the macro's right edge.
 # The core is mirrored so that its trunks and its S and F lanes face the right-hand column. Leak and
 # replica are mirrored so that their ports face the channels, leak up and replica towards the mirror.
 core = Leaf("core", db.DTrans.M90, EDGE, EDGE)
 SIDE = {net: core.box.right + 1.5 + PITCH * k for k, net in enumerate(["S0", "S1", "S2", "F1", "F0", "B", "VDD"])}
 column_left = SIDE["VDD"] + 2.0
-trim = Leaf("trim", db.DTrans.R0, column_left, EDGE)
+shift = Leaf("shift", db.DTrans.R0, column_left, EDGE)
+OVER_SHIFT = {net: shift.box.top + 1.25 + PITCH * k
+              for k, net in enumerate(["PG", "PWRDNH", "FINE1", "FINE0", "TRIM2", "TRIM1", "TRIM0"])}
+trim = Leaf("trim", db.DTrans.R0, column_left, max(OVER_SHIFT.values()) + 1.5)
 leak = Leaf("leak", db.DTrans.M0, column_left, top_edge=core.box.top)
 OVER_TRIM = {net: trim.box.top + 1.25 + PITCH * k for k, net in enumerate(["B", "S0", "S1", "S2", "F0", "F1"])}
 LOWER = {net: core.box.top + 1.25 + PITCH * k for k, net in enumerate(["B", "VSS", "VDD", "VREF", "A"])}
 mirror = Leaf("mirror", db.DTrans.R0, EDGE + 1.0, LOWER["A"] + 1.5)
 UPPER = {net: mirror.box.top + 1.25 + PITCH * k
-         for k, net in enumerate(["VREF", "PWRDN", "PC", "PG", "KICK", "SENSE", "VSS", "VDD"])}
+         for k, net in enumerate(["VREF", "PWRDNH", "PC", "PG", "KICK", "SENSE", "VSS", "VDD"])}
 replica = Leaf("replica", db.DTrans.M90, EDGE + 1.0, UPPER["VDD"] + 1.5)
 startup = Leaf("startup", db.DTrans.R0, replica.box.right + 4.5, replica.box.bottom)
 
-width = max(startup.box.right, trim.box.right, leak.box.right) + 4.0
+width = max(startup.box.right, shift.box.right, trim.box.right, leak.box.right) + 4.0
 height = replica.box.top + EDGE
 RISERS = {"VDD": mirror.box.right + 20.0, "VREF": mirror.box.right + 22.0}
-PWRDN_X = startup.box.right + 1.2
+RIGHT = {"PG": width - 5.0, "PWRDNH": width - 2.5}
 
 
 # Routing: Metal2 along x, Metal3 along y, a Via2 wherever they join
@@ -181,21 +185,27 @@ def pin(name, layer, x1, y1, x2, y2):
 track(UPPER["KICK"], [reach(replica["NA"], UPPER["KICK"]), reach(mirror["NA"], UPPER["KICK"]),
                       reach(startup["KICK"], UPPER["KICK"])])
 track(UPPER["PG"], [reach(replica["NB"], UPPER["PG"]), reach(mirror["PD"], UPPER["PG"]),
-                    reach(mirror["PG"], UPPER["PG"])])
+                    reach(mirror["PG"], UPPER["PG"]), RIGHT["PG"]])
 track(UPPER["PC"], [reach(replica["PC"], UPPER["PC"]), reach(mirror["PC"], UPPER["PC"])])
 track(UPPER["SENSE"], [reach(replica["SENSE"], UPPER["SENSE"]), reach(startup["SENSE"], UPPER["SENSE"])])
 
-# PWRDN: pin on the right edge, the mirror's port and the start-up's Metal2 port at its right side
-hwire(M2, startup["PWRDN"].y, startup["PWRDN"].x, PWRDN_X)
-riser(PWRDN_X, startup["PWRDN"].y, UPPER["PWRDN"])
-track(UPPER["PWRDN"], [reach(mirror["PWRDN"], UPPER["PWRDN"]), width - PIN_DEPTH])
-pin("PWRDN", M2, width - PIN_DEPTH, UPPER["PWRDN"] - WIDTH / 2, width, UPPER["PWRDN"] + WIDTH / 2)
+# PWRDNH: the shifter's output up the right edge to the mirror's port and the start-up's Metal2 port
+track(OVER_SHIFT["PWRDNH"], [reach(shift["PWRDNH"], OVER_SHIFT["PWRDNH"]), RIGHT["PWRDNH"]])
+riser(RIGHT["PWRDNH"], OVER_SHIFT["PWRDNH"], startup["PWRDN"].y)
+via2(RIGHT["PWRDNH"], UPPER["PWRDNH"])
+hwire(M2, startup["PWRDN"].y, startup["PWRDN"].x, RIGHT["PWRDNH"])
+track(UPPER["PWRDNH"], [reach(mirror["PWRDN"], UPPER["PWRDNH"]), RIGHT["PWRDNH"]])
 
-# VDD: pin on the top edge on the start-up's Metal3 strap, which runs on down into the upper channel,
-# to the mirror's left end and down the right-hand verticals to the lower channel
+# PG: the mirror's gate line reaches the shifter's detector up the right edge, clear of the leak
+# canceller and the trim cell
+track(OVER_SHIFT["PG"], [reach(shift["PG"], OVER_SHIFT["PG"]), RIGHT["PG"]])
+riser(RIGHT["PG"], OVER_SHIFT["PG"], UPPER["PG"])
+
+# AVDD: pin on the top edge on the start-up's Metal3 strap, which runs on down into the upper channel,
+# to the mirror's left end and down the right-hand verticals to the lower channel and the column
 vdd_x = startup["VDD"].x
 vwire(M3, vdd_x, startup["VDD"].box.top - 0.3, height - PIN_DEPTH)
-pin("VDD", M3, vdd_x - WIDTH / 2, height - PIN_DEPTH, vdd_x + WIDTH / 2, height)
+pin("AVDD", M3, vdd_x - WIDTH / 2, height - PIN_DEPTH, vdd_x + WIDTH / 2, height)
 reach(startup["VDD"], UPPER["VDD"])
 mirror_vdd_x = mirror.box.left - 0.8
 hwire(M2, mirror["VDD"].y, mirror["VDD"].x, mirror_vdd_x)
@@ -204,6 +214,7 @@ riser(RISERS["VDD"], LOWER["VDD"], UPPER["VDD"])
 track(UPPER["VDD"], [mirror_vdd_x, vdd_x, RISERS["VDD"]])
 riser(SIDE["VDD"], trim["VDD"].y, LOWER["VDD"])
 hwire(M2, trim["VDD"].y, trim["VDD"].x, SIDE["VDD"])
+reach(shift["VDD"], trim["VDD"].y)
 track(LOWER["VDD"], [SIDE["VDD"], reach(leak["VDD"], LOWER["VDD"]), RISERS["VDD"]])
 
 # VSS: pin on the left edge, every leaf's VSS, and the substrate ring at the ends
@@ -217,6 +228,14 @@ for leaf in (startup, trim):
 for x, y in ((ring_left, LOWER["VSS"]), (ring_left, UPPER["VSS"]), (ring_left, mirror["VSS"].y),
              (ring_right, startup["VSS"].y), (ring_right, trim["VSS"].y)):
     via1(x, y)
+
+# The shifter's VSS drops straight into the ring below it, through a Metal2 landing of the minimum area
+ring_bottom = sum(RING) / 2
+vss_x = shift["VSS"].x
+vwire(M3, vss_x, ring_bottom, shift["VSS"].box.bottom + 0.3)
+via2(vss_x, ring_bottom)
+via1(vss_x, ring_bottom)
+box(M2, vss_x - WIDTH / 2, ring_bottom - WIDTH / 2, vss_x + WIDTH / 2, ring_bottom + WIDTH / 2)
 
 # VREF: pin on the right edge, the core's collector trunk of Q3, the leakage dummies and the mirror's output
 track(LOWER["VREF"], [reach(core["VREF"], LOWER["VREF"]), reach(leak["VREF"], LOWER["VREF"]), RISERS["VREF"],
@@ -241,11 +260,19 @@ for net in ["S0", "S1", "S2", "F0", "F1"]:
     riser(SIDE[net], lane.y, OVER_TRIM[net])
     track(OVER_TRIM[net], [SIDE[net], reach(trim[net], OVER_TRIM[net])])
 
-# Trim and fine code pins on the bottom edge, on the trim's Metal3 inputs
+# Control pins on the bottom edge, on the shifter's inputs, and its outputs up to the trim's inputs
 for name in ["TRIM0", "TRIM1", "TRIM2", "FINE0", "FINE1"]:
-    port = trim[name]
-    vwire(M3, port.x, PIN_DEPTH, port.box.bottom + 0.3, width=0.3)
-    pin(name, M3, port.x - 0.15, 0.0, port.x + 0.15, PIN_DEPTH)
+    track(OVER_SHIFT[name], [reach(shift[name + "H"], OVER_SHIFT[name]), reach(trim[name], OVER_SHIFT[name])])
+for name, pin_width in [("TRIM0", 0.3), ("TRIM1", 0.3), ("TRIM2", 0.3), ("PWRDN", 0.3), ("FINE0", 0.3),
+                        ("FINE1", 0.3), ("DVDD", WIDTH)]:
+    port = shift[name]
+    if port.layer == M2:
+        via2(port.x, port.y)
+        end = port.y
+    else:
+        end = port.box.bottom + 0.3
+    vwire(M3, port.x, PIN_DEPTH, end, width=pin_width)
+    pin(name, M3, port.x - pin_width / 2, 0.0, port.x + pin_width / 2, PIN_DEPTH)
 
 # Substrate ring
 inner, outer = RING[1], RING[0]
@@ -263,8 +290,9 @@ print(f"{OUTPUT}: {width:.2f} by {height:.2f} um, {width * height:.0f} um2")
 
 
 # LEF abstract: a rectangle for each pin, and obstructions over the rest of each metal
-DIRECTION = {"VDD": "INOUT", "VSS": "INOUT", "VREF": "OUTPUT"}
-USE = {"VDD": "POWER", "VSS": "GROUND"}
+PORTS = ["AVDD", "DVDD", "VSS", "VREF", "TRIM0", "TRIM1", "TRIM2", "PWRDN", "FINE0", "FINE1"]
+DIRECTION = {"AVDD": "INOUT", "DVDD": "INOUT", "VSS": "INOUT", "VREF": "OUTPUT"}
+USE = {"AVDD": "POWER", "DVDD": "POWER", "VSS": "GROUND"}
 
 
 def rect(x1, y1, x2, y2):
@@ -273,7 +301,8 @@ def rect(x1, y1, x2, y2):
 
 lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", "MACRO epigap", "  CLASS BLOCK ;",
          "  ORIGIN 0 0 ;", f"  SIZE {width:.3f} BY {height:.3f} ;", "  SYMMETRY X Y ;"]
-for name, (layer, corners) in pins.items():
+for name in PORTS:
+    layer, corners = pins[name]
     lines += [f"  PIN {name}", f"    DIRECTION {DIRECTION.get(name, 'INPUT')} ;",
               f"    USE {USE.get(name, 'SIGNAL')} ;", "    PORT", f"      LAYER {LEF_NAME[layer]} ;",
               "        " + rect(*corners), "    END", f"  END {name}"]
