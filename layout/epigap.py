@@ -130,7 +130,7 @@ SIDE = {net: core.box.right + 1.5 + PITCH * k for k, net in enumerate(["S0", "S1
 column_left = SIDE["VDD"] + 2.0
 shift = Leaf("shift", db.DTrans.R0, column_left, EDGE)
 OVER_SHIFT = {net: shift.box.top + 1.25 + PITCH * k
-              for k, net in enumerate(["PG", "PWRDNH", "FINE1", "FINE0", "TRIM2", "TRIM1", "TRIM0"])}
+              for k, net in enumerate(["PG", "", "PWRDNH", "FINE1", "FINE0", "TRIM2", "TRIM1", "TRIM0"]) if net}
 trim = Leaf("trim", db.DTrans.R0, column_left, max(OVER_SHIFT.values()) + 1.5)
 leak = Leaf("leak", db.DTrans.M0, column_left, top_edge=core.box.top)
 OVER_TRIM = {net: trim.box.top + 1.25 + PITCH * k for k, net in enumerate(["B", "S0", "S1", "S2", "F0", "F1"])}
@@ -144,7 +144,8 @@ startup = Leaf("startup", db.DTrans.R0, replica.box.right + 4.5, replica.box.bot
 width = max(startup.box.right, shift.box.right, trim.box.right, leak.box.right) + 4.0
 height = replica.box.top + EDGE
 RISERS = {"VDD": mirror.box.right + 20.0, "VREF": mirror.box.right + 22.0}
-RIGHT = {"PG": width - 5.0, "PWRDNH": width - 2.5}
+RIGHT = {"PG": width - 5.5, "PWRDNH": width - 2.0}
+PG_JOG = (mirror.box.right + 1.0, (LOWER["A"] + UPPER["VREF"]) / 2)
 
 
 # Routing: Metal2 along x, Metal3 along y, a Via2 wherever they join
@@ -185,7 +186,7 @@ def pin(name, layer, x1, y1, x2, y2):
 track(UPPER["KICK"], [reach(replica["NA"], UPPER["KICK"]), reach(mirror["NA"], UPPER["KICK"]),
                       reach(startup["KICK"], UPPER["KICK"])])
 track(UPPER["PG"], [reach(replica["NB"], UPPER["PG"]), reach(mirror["PD"], UPPER["PG"]),
-                    reach(mirror["PG"], UPPER["PG"]), RIGHT["PG"]])
+                    reach(mirror["PG"], UPPER["PG"]), PG_JOG[0]])
 track(UPPER["PC"], [reach(replica["PC"], UPPER["PC"]), reach(mirror["PC"], UPPER["PC"])])
 track(UPPER["SENSE"], [reach(replica["SENSE"], UPPER["SENSE"]), reach(startup["SENSE"], UPPER["SENSE"])])
 
@@ -196,10 +197,13 @@ via2(RIGHT["PWRDNH"], UPPER["PWRDNH"])
 hwire(M2, startup["PWRDN"].y, startup["PWRDN"].x, RIGHT["PWRDNH"])
 track(UPPER["PWRDNH"], [reach(mirror["PWRDN"], UPPER["PWRDNH"]), RIGHT["PWRDNH"]])
 
-# PG: the mirror's gate line reaches the shifter's detector up the right edge, clear of the leak
-# canceller and the trim cell
+# PG: the mirror's gate line to the shifter's detector, up the right edge past the trim cell and the
+# leak canceller. It turns in below the upper channel and joins its track just right of the mirror,
+# because the channel's PWRDNH track runs on to the right edge and would lie beside it unshielded.
 track(OVER_SHIFT["PG"], [reach(shift["PG"], OVER_SHIFT["PG"]), RIGHT["PG"]])
-riser(RIGHT["PG"], OVER_SHIFT["PG"], UPPER["PG"])
+riser(RIGHT["PG"], OVER_SHIFT["PG"], PG_JOG[1])
+track(PG_JOG[1], [RIGHT["PG"], PG_JOG[0]])
+riser(PG_JOG[0], PG_JOG[1], UPPER["PG"])
 
 # AVDD: pin on the top edge on the start-up's Metal3 strap, which runs on down into the upper channel,
 # to the mirror's left end and down the right-hand verticals to the lower channel and the column
