@@ -31,28 +31,50 @@ and 71 fF to EB against the 20 fF estimated, mostly from the replica array's Met
 
 ## Macro
 
-The macro is 223.5 by 184.6 um (41,258 um2 in the CI run of 5a06665). The core sits at the lower left, turned left to right so that its
-trunks and its trim taps face the routing channels. A column right of the core holds the trim
-cell at the bottom and the leakage canceller, turned so its ports face up, beside the core's npn
-array. The mirror sits above the core, and the replica and the start-up cell share the top band.
-Two horizontal channels on Metal2 and a vertical one on Metal3 carry the top-level nets, each
-route written out in the script from the leaves' port labels, with vias where the layers meet. A
-substrate-tie ring runs round the macro's edge. The PMOS leaves have their own n-well ties.
+The macro is 223.5 by 184.6 um, 41,258 um2 in `signoff run signoff/epigap_macro.toml` on commit
+e3f23ca, where LVS matched 387 devices and 10 ports. The core sits at the lower left, turned left
+to right so that its trunks and its trim taps face the routing channels. A column right of the
+core holds, from the bottom edge up, the level shifter, the trim cell and the leakage canceller,
+which is turned so its ports face up and sits beside the core's npn array. The mirror sits above
+the core, and the replica and the start-up cell share the top band. Two horizontal channels on
+Metal2 and vertical runs on Metal3 carry the top-level nets, each route written out in the script
+from the leaves' port labels, with vias where the layers meet. A substrate-tie ring runs round the
+macro's edge. The PMOS leaves have their own n-well ties.
 
-| Pin | Side | Metal |
-|---|---|---|
-| VDD | top | Metal3 |
-| VSS | left | Metal2 |
-| VREF | right | Metal2 |
-| PWRDN | right | Metal2 |
-| TRIM0, TRIM1, TRIM2, FINE0, FINE1 | bottom | Metal3 |
+| Pin | Use | Side | Metal | Centre (um) |
+|---|---|---|---|---|
+| AVDD | power, 2.7 to 3.6 V | top | Metal3 | 159.5, 183.6 |
+| DVDD | power, 1.08 to 1.32 V | bottom | Metal3 | 205.2, 1.0 |
+| VSS | ground | left | Metal2 | 1.0, 92.6 |
+| VREF | output | right | Metal2 | 222.5, 94.6 |
+| TRIM0, TRIM1, TRIM2 | input | bottom | Metal3 | x = 159.2, 166.2, 173.2 |
+| FINE0, FINE1 | input | bottom | Metal3 | x = 180.2, 187.2 |
+| PWRDN | input | bottom | Metal3 | x = 194.2 |
+
+The analog supply is named AVDD because the digital flow's power grid joins every pin named VDD to
+the 1.2 V core net. The six control pins come from the chip's 1.2 V logic and reach only the
+level shifter, whose inputs face the bottom edge. Its AVDD-level outputs face up into a channel of
+Metal2 tracks under the trim cell, where TRIM0H to FINE1H are stacked so that none of them crosses
+another on the way to the trim's inputs. PWRDNH leaves that channel to the right and rises at the
+macro's right edge to the upper channel's PWRDNH track, which feeds the mirror's PWRDN port, and
+on to the start-up's PWRDN port. The shifter's AVDD strap rises straight into the trim's VDD rail,
+and its VSS strap drops into the substrate ring below it.
+
+PG, the mirror's gate line, also feeds the shifter's DVDD detector. It is a high-impedance node, so
+its route of about 200 um keeps to itself. It rises at the right edge 3 um from the PWRDNH riser,
+turns west below the upper channel and joins the channel's PG track just right of the mirror,
+where the PC track still lies between PG and PWRDNH. It crosses other wires only at right angles
+(PWRDNH, AVDD, the trim's VSS strap, VREF and A). In the extraction of the run above, PG has
+250 fF of wiring capacitance, 157 fF of it to AVDD, 16 fF to VSS and 2.3 fF to PWRDNH. The macro
+as it was before the shifter gives 223 fF (`signoff extract signoff/epigap_macro.toml epigap` on
+commit 943259f).
 
 The LEF abstract (build/lef/epigap.lef, CLASS BLOCK) gives the size, each pin's rectangle and an
 obstruction over the rest of every metal layer used. signoff/epigap_macro.toml runs DRC, LVS of
 the flattened macro against cells/epigap.spice and the leaves, extraction with wire resistance,
 the LEF check, VREF after power-up at every corner (macro_vref) and the 100 kHz supply rejection
-with 10 pF as a stretch row (macro_rejection_100k, a transient with a 10 mV sine on VDD, because a
-DC solution of the flat macro can land in the replica's zero-current state). Its planted fault,
+with 10 pF as a stretch row (macro_rejection_100k, a transient with a 10 mV sine on AVDD, because
+a DC solution of the flat macro can land in the replica's zero-current state). Its planted fault,
 tests/faults/macro_missing_via.patch, leaves out the Via2 from the core's Q3B riser to the B
 track, and LVS refuses it.
 
