@@ -129,6 +129,7 @@ core = Leaf("core", db.DTrans.M90, EDGE, EDGE)
 SIDE = {net: core.box.right + 1.5 + PITCH * k for k, net in enumerate(["S0", "S1", "S2", "F1", "F0", "B", "VDD"])}
 column_left = SIDE["VDD"] + 2.0
 shift = Leaf("shift", db.DTrans.R0, column_left, EDGE)
+# A free track is kept between PG and PWRDNH
 OVER_SHIFT = {net: shift.box.top + 1.25 + PITCH * k
               for k, net in enumerate(["PG", "", "PWRDNH", "FINE1", "FINE0", "TRIM2", "TRIM1", "TRIM0"]) if net}
 trim = Leaf("trim", db.DTrans.R0, column_left, max(OVER_SHIFT.values()) + 1.5)
@@ -233,7 +234,8 @@ for x, y in ((ring_left, LOWER["VSS"]), (ring_left, UPPER["VSS"]), (ring_left, m
              (ring_right, startup["VSS"].y), (ring_right, trim["VSS"].y)):
     via1(x, y)
 
-# The shifter's VSS drops straight into the ring below it, through a Metal2 landing of the minimum area
+# The shifter's VSS drops into the ring below it. Its Metal2 landing is larger than a via pad, which
+# is under Metal2's minimum area.
 ring_bottom = sum(RING) / 2
 vss_x = shift["VSS"].x
 vwire(M3, vss_x, ring_bottom, shift["VSS"].box.bottom + 0.3)
@@ -267,15 +269,10 @@ for net in ["S0", "S1", "S2", "F0", "F1"]:
 # Control pins on the bottom edge, on the shifter's inputs, and its outputs up to the trim's inputs
 for name in ["TRIM0", "TRIM1", "TRIM2", "FINE0", "FINE1"]:
     track(OVER_SHIFT[name], [reach(shift[name + "H"], OVER_SHIFT[name]), reach(trim[name], OVER_SHIFT[name])])
-for name, pin_width in [("TRIM0", 0.3), ("TRIM1", 0.3), ("TRIM2", 0.3), ("PWRDN", 0.3), ("FINE0", 0.3),
-                        ("FINE1", 0.3), ("DVDD", WIDTH)]:
+for name in ["TRIM0", "TRIM1", "TRIM2", "PWRDN", "FINE0", "FINE1", "DVDD"]:
     port = shift[name]
-    if port.layer == M2:
-        via2(port.x, port.y)
-        end = port.y
-    else:
-        end = port.box.bottom + 0.3
-    vwire(M3, port.x, PIN_DEPTH, end, width=pin_width)
+    pin_width = WIDTH if name == "DVDD" else 0.3
+    vwire(M3, port.x, PIN_DEPTH, port.box.bottom + 0.3, width=pin_width)
     pin(name, M3, port.x - pin_width / 2, 0.0, port.x + pin_width / 2, PIN_DEPTH)
 
 # Substrate ring
