@@ -32,7 +32,7 @@ and 71 fF to EB against the 20 fF estimated, mostly from the replica array's Met
 ## Macro
 
 The macro is 223.5 by 184.6 um, 41,258 um2 in `signoff run signoff/epigap_macro.toml` on commit
-e3f23ca, where LVS matched 387 devices and 10 ports. The core sits at the lower left, turned left
+7ad9ebb, where LVS matched 387 devices and 10 ports. The core sits at the lower left, turned left
 to right so that its trunks and its trim taps face the routing channels. A column right of the
 core holds, from the bottom edge up, the level shifter, the trim cell and the leakage canceller,
 which is turned so its ports face up and sits beside the core's npn array. The mirror sits above
