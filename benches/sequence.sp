@@ -3,15 +3,13 @@
 * The leaves are wired as in cells/epigap.spice, with a sense source in the shifters' AVDD.
 .include cells/epigap.spice
 .param cload=0 dramp=1u
-.param step=20n
-.csparam step={step}
 .csparam dramp={dramp}
 .option reltol=1e-4
 
 * Phases: A AVDD up alone, B DVDD up with the default code, C DVDD down, D DVDD up with
 * coarse 3 and fine 1, E DVDD down, F DVDD up with the default code and PWRDN high
-.param ta=60u
-.param t1={ta+dramp} t2={t1+40u} t3={t2+30u} t4={t3+40u} t5={t4+40u} tend={t5+40u}
+.param ta=50u
+.param t1={ta+dramp} t2={t1+30u} t3={t2+25u} t4={t3+30u} t5={t4+35u} tend={t5+20u}
 .csparam ta={ta}
 .csparam t1={t1}
 .csparam t2={t2}
@@ -67,7 +65,20 @@ set wr_singlescale
 set wr_vecnames
 save v(vref) v(avdd) v(dvdd) v(xstartup.en) i(vsup) i(vlogic) i(vshift)
 + v(t0h) v(t1h) v(t2h) v(f0h) v(f1h) v(pwrdnh)
-tran 20n $&tend 0 $&step
+
+* The full sequence runs with 5 ns steps at most. At 20 ns, latch flips of the shifters made
+* the extracted npn13G2 units stall the solver (doc/failures/sequence-self-heating-stall.md).
+* A 1 ms DVDD ramp runs through phase C alone, where no latch flips, at 20 ns.
+if dramp > 10u
+  tran 20n $&t3 0 20n
+  meas tran ramp_high max v(vref) from=$&ta to=$&t3
+  meas tran ramp_low min v(vref) from=$&ta to=$&t3
+  let start = t2 - 5u
+  meas tran vref_default avg v(vref) from=$&start to=$&t2
+  let ramp_excursion = 100*max(ramp_high - vref_default, vref_default - ramp_low)/vref_default
+  print ramp_excursion
+else
+tran 5n $&tend 0 5n
 
 * VREF at the end of each phase
 let ends = vector(6)
@@ -141,6 +152,7 @@ while index < 6
   let index = index + 1
 end
 print read_right
+end
 
 wrdata sequence.txt v(vref) v(avdd) v(dvdd) v(pwrdnh)
 .endc

@@ -38,15 +38,16 @@ COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 UNIT_CELLS = {"epigap_npn8", "epigap_runit", "epigap_hunit"}
 
 PINS = [
-    ("VDD", "supply", "2.7 to 3.6 V"),
+    ("AVDD", "supply", "2.7 to 3.6 V"),
+    ("DVDD", "supply", "the chip's core supply for the control pins, 1.08 to 1.32 V, or 0 V"),
     ("VSS", "ground", "substrate and return of every cell"),
     ("VREF", "output", "reference voltage, for 0 to 100 pF and no DC load"),
-    ("TRIM0", "input", "trim code bit 0, static CMOS level in the VDD domain"),
-    ("TRIM1", "input", "trim code bit 1, static CMOS level in the VDD domain"),
-    ("TRIM2", "input", "trim code bit 2, static CMOS level in the VDD domain"),
-    ("PWRDN", "input", "power-down when high, static or driven CMOS level in the VDD domain"),
-    ("FINE0", "input", "fine trim bit 0 (quarter step), static CMOS level in the VDD domain"),
-    ("FINE1", "input", "fine trim bit 1 (half step), static CMOS level in the VDD domain"),
+    ("TRIM0", "input", "trim code bit 0, static CMOS level in the DVDD domain"),
+    ("TRIM1", "input", "trim code bit 1, static CMOS level in the DVDD domain"),
+    ("TRIM2", "input", "trim code bit 2, static CMOS level in the DVDD domain"),
+    ("PWRDN", "input", "power-down when high, static or driven CMOS level in the DVDD domain"),
+    ("FINE0", "input", "fine trim bit 0 (quarter step), static CMOS level in the DVDD domain"),
+    ("FINE1", "input", "fine trim bit 1 (half step), static CMOS level in the DVDD domain"),
 ]
 
 

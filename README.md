@@ -64,18 +64,22 @@ figure (voltage reference source with bipolar transistors).
 
 | Pin | Direction | Side of the drawn macro | Use |
 |---|---|---|---|
-| VDD | supply | top, Metal3 | 2.7 to 3.6 V |
+| AVDD | supply | top, Metal3 | 2.7 to 3.6 V |
+| DVDD | supply | bottom, Metal3 | the chip's core supply, 1.08 to 1.32 V, or 0 V |
 | VSS | supply | left, Metal2 | ground and substrate |
 | VREF | output | right, Metal2 | near 1.03 V, 0 to 100 pF and no DC load |
-| TRIM2..0 | input | bottom, Metal3 | coarse trim code, static CMOS levels in the VDD domain, tied or driven |
-| FINE1..0 | input | bottom, Metal3 | fine trim code, static CMOS levels in the VDD domain, tied or driven |
-| PWRDN | input | right, Metal2 | power-down when high, CMOS level in the VDD domain, tied or driven |
+| TRIM2..0 | input | bottom, Metal3 | coarse trim code, static CMOS levels in the DVDD domain, tied or driven |
+| FINE1..0 | input | bottom, Metal3 | fine trim code, static CMOS levels in the DVDD domain, tied or driven |
+| PWRDN | input | bottom, Metal3 | power-down when high, CMOS level in the DVDD domain, tied or driven |
 
 Coarse code 4 (TRIM2..0 = 100) with fine code 2 (FINE1..0 = 10) is the untrimmed default and the
 zero-TC setting at tt. Each coarse step moves the TC by about 31 ppm/C and each fine step by a
-quarter of that. FINE tied to 10 leaves the coarse ladder alone (doc/notes/curvature.md). With PWRDN high the mirror's gate line is held at VDD, the start-up kick is
+quarter of that. FINE tied to 10 leaves the coarse ladder alone (doc/notes/curvature.md). With PWRDN high the mirror's gate line is held at AVDD, the start-up kick is
 clamped off and VREF is pulled to VSS. When PWRDN falls, the start-up cell starts the macro as
 after a supply ramp (doc/notes/wake.md). PWRDN tied low gives the macro as it was without the pin.
+AVDD and DVDD may come up in either order. While DVDD is at 0 V the shifters hold coarse 4, fine 2
+and PWRDN low, and when DVDD comes up they read the pins (doc/notes/shift.md). If DVDD is lost
+while PWRDN is high, the macro stays powered down until DVDD returns.
 
 ## Results
 
