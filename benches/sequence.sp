@@ -8,8 +8,8 @@
 
 * Phases: A AVDD up alone, B DVDD up with the default code, C DVDD down, D DVDD up with
 * coarse 3 and fine 1, E DVDD down, F DVDD up with the default code and PWRDN high
-.param ta=50u
-.param t1={ta+dramp} t2={t1+30u} t3={t2+25u} t4={t3+30u} t5={t4+35u} tend={t5+20u}
+.param ta=40u
+.param t1={ta+dramp} t2={t1+20u} t3={t2+20u} t4={t3+25u} t5={t4+30u} tend={t5+15u}
 .csparam ta={ta}
 .csparam t1={t1}
 .csparam t2={t2}
@@ -68,9 +68,9 @@ save v(vref) v(avdd) v(dvdd) v(xstartup.en) i(vsup) i(vlogic) i(vshift)
 
 * The full sequence runs with 5 ns steps at most. At 20 ns, latch flips of the shifters made
 * the extracted npn13G2 units stall the solver (doc/failures/sequence-self-heating-stall.md).
-* A 1 ms DVDD ramp runs through phase C alone, where no latch flips, at 20 ns.
+* A 1 ms DVDD ramp runs through phase C alone, where no latch flips, at 200 ns.
 if dramp > 10u
-  tran 20n $&t3 0 20n
+  tran 20n $&t3 0 200n
   meas tran ramp_high max v(vref) from=$&ta to=$&t3
   meas tran ramp_low min v(vref) from=$&ta to=$&t3
   let start = t2 - 5u
@@ -138,7 +138,7 @@ compose expected values 0 0 1 0 1 0  0 0 1 0 1 0  0 0 1 0 1 0  1 1 0 1 0 0  0 0 
 let read_right = 0
 let index = 0
 while index < 6
-  let stop = ends[index]
+  let stop = ends[index] - 20n
   let column = 0
   foreach output t0h t1h t2h f0h f1h pwrdnh
     meas tran level find v($output) at=$&stop
