@@ -342,6 +342,68 @@ def noise_block(paths, folder, vdd):
     return {"freq": data["frequency"], "in": data["in"]}
 
 
+# Mirror
+
+# The mirror's devices by drain: the output units and the copy into QA
+MIRROR_DRAINS = {"voc": "out", "nac": "copy"}
+
+
+def mirror_devices(netlist):
+    """Instance names in epigap_mirror of the PG-gated sg13_hv_pmos devices by role, each role a
+    list, since the layout draws a unit as several fingers."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    body = re.search(r"^\.subckt\s+epigap_mirror\b.*?^\.ends", text,
+                     re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise spice.SimulationError(f"no epigap_mirror in {netlist}")
+    found = {role: [] for role in MIRROR_DRAINS.values()}
+    for line in body.group(0).splitlines():
+        fields = [field.lower() for field in line.split()]
+        if (len(fields) > 5 and fields[0][0] == "x" and fields[5] == "sg13_hv_pmos"
+                and fields[2:5] == ["pg", "vdd", "vdd"] and fields[1] in MIRROR_DRAINS):
+            found[MIRROR_DRAINS[fields[1]]].append(fields[0])
+    missing = [role for role, names in found.items() if not names]
+    if missing:
+        raise spice.SimulationError(f"epigap_mirror of {netlist}: no {', '.join(missing)} device")
+    return found
+
+
+def mirror_deck(paths, start, devices):
+    deck = head("epigap block mirror gm/ID", paths, parents=True)
+    deck += bias_circuit() + spice.nodeset(start)
+    vectors = ["i(vforce)", "i(vsup)", "v(xstartup.en)"]
+    ratios = ""
+    for role, names in devices.items():
+        gm = [f"@n.xbias.xmirror.{name}.nsg13_hv_pmos[gm]" for name in names]
+        ids = [f"@n.xbias.xmirror.{name}.nsg13_hv_pmos[ids]" for name in names]
+        vectors += gm + ids
+        ratios += f"let gmid_{role} = ({' + '.join(gm)}) / ({' + '.join(ids)})\n"
+    written = ["gmid_" + role for role in devices] + vectors[:3]
+    body = ""
+    for part, sweep in [("hot", "25 125 5"), ("cold", "25 -40 -5")]:
+        body += f"dc temp {sweep}\n{ratios}wrdata raw_mirror_{part}.txt {' '.join(written)}\n"
+    return deck + control(body, vectors)
+
+
+def mirror_block(paths, folder, vdd):
+    """gm/ID of the mirror's output units and of its copy into QA, at the bias block's
+    operating point with VREF at 1.04 V."""
+    start = bias_powerup(paths, folder, temp=25, name="mirror_powerup")
+    devices = mirror_devices(paths["SIGNOFF_NETLIST"])
+    spice.run(mirror_deck(paths, start, devices), "mirror", folder)
+    data = read_outward(folder, "mirror")
+    output = data["i(vforce)"]
+    check_bias(NOISE_VREF, output, -data["i(vsup)"] - output, data["v(xstartup.en)"], vdd)
+    columns = {"temp": TEMPERATURES}
+    for role in devices:
+        ratio = data[f"gmid_{role}"]
+        if np.any((ratio < 1) | (ratio > 40)):
+            raise spice.SimulationError(
+                f"mirror {role}: gm/ID {ratio.min():.3g} to {ratio.max():.3g}")
+        columns[f"gmid_{role}"] = ratio
+    return columns
+
+
 # Leakage canceller
 
 def leak_deck(paths):
@@ -406,7 +468,8 @@ def macro_block(paths, folder):
 def make_blocks(macro=True):
     """Simulate every block at the signoff corner and write its file into SIGNOFF_DIR.
 
-    The trim search needs only the unit blocks, so the macro's sweep can be left out.
+    The trim search needs only the unit blocks, so the macro's sweep and the mirror's gm/ID,
+    which only the comparison and the spread use, can be left out.
     """
     paths = spice.environment()
     paths["cells"] = ROOT / "cells" / "epigap.spice"
@@ -425,6 +488,7 @@ def make_blocks(macro=True):
         "leak": leak_block(paths, folder),
     }
     if macro:
+        blocks["mirror"] = mirror_block(paths, folder, vdd)
         blocks["macro"] = macro_block(paths, folder)
     for name, columns in blocks.items():
         write_block(folder, name, columns)

@@ -195,6 +195,44 @@ def test_macro_deck_runs_every_code_and_fine_code_from_the_nodeset():
     assert "wrdata raw_macro_7_2_cold.txt v(vref) v(xdut.a) v(xdut.b) i(vsup)" in deck
 
 
+def test_mirror_devices_of_the_schematic():
+    devices = units.mirror_devices(units.ROOT / "cells" / "epigap_mirror.spice")
+    assert devices == {"out": [f"xmo{unit}" for unit in range(1, 14)], "copy": ["xma"]}
+
+
+EXTRACTED_MIRROR = """\
+.subckt epigap_mirror VDD VSS NA PD PG PC VREF PWRDN
+X0 nac PG VDD VDD sg13_hv_pmos ad=2.176p pd=13.48u as=2.176p ps=13.48u w=6.4u l=5.6u
+X2 VDD VDD VDD VDD sg13_hv_pmos ad=2.176p pd=13.48u as=0 ps=0 w=6.4u l=5.6u
+X3 voc PG VDD VDD sg13_hv_pmos ad=2.176p pd=13.48u as=2.176p ps=13.48u w=6.4u l=5.6u
+X5 voc PG VDD VDD sg13_hv_pmos ad=2.176p pd=13.48u as=2.176p ps=13.48u w=6.4u l=5.6u
+X13 PD PG VDD VDD sg13_hv_pmos ad=2.176p pd=13.48u as=2.176p ps=13.48u w=6.4u l=5.6u
+X20 nac PG VDD VDD sg13_hv_pmos ad=2.176p pd=13.48u as=2.176p ps=13.48u w=6.4u l=5.6u
+X25 VREF PC voc voc sg13_hv_pmos ad=1.9p pd=10.38u as=3.4p ps=20.68u w=10u l=0.5u
+.ends
+"""
+
+
+def test_mirror_devices_take_every_finger_of_the_layout(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED_MIRROR)
+    assert units.mirror_devices(path) == {"out": ["x3", "x5"], "copy": ["x0", "x20"]}
+    path.write_text(EXTRACTED_MIRROR.replace("X0 nac", "X0 nad").replace("X20 nac", "X20 nad"))
+    with pytest.raises(spice.SimulationError, match="no copy"):
+        units.mirror_devices(path)
+
+
+def test_mirror_deck_sums_the_fingers_of_each_role():
+    deck = units.mirror_deck(PATHS, {"kick": 1.45}, {"out": ["x3", "x5"], "copy": ["x0"]})
+    assert ("let gmid_out = (@n.xbias.xmirror.x3.nsg13_hv_pmos[gm] + "
+            "@n.xbias.xmirror.x5.nsg13_hv_pmos[gm]) / (@n.xbias.xmirror.x3.nsg13_hv_pmos[ids] + "
+            "@n.xbias.xmirror.x5.nsg13_hv_pmos[ids])\n") in deck
+    assert "vforce vref 0 1.04\n" in deck
+    assert sweep_lines(deck) == ["dc temp 25 125 5", "dc temp 25 -40 -5"]
+    assert ("wrdata raw_mirror_cold.txt gmid_out gmid_copy i(vforce) i(vsup) v(xstartup.en)"
+            in deck)
+
+
 # Bias state
 
 def test_check_bias_passes_the_running_state():
