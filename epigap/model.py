@@ -29,6 +29,9 @@ R2_SEGMENT_UNITS = (1, 2, 4)
 R2_FINE_PARALLEL = (4, 2)
 RB_UNITS = 6
 RB_HIGH_UNITS = 1
+# Mirror units of 12.8 by 5.6 um: the diode MD, the copy MA into QA and 13 output units into VREF
+MIRROR_UNIT_AREA = 12.8 * 5.6
+MIRROR_OUTPUT_UNITS = 13
 
 # Resistors of the macro that make noise at VREF, by the kit's model
 RESISTOR_UNITS = {
@@ -58,6 +61,7 @@ BLOCKS = {
     "bias": ["temp", "vref", "i0"],
     "bias_noise": ["freq", "in"],
     "leak": ["temp", "vb", "icancel"],
+    "mirror": ["temp", "gmid_out", "gmid_copy"],
     "macro": ["code", "fine", "temp", "vref", "va", "vb", "isup"],
 }
 
@@ -195,6 +199,10 @@ def fit_corner(blocks):
             "bias": curve(blocks["bias"], temp, "vref", "i0"),
             "leak": curve(blocks["leak"], temp, "vb", "icancel"),
         }
+        if "mirror" in blocks:
+            rows = np.isclose(blocks["mirror"]["temp"], temp)
+            fits[temp]["mirror"] = {role: blocks["mirror"][f"gmid_{role}"][rows][0]
+                                    for role in ("out", "copy")}
     return fits
 
 
@@ -368,20 +376,26 @@ def pick_setting(curves, vref_27, vref_100):
 # Spread and noise
 
 def kit_sigmas(models):
-    """Mismatch sigmas of the kit: npn13G2 area, rppd and rhigh sheet resistance."""
+    """Mismatch sigmas of the kit: npn13G2 area, rppd and rhigh sheet resistance, and the
+    sg13_hv_pmos threshold (V um) and current factor (um)."""
     hbt = Path(models, "sg13g2_hbt_mod_mismatch.lib").read_text(encoding="latin-1")
     area = re.search(r"\.subckt npn13G2 .*?qarea='agauss\(1,\s*([0-9.eE+-]+)", hbt, re.S)
     resistors = Path(models, "resistors_mod_mismatch.lib").read_text(encoding="latin-1")
     rppd = re.search(r"\.subckt rppd .*?smm_rsh=([0-9.eE+-]+)", resistors, re.S)
     rhigh = re.search(r"\.subckt rhigh .*?smm_rsh=([0-9.eE+-]+)", resistors, re.S)
-    if not area or not rppd or not rhigh:
-        raise BlockError(f"{models}: no npn13G2 area, rppd or rhigh sheet sigma found")
+    mos = Path(models, "sg13g2_moshv_mismatch.lib").read_text(encoding="latin-1")
+    threshold = re.search(r"sg13g2_hv_pmos_delvto_mm\s*=\s*([0-9.eE+-]+)", mos)
+    factor = re.search(r"sg13g2_hv_pmos_factuo_mm\s*=\s*([0-9.eE+-]+)", mos)
+    if not area or not rppd or not rhigh or not threshold or not factor:
+        raise BlockError(f"{models}: no npn13G2 area, rppd or rhigh sheet, or hv PMOS sigma found")
     return {"npn_area": float(area.group(1)), "rppd_sheet": float(rppd.group(1)) / 100,
-            "rhigh_sheet": float(rhigh.group(1)) / 100}
+            "rhigh_sheet": float(rhigh.group(1)) / 100, "pmos_vt": float(threshold.group(1)),
+            "pmos_beta": float(factor.group(1))}
 
 
 def spread(fits, temp, setting, sigmas, unit_area=23.0, high_area=4 * 5.35):
-    """Sigma of VREF before trim from the npn area draws and the resistors' sheet draws."""
+    """Sigma of VREF before trim from the npn area draws, the resistors' sheet draws and the
+    mirror's threshold and current-factor draws."""
     fit = fits[temp]
     point, base = solve(fit, temp, setting)
     terms = {}
@@ -396,16 +410,32 @@ def spread(fits, temp, setting, sigmas, unit_area=23.0, high_area=4 * 5.35):
     # I0 from the replica's QA against QB: ln I0 moves with their VBE difference over VT ln 10
     vt = thermal_voltage(temp)
     delta = vt * np.log(QB_UNITS / QA_UNITS)
-    sigma_ln_i0 = vt * sigmas["npn_area"] * np.sqrt(1 / QA_UNITS + 1 / QB_UNITS) / delta
     i0 = value(fit["bias"], point["vref"])
     moved, _ = solve(fit, temp, setting, inject=(i0 * step, 0, 0, 0), start=base)
-    terms["i0"] = (moved["vref"] - point["vref"]) / step * sigma_ln_i0
+    per_ln_i0 = (moved["vref"] - point["vref"]) / step
+    terms["i0"] = per_ln_i0 * vt * sigmas["npn_area"] * np.sqrt(1 / QA_UNITS + 1 / QB_UNITS) / delta
+
+    # Mirror: every unit draws a threshold and a current factor. The output's 13 units average,
+    # MA's error moves I0 as the replica's VBE difference does (share), and MD's draw enters both.
+    threshold = sigmas["pmos_vt"] / np.sqrt(MIRROR_UNIT_AREA)
+    factor = sigmas["pmos_beta"] / np.sqrt(MIRROR_UNIT_AREA)
+    share = vt / delta
+    out, copy = fit["mirror"]["out"], share * fit["mirror"]["copy"]
+    variance = (threshold ** 2 * ((out + copy) ** 2 + out ** 2 / MIRROR_OUTPUT_UNITS + copy ** 2)
+                + factor ** 2 * ((1 + share) ** 2 + 1 / MIRROR_OUTPUT_UNITS + share ** 2))
+    terms["mirror"] = per_ln_i0 * np.sqrt(variance)
+
+    # RB: I0 falls as RB rises. Its rppd units average and its rhigh unit is drawn on its own.
+    sheet = sigmas["rppd_sheet"] / np.sqrt(unit_area)
+    high_sheet = sigmas["rhigh_sheet"] / np.sqrt(high_area)
+    low = RB_UNITS * value(fit["rppd"], 0.0)
+    high = RB_HIGH_UNITS * value(fit["rhigh"], 0.0)
+    terms["rb"] = -per_ln_i0 * np.hypot(low * sheet / np.sqrt(RB_UNITS),
+                                        high * high_sheet / np.sqrt(RB_HIGH_UNITS)) / (low + high)
 
     # Resistors: one unit's sheet draw scales as the kit's sigma over the root of its area in
     # um^2, and R2/R3 and R2/R1 move VREF; the units of each resistor average. The rhigh part
     # of R3 is drawn on its own.
-    sheet = sigmas["rppd_sheet"] / np.sqrt(unit_area)
-    high_sheet = sigmas["rhigh_sheet"] / np.sqrt(high_area)
     for name, units, sigma in [("r1", R1_UNITS, sheet), ("r3", R3_UNITS, sheet),
                                ("r2", R2_FIXED_UNITS + 4, sheet),
                                ("r3_high", R3_HIGH_UNITS, high_sheet)]:

@@ -144,6 +144,41 @@ def test_unit_counts_equal_the_schematic():
     assert model.RB_HIGH_UNITS == units_in("epigap_replica.spice", "xrbh", "epigap_hunit")
 
 
+def test_mirror_units_equal_the_schematic():
+    text = (ROOT / "cells" / "epigap_mirror.spice").read_text()
+    units = re.findall(r"^(xmd|xma|xmo\d+) \S+ PG VDD VDD sg13_hv_pmos w=([0-9.]+)u l=([0-9.]+)u",
+                       text, re.MULTILINE)
+    assert sum(name.startswith("xmo") for name, _, _ in units) == model.MIRROR_OUTPUT_UNITS
+    assert len(units) == model.MIRROR_OUTPUT_UNITS + 2
+    for _, width, length in units:
+        assert float(width) * float(length) == pytest.approx(model.MIRROR_UNIT_AREA)
+
+
+def test_spread_of_the_mirror_and_rb_against_the_replica():
+    # The hand-solved core of test_solver, with the mirror's output at gm/ID 6 and its copy at 9
+    temp, r, rhigh, saturation = 27.0, 6000.0, 1900.0, 1e-17
+    vt = model.thermal_voltage(temp)
+    i2 = 20e-9
+    va = vt * np.log(i2 / saturation) + (12 * r + 2 * rhigh) * 80 * i2
+    i1 = saturation * np.exp(va / vt)
+    vref = va + 4 * r * 8 * i1
+    i3 = saturation * np.exp((vref - 39.5 * r * 80 * i2) / vt)
+    fit = ideal_fit(r, saturation, 8 * i1 + 80 * i2 + 8 * i3, high_resistance=rhigh)
+    fit["mirror"] = {"out": 6.0, "copy": 9.0}
+    sigmas = {"npn_area": 0.1, "rppd_sheet": 0.015, "rhigh_sheet": 0.05, "pmos_vt": 0.0045,
+              "pmos_beta": 0.004}
+    _, terms = model.spread({temp: fit}, temp, model.DEFAULT, sigmas)
+
+    # Every I0 term goes through the same dVREF/d ln I0, so each is checked against the
+    # replica's: sigma ln I0 = 0.1 sqrt(1/8 + 1/80) / ln 10 = 0.016104. With k = 1/ln 10, the
+    # mirror's is sqrt(0.0045^2/71.68 ((6 + 9k)^2 + 36/13 + (9k)^2)
+    # + 0.004^2/71.68 ((1 + k)^2 + 1/13 + k^2)) = 0.0057753
+    assert terms["mirror"] / terms["i0"] == pytest.approx(0.35862, rel=1e-3)
+
+    # RB: 6 units of 6 kohm at 0.3128 % each and one of 1.9 kohm at 1.081 %, over 37.9 kohm
+    assert terms["rb"] / terms["i0"] == pytest.approx(-0.082489, rel=1e-3)
+
+
 def test_trim_plan_steers_a_parabola_to_its_best_setting():
     # A coarse code steps the slope by 2 uV/K and a fine code by a quarter of that
     temps = model.TEMPERATURES
