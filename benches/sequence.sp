@@ -66,9 +66,7 @@ set wr_vecnames
 save v(vref) v(avdd) v(dvdd) v(xstartup.en) i(vsup) i(vlogic) i(vshift)
 + v(t0h) v(t1h) v(t2h) v(f0h) v(f1h) v(pwrdnh)
 
-* The full sequence runs with 5 ns steps at most. At 20 ns, latch flips of the shifters made
-* the extracted npn13G2 units stall the solver (doc/failures/sequence-self-heating-stall.md).
-* A 1 ms DVDD ramp runs through phase C alone, where no latch flips, at 200 ns.
+* A 1 ms DVDD ramp runs through phase C alone, where no latch flips, with 200 ns steps at most
 if dramp > 10u
   tran 20n $&t3 0 200n
   meas tran ramp_high max v(vref) from=$&ta to=$&t3
@@ -78,7 +76,7 @@ if dramp > 10u
   let ramp_excursion = 100*max(ramp_high - vref_default, vref_default - ramp_low)/vref_default
   print ramp_excursion
 else
-tran 5n $&tend 0 5n
+tran 20n $&tend 0 20n
 
 * VREF at the end of each phase
 let ends = vector(6)

@@ -31,13 +31,18 @@ ss, -40 C and 1.08 V of gate drive, against a pair of 0.3 by 2 um, so they flip 
 
 With the logic unpowered the pins mean nothing, so every output takes the default state: coarse
 4 (TRIM2..0 = 100), fine 2 (FINE1..0 = 10) and PWRDN low. The reference then starts and runs
-untrimmed on AVDD alone. A force NMOS on each shifter, gated by DET, holds the default side low.
+untrimmed on AVDD alone. A force NMOS on each shifter holds the default side low while the
+detector's node DET is high, and a footer NMOS under the two input devices cuts them off at the
+same time. DET reaches them through two long inverters (DETB for the footers, FORCE for the force
+devices), so the input and force devices never act together on a latch. An earlier cell gated the
+force devices by DET itself, and during a DVDD ramp with a non-default code they fought the input
+devices at low DVDD, which stalled the solver (doc/failures/sequence-self-heating-stall.md).
 
 DET is pulled up by a long PMOS (0.3 by 50 um) on the mirror's gate line, about 6 nA with the
-macro running, and pulled down by an NMOS gated by DVDD. The force devices let go once DVDD is
-above 0.4 to 0.7 V, depending on the corner, which is well below DVDD's 1.08 V minimum. When
-DVDD ramps slowly through that threshold with the default code on the pins, the latches already
-hold the default state and the input devices only push them further into it, so nothing flips.
+macro running, and pulled down by an NMOS gated by DVDD, which wins once DVDD is above roughly
+0.4 to 0.7 V, depending on the corner, well below DVDD's 1.08 V minimum. When DVDD ramps slowly
+through that threshold with the default code on the pins, the latches already hold the default
+state and the input devices only push them further into it, so nothing flips.
 
 When AVDD ramps with DVDD at 0 V, both input devices of every shifter are off, and without help
 the cross-coupled pairs would rise together and read the same level on every copy. A MIM
