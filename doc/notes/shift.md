@@ -40,7 +40,7 @@ devices at low DVDD, which stalled the solver (doc/failures/sequence-self-heatin
 
 DET is pulled up by a long PMOS (0.3 by 50 um) on the mirror's gate line, about 6 nA with the
 macro running, and pulled down by an NMOS gated by DVDD, which wins once DVDD is above roughly
-0.4 to 0.7 V, depending on the corner, well below DVDD's 1.08 V minimum. When DVDD ramps slowly
+0.4 to 0.7 V, depending on the corner (a DC sweep of the cell alone, not committed), well below DVDD's 1.08 V minimum. When DVDD ramps slowly
 through that threshold with the default code on the pins, the latches already hold the default
 state and the input devices only push them further into it, so nothing flips.
 
