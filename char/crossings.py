@@ -45,7 +45,6 @@ BENCHES = ["op", "loop", "psrr", "noise", "trim_ron", "tc", "wake"]
 # The shifters' hardest flip: the weakest input drive (ss, DVDD 1.08 V, -40 C) against the
 # strongest cross-coupled pair (AVDD 3.6 V)
 SHIFT_CASE = ("ss_3v6_cold", "signoff/epigap.toml", "ss_cold", ["vdd=3.6"])
-SHIFT_BENCHES = ["codes", "sequence"]
 
 # The cases run side by side, each with this many cores
 JOBS = os.environ.get("CROSSING_JOBS", "2")
@@ -102,7 +101,8 @@ def main():
     def shift_case(name, config, corner, conditions):
         if "shift" not in parts:
             return 0
-        return run(name, config, corner, conditions, SHIFT_BENCHES, ["dramp=1e-6"]) != 0
+        failed = run(name, config, corner, conditions, ["codes"], []) != 0
+        return failed + (run(name, config, corner, conditions, ["sequence"], ["dramp=1e-6"]) != 0)
 
     with ThreadPoolExecutor(len(CASES) + 1) as pool:
         futures = [pool.submit(case, *item) for item in CASES]
