@@ -22,7 +22,7 @@ SHIFTERS = [("TRIM0", 0), ("TRIM1", 0), ("TRIM2", 1), ("FINE0", 0), ("FINE1", 1)
 FIRST_COLUMN, PITCH = 1.3, 7.0
 
 # Device origins inside a column: the DVDD inverter (xi over xj), then xm, xf and xn in the NMOS
-# row, and the cross-coupled pair xq, xp in the VDD well above
+# row, the footer xs over xf, and the cross-coupled pair xq, xp in the VDD well above
 INVERTER_X, COMPLEMENT_X, FORCE_X, INPUT_X = 0.0, 1.6, 3.2, 4.8
 PAIR_LEFT_X, PAIR_RIGHT_X = 2.43, 5.61
 INPUT_COLUMN_X = -0.4
@@ -32,17 +32,20 @@ CELL_BOTTOM = 0.0
 DVDD_RAIL = (0.6, 1.2)
 DVDD_WELL = (0.05, 3.2)
 INVERTER_PMOS_Y = 2.08
-DET_Y = 2.65
+FORCE_Y = 2.65
 GATE_Y = 3.39
 NMOS_Y = 4.2
-VSS_RAIL = (5.9, 6.5)
-VDD_WELL_BOTTOM = 7.1
-PAIR_Y = 7.8
-PAIR_LOW_GATE_Y, PAIR_HIGH_GATE_Y = 7.35, 8.55
-VDD_RAIL = (9.1, 9.7)
-DETECTOR_PMOS_X, DETECTOR_PMOS_Y = 0.8, 10.6
-PG_Y = 11.2
-CELL_TOP = 11.9
+FOOTER_Y = 5.3
+PINS_Y = 5.8
+DETB_Y = 7.75
+VSS_RAIL = (8.15, 8.75)
+VDD_WELL_BOTTOM = 9.35
+PAIR_Y = 10.05
+PAIR_LOW_GATE_Y, PAIR_HIGH_GATE_Y = 9.6, 10.8
+VDD_RAIL = (11.95, 12.55)
+DETECTOR_PMOS_X, DETECTOR_PMOS_Y = 0.8, 13.45
+PG_Y = 14.05
+CELL_TOP = 14.75
 
 # Detector and its capacitor right of the columns
 DETECTOR_NMOS_X = 43.3
@@ -50,6 +53,14 @@ DVDD_X, VSS_X, PG_X, VDD_X = 46.9, 47.9, 48.8, 49.8
 DET_X = DETECTOR_PMOS_X + 50.68 + 0.35
 CAP_X, CAP_Y, CAP_SIZE = 46.5, 1.2, 5.0
 CELL_RIGHT = 52.7
+
+# DET buffers right of the columns: xdn under xgn above the detector NMOS, xgp under xdp at the
+# right end of the pair row, with FORCE and DETB on Metal3 lanes between them
+BUFFER_X, BUFFER_GATE_X = 45.4, 47.7
+XDN_Y, XGN_Y = 5.6, 6.8
+XGP_Y, XDP_Y = PAIR_Y, PAIR_Y + 0.9
+FORCE_LANE_X, DETB_LANE_X = 50.55, 51.15
+DET_WIRE_Y = XDN_Y - 0.4
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -121,6 +132,7 @@ def via_row(x1, x2, y):
 inverter_pmos = static_pcell("pmosHV", {"w": "0.5u", "l": "0.4u", "ng": 1})
 small_nmos = static_pcell("nmosHV", {"w": "0.5u", "l": "0.45u", "ng": 1})
 input_nmos = static_pcell("nmosHV", {"w": "1u", "l": "0.45u", "ng": 1})
+footer_nmos = static_pcell("nmosHV", {"w": "2u", "l": "0.45u", "ng": 1})
 pair_pmos = static_pcell("pmosHV", {"w": "0.3u", "l": "2u", "ng": 1})
 
 # Shifter columns
@@ -136,6 +148,7 @@ for index, (pin, default) in enumerate(SHIFTERS):
     place(input_nmos, xm, NMOS_Y)
     place(small_nmos, xf, NMOS_Y)
     place(input_nmos, xn, NMOS_Y)
+    place(footer_nmos, xf, FOOTER_Y)
     place(pair_pmos, xq, PAIR_Y)
     place(pair_pmos, xp, PAIR_Y)
     # One pSD over both devices, because the gap between their own is under pSD.b
@@ -166,13 +179,12 @@ for index, (pin, default) in enumerate(SHIFTERS):
     gate_contact(xm + 0.565, GATE_Y)
     box(M1, xi + 0.85, GATE_Y - 0.15, xm + 0.715, GATE_Y + 0.15)
 
-    # Force device: gate down to the DET line
-    box(GATPOLY, xf + 0.34, DET_Y - 0.15, xf + 0.79, NMOS_Y)
-    gate_contact(xf + 0.565, DET_Y)
-    via(VIA1, xf + 0.565, DET_Y)
+    # Force device: gate down to the FORCE line
+    box(GATPOLY, xf + 0.34, FORCE_Y - 0.15, xf + 0.79, NMOS_Y)
+    gate_contact(xf + 0.565, FORCE_Y)
+    via(VIA1, xf + 0.565, FORCE_Y)
 
-    # NMOS row: xm source to VSS, the force drain on the side of its default-low node
-    box(M1, xm + 0.07, NMOS_Y + 1.0, xm + 0.23, VSS_RAIL[0] + 0.1)
+    # NMOS row: the force drain on the side of its default-low node
     if default:
         force_source, force_drain = xf + 0.07, xf + 0.9
         complement_drain, input_source = xn + 0.07, xn + 0.9
@@ -182,7 +194,19 @@ for index, (pin, default) in enumerate(SHIFTERS):
         input_source, complement_drain = xn + 0.07, xn + 0.9
         box(M1, xm + 0.9, NMOS_Y + 0.1, force_drain + 0.16, NMOS_Y + 0.4)
     box(M1, force_source, NMOS_Y + 0.5, force_source + 0.16, VSS_RAIL[0] + 0.1)
-    box(M1, input_source, NMOS_Y + 1.0, input_source + 0.16, VSS_RAIL[0] + 0.1)
+
+    # Footer: its source shares the force source's riser to VSS, its drain joins the input sources
+    # on a Metal2 bar over the H riser, and its gate rises to the DETB line
+    footer_drain = force_drain + 0.08
+    box(M1, xm + 0.07, NMOS_Y + 1.0, xm + 0.23, PINS_Y)
+    box(M1, input_source, NMOS_Y + 1.0, input_source + 0.16, PINS_Y)
+    for x in (xm + 0.15, footer_drain, input_source + 0.08):
+        via(VIA1, x, PINS_Y, M1)
+    box(M2, xm + 0.005, PINS_Y - 0.15, input_source + 0.225, PINS_Y + 0.15)
+    label(M2, pin + "S", footer_drain, PINS_Y)
+    box(GATPOLY, xf + 0.34, FOOTER_Y + 2.0, xf + 0.79, DETB_Y + 0.15)
+    gate_contact(xf + 0.565, DETB_Y)
+    via(VIA1, xf + 0.565, DETB_Y)
 
     # Output H: xm drain straight up into the xq drain, over the pair to the xp gate, then to the top edge
     output_x = xm + 0.98
@@ -233,14 +257,72 @@ box(M1, xd + 0.07, NMOS_Y + 0.5, xd + 0.23, VSS_RAIL[0] + 0.1)
 box(GATPOLY, xd + 1.14, GATE_Y - 0.15, xd + 1.54, NMOS_Y)
 gate_contact(xd + 1.34, GATE_Y)
 box(M1, xd + 1.26, DVDD_RAIL[0] + 0.1, xd + 1.42, GATE_Y)
-box(M1, xd + 2.45, DET_Y - 0.15, xd + 2.61, NMOS_Y + 0.5)
-via(VIA1, xd + 2.53, DET_Y, M1)
+box(M1, xd + 2.45, NMOS_Y, xd + 2.61, DET_WIRE_Y + 0.15)
 
-# DET line under the columns, up the DET column to the xdu drain
-box(M2, FIRST_COLUMN, DET_Y - 0.15, DET_X + 0.2, DET_Y + 0.15)
-via(VIA2, DET_X, DET_Y, M2, margin=0.105)
-box(M3, DET_X - 0.2, DET_Y - 0.2, DET_X + 0.2, DETECTOR_PMOS_Y + 0.35)
-label(M2, "DET", FIRST_COLUMN + 0.3, DET_Y)
+# DET column from the xdn gate up to the xdu drain
+box(M3, DET_X - 0.2, DET_WIRE_Y - 0.2, DET_X + 0.2, DETECTOR_PMOS_Y + 0.35)
+
+# DET buffers
+# Sources share one riser to their rail on the left, drains face the lanes on the right.
+buffer_nmos = static_pcell("nmosHV", {"w": "0.3u", "l": "4u", "ng": 1})
+buffer_pmos = static_pcell("pmosHV", {"w": "0.3u", "l": "4u", "ng": 1})
+for y in (XDN_Y, XGN_Y):
+    place(buffer_nmos, BUFFER_X, y)
+for y in (XGP_Y, XDP_Y):
+    place(buffer_pmos, BUFFER_X, y)
+box(PSD, BUFFER_X - 0.18, XGP_Y - 0.4, BUFFER_X + 4.86, XDP_Y + 0.7)
+source_x, buffer_drain_x = BUFFER_X + 0.07, BUFFER_X + 4.45
+box(M1, source_x, XDN_Y, source_x + 0.16, VSS_RAIL[0] + 0.1)
+box(M1, source_x, XGP_Y, source_x + 0.16, VDD_RAIL[0] + 0.1)
+
+# xdn: gate on the xdd drain and across to the DET column, drain up to the DETB line
+box(GATPOLY, BUFFER_X + 0.45, DET_WIRE_Y - 0.15, BUFFER_X + 0.75, XDN_Y)
+gate_contact(BUFFER_X + 0.6, DET_WIRE_Y)
+box(M1, xd + 2.45, DET_WIRE_Y - 0.15, BUFFER_X + 0.6, DET_WIRE_Y + 0.15)
+via(VIA1, BUFFER_X + 0.6, DET_WIRE_Y)
+box(M2, BUFFER_X + 0.45, DET_WIRE_Y - 0.15, DET_X + 0.2, DET_WIRE_Y + 0.15)
+via(VIA2, DET_X, DET_WIRE_Y, M2, margin=0.105)
+label(M2, "DET", BUFFER_X + 1.5, DET_WIRE_Y)
+detb_drain_x = buffer_drain_x + 0.08
+via(VIA1, detb_drain_x, XDN_Y + 0.15)
+box(M1, detb_drain_x - 0.145, XDN_Y - 0.15, detb_drain_x + 0.145, XDN_Y + 0.3)
+box(M2, detb_drain_x - 0.15, XDN_Y + 0.005, detb_drain_x + 0.15, DETB_Y)
+
+# xgn: gate up to the DETB line, drain out to the FORCE lane
+box(GATPOLY, BUFFER_GATE_X - 0.2, XGN_Y + 0.3, BUFFER_GATE_X + 0.2, DETB_Y + 0.15)
+gate_contact(BUFFER_GATE_X, DETB_Y)
+via(VIA1, BUFFER_GATE_X, DETB_Y)
+box(M1, buffer_drain_x, XGN_Y, FORCE_LANE_X, XGN_Y + 0.3)
+to_metal3(FORCE_LANE_X, XGN_Y + 0.15)
+
+# xgp: gate from the DETB lane, drain out to the FORCE lane
+box(GATPOLY, BUFFER_GATE_X - 0.2, PAIR_LOW_GATE_Y - 0.15, BUFFER_GATE_X + 0.2, XGP_Y)
+gate_contact(BUFFER_GATE_X, PAIR_LOW_GATE_Y)
+via(VIA1, BUFFER_GATE_X, PAIR_LOW_GATE_Y)
+box(M2, BUFFER_GATE_X - 0.15, PAIR_LOW_GATE_Y - 0.15, DETB_LANE_X + 0.2, PAIR_LOW_GATE_Y + 0.15)
+via(VIA2, DETB_LANE_X, PAIR_LOW_GATE_Y, M2, margin=0.105)
+box(M1, buffer_drain_x, XGP_Y, FORCE_LANE_X, XGP_Y + 0.3)
+to_metal3(FORCE_LANE_X, XGP_Y + 0.15)
+
+# xdp: gate across to the DET column, drain out to the DETB lane
+xdp_gate_y = XDP_Y + 0.7
+box(GATPOLY, BUFFER_GATE_X - 0.2, XDP_Y + 0.3, BUFFER_GATE_X + 0.2, xdp_gate_y + 0.15)
+gate_contact(BUFFER_GATE_X, xdp_gate_y)
+box(M1, BUFFER_GATE_X, xdp_gate_y - 0.15, DET_X + 0.145, xdp_gate_y + 0.15)
+via(VIA1, DET_X, xdp_gate_y)
+via(VIA2, DET_X, xdp_gate_y, M2, margin=0.105)
+box(M1, buffer_drain_x, XDP_Y, DETB_LANE_X, XDP_Y + 0.3)
+to_metal3(DETB_LANE_X, XDP_Y + 0.15)
+
+# FORCE line under the columns and its lane; DETB line over the footers and its lane
+box(M2, FIRST_COLUMN, FORCE_Y - 0.15, FORCE_LANE_X + 0.2, FORCE_Y + 0.15)
+via(VIA2, FORCE_LANE_X, FORCE_Y, M2, margin=0.105)
+box(M3, FORCE_LANE_X - 0.15, FORCE_Y - 0.2, FORCE_LANE_X + 0.15, XGP_Y + 0.35)
+label(M2, "FORCE", FIRST_COLUMN + 0.3, FORCE_Y)
+box(M2, FIRST_COLUMN, DETB_Y - 0.15, DETB_LANE_X + 0.2, DETB_Y + 0.15)
+via(VIA2, DETB_LANE_X, DETB_Y, M2, margin=0.105)
+box(M3, DETB_LANE_X - 0.15, DETB_Y - 0.2, DETB_LANE_X + 0.15, XDP_Y + 0.35)
+label(M2, "DETB", FIRST_COLUMN + 0.3, DETB_Y)
 
 # Capacitor VDD to DET: bottom plate out on a Metal5 tab to the DET column, top plate up on
 # TopMetal1 to a Metal5 island over the VDD column
