@@ -20,7 +20,7 @@ figures of the CI run of 5a06665 give them.
 | epigap_leak | 58.02 by 32.76 | the 20 leakage dummies at the core's npn pitch inside a substrate ring at the core's distance; the 1:4 PMOS mirror in a column with the diode at the centre and dummies at the ends | leak_vref |
 | epigap_startup | 61.50 by 29.50 | the five 50 um pull-up devices in one well, snaking with short links; the MIM holds above them | startup_release |
 | epigap_trim | 59.20 by 12.20 | the five switches in one row with R2's taps as shared Metal2 buses between them, each inverter under its switch's gate; wire resistance extracted | trim_switch_ron, fine_switch_ron |
-| epigap_shift | 52.70 by 11.90 | one column a shifter at a 7 um pitch (the DVDD inverter in a DVDD well at the bottom, the input and force devices, a substrate-tie row, the cross-coupled pair in the AVDD well); the 50 um detector pull-up along the top of the AVDD well, the detector's NMOS and MIM right of the columns; inputs to the bottom edge, outputs to the top | shift_read (`signoff run signoff/epigap_shift.toml` on commit 53ac90d) |
+| epigap_shift | 52.70 by 14.75 | one column a shifter at a 7 um pitch (the DVDD inverter in a DVDD well at the bottom, the input and force devices with the FORCE line under them, the footer over the force device with the DETB line over it, a substrate-tie row, the cross-coupled pair in the AVDD well); the 50 um detector pull-up along the top of the AVDD well, the detector's NMOS, the four DET buffers and the MIM right of the columns; inputs to the bottom edge, outputs to the top | shift_read (`signoff run signoff/epigap_shift.toml` on commit 2c2a6f2) |
 
 Each script checks its unit counts against the schematic, and the array scripts check that the
 centroids of their matched groups agree. Every port is labelled on metal, and so is every inner
