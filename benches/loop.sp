@@ -38,7 +38,7 @@ vbias pd pg dc 0 ac 0
 ibias 0 pd dc 0 ac 0
 
 .nodeset v(vref)=1.04 v(a)=0.68 v(b)=0.63 v(kick)=1.45 v(sense)=0.6
-+ v(pg)={vdd-1.0} v(pc)={vdd-1.4} v(xstartup.en)=0.01 v(xreplica.xa)=0.6 v(xshift.det)=0
++ v(pg)={vdd-1.0} v(pc)={vdd-1.4} v(xstartup.en)=0.01 v(xreplica.xa)=0.6 v(xshift.det)=0 v(xshift.detb)={vdd} v(xshift.force)=0
 
 .control
 set wr_singlescale

@@ -7,7 +7,7 @@
 + v(xdut.xbias.xreplica.xa)=0.6
 + v(xdut.xstartup.u1)={vdd-0.25} v(xdut.xstartup.u2)={vdd-0.5} v(xdut.xstartup.u3)={vdd-0.8}
 + v(xdut.xstartup.u4)={vdd-1.2} v(xdut.xstartup.u5)={vdd-2.1} v(xdut.xbias.xmirror.run)={vdd}
-+ v(xdut.xshift.det)=0 v(xdut.trim0h)=0 v(xdut.trim1h)=0 v(xdut.trim2h)={vdd} v(xdut.fine0h)=0
++ v(xdut.xshift.det)=0 v(xdut.xshift.detb)={vdd} v(xdut.xshift.force)=0 v(xdut.trim0h)=0 v(xdut.trim1h)=0 v(xdut.trim2h)={vdd} v(xdut.fine0h)=0
 + v(xdut.fine1h)={vdd} v(xdut.pwrdnh)=0 v(xdut.xshift.trim0hb)={vdd} v(xdut.xshift.trim1hb)={vdd}
 + v(xdut.xshift.trim2hb)=0 v(xdut.xshift.fine0hb)={vdd} v(xdut.xshift.fine1hb)=0
 + v(xdut.xshift.pwrdnhb)={vdd}

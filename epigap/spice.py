@@ -28,7 +28,7 @@ STATE_NETS = [
     "xdut.xstartup.u5", "xdut.xbias.xmirror.run",
     "xdut.xstartup.sm", "xdut.xbias.xmirror.voc", "xdut.xbias.xmirror.nac",
     "xdut.xbias.xreplica.xc", "xdut.xbias.xreplica.eb", "xdut.xleak.x", "xdut.xleak.y",
-    "xdut.xshift.det",
+    "xdut.xshift.det", "xdut.xshift.detb", "xdut.xshift.force",
 ] + [f"xdut.{pin}h" for pin in SHIFTED_PINS] + [f"xdut.xshift.{pin}hb" for pin in SHIFTED_PINS]
 
 
