@@ -13,7 +13,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-BENCHES := op tc psrr loop startup noise trim_ron wake codes sequence
+BENCHES := op tc psrr loop startup noise trim_ron wake codes
 
 # CORNER names a process; the corner of the specification with that process is run
 corner_tt := tt
@@ -65,24 +65,12 @@ signoff: $(VENV)/ready gds
 LEAVES := core mirror replica leak startup trim shift
 LAYOUT_PYTHON = TMPDIR=$(CURDIR)/build/tmp $(or $(PYTHON_EXE),python3)
 
-# The models configuration signs off the leaves with npn13G2 units on signoff's extraction from
-# each leaf's own configuration, with the units' self-heating off as in the schematics. With it
-# on, the core's units stalled the solver at the shifters' flips
-# (doc/failures/sequence-self-heating-stall.md).
-NPN_LEAVES := core replica leak
-
 # The kit's PCell library writes and deletes a fixed file in the temporary folder while it loads,
 # so builds of several checkouts at once (the planted faults) each get a folder of their own.
 gds:
-	@mkdir -p build/tmp build/own
+	@mkdir -p build/tmp
 	@for leaf in $(LEAVES); do $(LAYOUT_PYTHON) layout/epigap_$$leaf.py || exit 1; done
 	@$(LAYOUT_PYTHON) layout/epigap.py
-	@for leaf in $(NPN_LEAVES); do \
-	  signoff extract signoff/epigap_$$leaf.toml epigap_$$leaf > /dev/null || exit 1; \
-	  sed '/ npn13g2 /s/$$/ selft=0/' build/extracted/epigap_$$leaf.spice > build/own/epigap_$$leaf.spice; \
-	  grep -q ' npn13g2 .* selft=0$$' build/own/epigap_$$leaf.spice \
-	    || { echo "build/own/epigap_$$leaf.spice: no npn13g2 with selft=0"; exit 1; }; \
-	done
 
 layout: $(VENV)/ready gds
 	@status=0; for cell in $(LEAVES) macro; do \

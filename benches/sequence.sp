@@ -1,7 +1,19 @@
 * epigap sequence: AVDD up with DVDD at 0 V, then DVDD up, down and up again with the pins changed
 
 * The leaves are wired as in cells/epigap.spice, with a sense source in the shifters' AVDD.
+* Only the shifters are a cell of their configuration, so signoff supplies their extracted
+* netlist. The other cells come in as schematics.
 .include cells/epigap.spice
+.include cells/epigap_core.spice
+.include cells/epigap_mirror.spice
+.include cells/epigap_replica.spice
+.include cells/epigap_startup.spice
+.include cells/epigap_trim.spice
+.include cells/epigap_leak.spice
+.include cells/epigap_npn8.spice
+.include cells/epigap_runit.spice
+.include cells/epigap_hunit.spice
+.include cells/epigap_shift.spice
 .param cload=0 dramp=1u
 .csparam dramp={dramp}
 .option reltol=1e-4

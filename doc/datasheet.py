@@ -425,7 +425,9 @@ def plot_wake(run, values):
 
 
 def plot_sequence(run, values):
-    sequence = data_file(run_folder(run, "sequence", "tt_dramp_1e-06"), "sequence.txt")
+    # The sequence bench belongs to the shifters' configuration, whose run sits beside this one
+    sequence = data_file(run_folder(run.parent / "epigap_shift", "sequence", "tt_dramp_1e-06"),
+                         "sequence.txt")
     time = sequence["time"] * 1e6
     figure, (supplies, output) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True,
                                               gridspec_kw={"height_ratios": [1, 2]})

@@ -225,13 +225,15 @@ batch mode and checks the pin order against `.subckt epigap`.
 | spread | VREF at 27 C after power-up, one sample a run | 30 | 11 s |
 | psrr | DC sweep of the supply and AC transfer to VREF | 6 | 14 s |
 | loop | Tian probes in the Q3 loop (B to Q3B) and the bias loop (PD to PG) | 12 | 14 s |
-| startup | supply ramp from zero in 1 us (2 ns steps) or 1 ms (50 ns steps) through 10 ohm | 12 | 333 s |
+| startup | supply ramp from zero in 1 us (2 ns steps) or 1 ms (50 ns steps) through 10 ohm, with DVDD at the corner's level and at 0 V | 24 | RUNTIME_STARTUP |
 | wake | supply ramp with PWRDN high, wake at 50 us, a 1 us PWRDN pulse at 120 us, 190 us in all, 20 ns steps at most | 6 | 72 s |
 | noise | .noise from 10 Hz to 10 MHz, density at 1 kHz, with every resistor counted by model | 4 | 13 s |
 | trim_ron | on-resistance and leakage of the coarse and fine trim switches | 1 | under 1 s |
+| codes | the trim pins through their 32 codes from DVDD-level sources, then PWRDN high, each shifter output against its pin | 3 | RUNTIME_CODES |
+| sequence | AVDD up with DVDD at 0 V, then DVDD up with the default code, down, up with coarse 3 and fine 1, down, and up with PWRDN high (20 ns steps); the 1 ms DVDD ramp through the first fall alone (200 ns steps) | 6 | RUNTIME_SEQUENCE |
 | model | block benches of the model (npn13G2, rppd, rhigh, switches, bias, canceller), the macro at every coarse code and every fine code from -40 to 125 C, then the model against it | 3 | 121 s |
-| core_op, mirror_op, replica_op, leak_op, startup_op | the macro with one drawn leaf extracted and the others as schematics (signoff/epigap_<leaf>.toml) | 3 each | |
-| macro_op, macro_psrr | the extracted macro: VREF after power-up, and a 10 mV, 100 kHz sine on VDD after it (signoff/epigap_macro.toml) | 3 each | |
+| core_op, mirror_op, replica_op, leak_op, startup_op, shift_op | the macro with one drawn leaf extracted and the others as schematics (signoff/epigap_<leaf>.toml) | 3 each | |
+| macro_op, macro_psrr | the extracted macro: VREF after power-up, and a 10 mV, 100 kHz sine on AVDD after it (signoff/epigap_macro.toml) | 3 each | |
 
 The times are from the CI run of commit 5a06665 on an otherwise idle machine, read from the run
 folders' file times, which leave out each run's start. In it the spec check of epigap took 576 s,
