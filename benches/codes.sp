@@ -1,36 +1,27 @@
-* epigap codes: every state of the six control pins from DVDD-level sources, read by the shifters
+* epigap codes: every trim code and PWRDN from DVDD-level sources, read by the shifters
 
 .include cells/epigap.spice
 .param cload=0
-.param state=1u start=40u
-.csparam state={state}
-.csparam start={start}
 .csparam half={vdd/2}
 .option reltol=1e-4
 
-* AVDD through 10 ohm, 1 us ramp from zero; DVDD up with it
-vsup sup 0 pwl(0 0 1u {vdd})
+vsup sup 0 dc {vdd}
 rsup sup vdd 10
-vlogic logic 0 pwl(0 0 1u {dvdd})
+vlogic logic 0 dc {dvdd}
 rlogic logic dvdd 10
 vss vss 0 0
 
-* After start, the trim pins count through their 32 codes, one each state (TRIM0 is bit 0, FINE1
-* bit 4), and PWRDN rises half a state after the count wraps to 0. Each pin is a DVDD-level gate
-* output with 10 ns edges behind 1 kohm. The codes do not change in power-down, where the
-* extracted npn13G2 units carry no current and their self-heating nodes stall the solver.
-vb0 b0 0 pulse(0 1 {start+state} 10n 10n {state-10n} {2*state})
-vb1 b1 0 pulse(0 1 {start+2*state} 10n 10n {2*state-10n} {4*state})
-vb2 b2 0 pulse(0 1 {start+4*state} 10n 10n {4*state-10n} {8*state})
-vb3 b3 0 pulse(0 1 {start+8*state} 10n 10n {8*state-10n} {16*state})
-vb4 b4 0 pulse(0 1 {start+16*state} 10n 10n {16*state-10n} {32*state})
-vb5 b5 0 pwl(0 0 {start+32.5*state} 0 {start+32.5*state+10n} 1)
-bt0 t0s 0 v=v(dvdd)*v(b0)
-bt1 t1s 0 v=v(dvdd)*v(b1)
-bt2 t2s 0 v=v(dvdd)*v(b2)
-bf0 f0s 0 v=v(dvdd)*v(b3)
-bf1 f1s 0 v=v(dvdd)*v(b4)
-bpd pds 0 v=v(dvdd)*v(b5)
+* A DC sweep of the state source counts the trim pins through their 32 codes (TRIM0 is bit 0,
+* FINE1 bit 4) with PWRDN low, then sets PWRDN high. Each pin is a DVDD-level gate output behind
+* 1 kohm. A DC sweep, because a code that changes in a transient of the extracted macro can stall
+* the solver (doc/failures/sequence-self-heating-stall.md).
+vstate state 0 dc 0
+bt0 t0s 0 v=v(dvdd)*(floor(v(state)+0.5) - 2*floor((floor(v(state)+0.5))/2))
+bt1 t1s 0 v=v(dvdd)*(floor((floor(v(state)+0.5))/2) - 2*floor((floor(v(state)+0.5))/4))
+bt2 t2s 0 v=v(dvdd)*(floor((floor(v(state)+0.5))/4) - 2*floor((floor(v(state)+0.5))/8))
+bf0 f0s 0 v=v(dvdd)*(floor((floor(v(state)+0.5))/8) - 2*floor((floor(v(state)+0.5))/16))
+bf1 f1s 0 v=v(dvdd)*(floor((floor(v(state)+0.5))/16) - 2*floor((floor(v(state)+0.5))/32))
+bpd pds 0 v=v(dvdd)*floor((floor(v(state)+0.5))/32)
 rt0 t0s t0 1k
 rt1 t1s t1 1k
 rt2 t2s t2 1k
@@ -39,34 +30,31 @@ rf1 f1s f1 1k
 rpd pds pwrdn 1k
 xdut vdd dvdd vss vref t0 t1 t2 pwrdn f0 f1 epigap
 cl vref vss {cload}
+.include benches/state.inc
 
 .control
-save v(xdut.trim0h) v(xdut.trim1h) v(xdut.trim2h) v(xdut.fine0h) v(xdut.fine1h) v(xdut.pwrdnh)
-+ v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)
-let stop = start + 33*state
-tran 20n $&stop 0 20n
+save v(vref) v(xdut.xstartup.en) v(xdut.trim0h) v(xdut.trim1h) v(xdut.trim2h) v(xdut.fine0h)
++ v(xdut.fine1h) v(xdut.pwrdnh) v(t0s) v(t1s) v(t2s) v(f0s) v(f1s) v(pds) v(dvdd)
+dc vstate 0 32 1
 
-* Each output against its pin near the end of every code, and at the end in power-down
-let read_right = 0
-let count = 0
-while count < 33
-  let probe = start + (count + 1)*state - 50n
-  if count eq 32
-    let probe = stop - 50n
-  end
-  let bit = 0
-  foreach output trim0h trim1h trim2h fine0h fine1h pwrdnh
-    meas tran pin find v(b$&bit) at=$&probe
-    meas tran level find v(xdut.$output) at=$&probe
-    let want = pin gt 0.5
-    let got = level gt half
-    if got eq want
-      let read_right = read_right + 1
-    end
-    let bit = bit + 1
-  end
-  let count = count + 1
-end
+* Each output against its pin, at every state
+let pin_half = v(dvdd)/2
+let right = (v(xdut.trim0h) gt half) eq (v(t0s) gt pin_half)
+let right = right + ((v(xdut.trim1h) gt half) eq (v(t1s) gt pin_half))
+let right = right + ((v(xdut.trim2h) gt half) eq (v(t2s) gt pin_half))
+let right = right + ((v(xdut.fine0h) gt half) eq (v(f0s) gt pin_half))
+let right = right + ((v(xdut.fine1h) gt half) eq (v(f1s) gt pin_half))
+let right = right + ((v(xdut.pwrdnh) gt half) eq (v(pds) gt pin_half))
+let read_right = mean(right)*length(right)
 print read_right
+
+* The 32 codes must be solved in the running state: VREF in its window and the kick off
+let vref_code = v(vref)[0,31]
+let enable_code = v(xdut.xstartup.en)[0,31]
+let running = (vref_code gt 0.95)*(vref_code lt 1.25)*(enable_code lt 0.5)
+let running_codes = mean(running)*length(running)
+print running_codes
+let pd_vref = abs(v(vref)[32])*1e3
+print pd_vref
 .endc
 .end

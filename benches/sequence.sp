@@ -14,13 +14,15 @@
 .include cells/epigap_runit.spice
 .include cells/epigap_hunit.spice
 .include cells/epigap_shift.spice
-.param cload=0 dramp=1u
+.param cload=0 dramp=1u step=10n
 .csparam dramp={dramp}
+.csparam step={step}
 .option reltol=1e-4
 
 * Phases: A AVDD up alone, B DVDD up with the default code, C DVDD down, D DVDD up with
 * coarse 3 and fine 1, E DVDD down, F DVDD up with the default code and PWRDN high
-.param ta=40u
+* With a 1 ms DVDD ramp, AVDD ramps in 10 us, as in the op bench, so that 100 ns steps resolve it
+.param slow={dramp > 10u} aramp={slow ? 10u : 1u} ta={slow ? 80u : 40u}
 .param t1={ta+dramp} t2={t1+20u} t3={t2+20u} t4={t3+25u} t5={t4+30u} tend={t5+15u}
 .csparam ta={ta}
 .csparam t1={t1}
@@ -31,8 +33,8 @@
 .csparam tend={tend}
 .csparam half={vdd/2}
 
-* AVDD through 10 ohm, 1 us ramp from zero
-vsup sup 0 pwl(0 0 1u {vdd})
+* AVDD through 10 ohm, ramp from zero
+vsup sup 0 pwl(0 0 {aramp} {vdd})
 rsup sup avdd 10
 vss vss 0 0
 
@@ -78,9 +80,11 @@ set wr_vecnames
 save v(vref) v(avdd) v(dvdd) v(xstartup.en) i(vsup) i(vlogic) i(vshift)
 + v(t0h) v(t1h) v(t2h) v(f0h) v(f1h) v(pwrdnh)
 
-* A 1 ms DVDD ramp runs through phase C alone, where no latch flips, with 200 ns steps at most
+* A 1 ms DVDD ramp runs through phase C alone, where no latch flips, with 100 ns steps at most.
+* The full sequence runs with 10 ns steps, because at 20 ns the shifters' flips stalled the
+* solver at ff_hot (doc/failures/sequence-self-heating-stall.md).
 if dramp > 10u
-  tran 20n $&t3 0 200n
+  tran 20n $&t3 0 100n
   meas tran ramp_high max v(vref) from=$&ta to=$&t3
   meas tran ramp_low min v(vref) from=$&ta to=$&t3
   let start = t2 - 5u
@@ -88,7 +92,7 @@ if dramp > 10u
   let ramp_excursion = 100*max(ramp_high - vref_default, vref_default - ramp_low)/vref_default
   print ramp_excursion
 else
-tran 20n $&tend 0 20n
+tran 20n $&tend 0 $&step
 
 * VREF at the end of each phase
 let ends = vector(6)
