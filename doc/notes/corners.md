@@ -75,3 +75,22 @@ extracted core, each run accepting the same 38,092 time points. So the time goes
 iterations or rejected steps of the extracted core at that corner, not into more steps, and we
 have not traced it further. It stays on signoff/pending as crossing_ss_125_slow. The stretch row
 noise_1k_ss_hot is there, as at its own corner, 223.2 nV/rtHz against 200.
+
+## The shifters' hardest flip
+
+The level shifters flip hardest with the weakest input drive against the strongest cross-coupled
+pair: ss, DVDD 1.08 V and -40 C, with AVDD at 3.6 V. `make crossings` reaches it from ss_cold with
+`--at vdd=3.6` and runs the codes bench (every leaf extracted) and the 1 us sequence (the shifters
+extracted, in signoff/epigap_shift.toml). From `CROSSING_JOBS=1 python3 char/crossings.py shift`
+on commit c8e50be:
+
+| Figure | ss, AVDD 3.6 V, DVDD 1.08 V, -40 C |
+|---|---|
+| codes: outputs right, codes in the running state | 198 of 198, 32 of 32 |
+| sequence: outputs right at the end of each phase | 36 of 36 |
+| VREF with DVDD at 0 V against the default codes with DVDD up | 0.001 mV |
+| VREF excursion through the DVDD ramp, hold and fall | 0.142 % |
+| VREF after DVDD comes up with PWRDN high | 0.0001 mV |
+| static current of the shifters from AVDD, from DVDD | 4.86 nA, 0.000007 nA |
+
+Every row held. The other cases of `make crossings` were not run again with the shifters in place.

@@ -59,23 +59,36 @@ need several millimetres of channel, so we accept this case.
 Every bench of the macro drives the control pins from DVDD-level sources through 1 kohm. Two
 benches judge the shifters.
 
-- codes (benches/codes.sp): with both supplies up, the six pins count through all 64 states, one
-  microsecond each, and the bench counts the outputs that read their pin (codes_read, 384 of 384).
-- sequence (benches/sequence.sp): one transient. AVDD ramps with DVDD at 0 V, then DVDD ramps with
-  the default code, falls, ramps with coarse 3 and fine 1 (every trim bit opposite its default),
-  falls, and ramps with PWRDN high. The leaves are wired as in cells/epigap.spice, with a sense
-  source in the shifters' AVDD for their static current.
+- codes (benches/codes.sp, signoff/epigap.toml, every leaf extracted): a DC sweep of the pin
+  states with both supplies up, one operating point for each of the 32 trim codes with PWRDN low
+  and a last one with PWRDN high. It counts the outputs that read their pin, and the codes solved
+  in the running state.
+- sequence (benches/sequence.sp, signoff/epigap_shift.toml): one transient. AVDD ramps with DVDD
+  at 0 V, then DVDD ramps with the default code, falls, ramps with coarse 3 and fine 1 (every trim
+  bit opposite its default), falls, and ramps with the default code and PWRDN high. The leaves are
+  wired as in cells/epigap.spice, with a sense source in the shifters' AVDD for their static
+  current. A second run ramps DVDD in 1 ms and stops after the first fall. The sequence runs in
+  the shifters' own configuration, with the shifters extracted and the other leaves as
+  schematics, because with every leaf extracted the solver stalled at the shifters' flips
+  (doc/failures/sequence-self-heating-stall.md).
 
-| Row | Limit |
-|---|---|
-| codes_read, outputs right in every pin state | 384 of 384 |
-| sequence_read, outputs right at the end of each phase | 36 of 36 |
-| dvdd_off_vref, VREF with DVDD at 0 V against the default codes with DVDD up | 1 mV |
-| dvdd_ramp_vref, VREF through a DVDD ramp, hold and fall with the default code, 1 us and 1 ms | 1 % |
-| sequence_pd_vref, VREF after DVDD comes up with PWRDN high | 10 mV |
-| shift_avdd_current and shift_dvdd_current, tt | 10 nA each |
-| startup_settling_no_dvdd and collector_peak_no_dvdd, the start-up rows with DVDD at 0 V | 50 us, 1.5 V |
-| shift_read, the drawn cell extracted in the macro (signoff/epigap_shift.toml) | 6 of 6 |
+| Row | Configuration | Limit |
+|---|---|---|
+| codes_read, outputs right at every code and in power-down | epigap | 198 of 198 |
+| codes_running, codes solved in the running state | epigap | 32 of 32 |
+| startup_settling_no_dvdd and collector_peak_no_dvdd, the start-up rows with DVDD at 0 V | epigap | 50 us, 1.5 V |
+| sequence_read, outputs right at the end of each phase | epigap_shift | 36 of 36 |
+| dvdd_off_vref, VREF with DVDD at 0 V against the default codes with DVDD up | epigap_shift | 1 mV |
+| dvdd_ramp_vref, VREF through a DVDD ramp, hold and fall with the default code, 1 us and 1 ms | epigap_shift | 1 % |
+| sequence_pd_vref, VREF after DVDD comes up with PWRDN high | epigap_shift | 10 mV |
+| shift_avdd_current and shift_dvdd_current, tt | epigap_shift | 10 nA each |
+| shift_read, the outputs after power-up at coarse 3 and fine 1 | epigap_shift | 6 of 6 |
 
-The power-down rows of the wake bench (benches/wake.sp) now take PWRDN from a DVDD-level source,
-so pd_current_typical also shows that the AVDD-level copy reaches the start-up cell.
+No device of the shifters is thin-oxide, so the plan's row on the voltage across sg13_lv devices
+does not apply. The power-down rows of the wake bench (benches/wake.sp) take PWRDN from a
+DVDD-level source, so pd_current_typical also shows that the AVDD-level copy reaches the start-up
+cell. The planted fault shift_default_open leaves the drain of TRIM2's force device unconnected,
+so after DVDD falls with coarse 3 on the pins nothing returns TRIM2 to its default, and
+dvdd_off_vref catches it.
+
+RESULTS_PLACEHOLDER

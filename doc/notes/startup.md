@@ -77,3 +77,27 @@ slowstep=5e-8` on the same commit, about 2.5 minutes each.
 
 The settling time is zero in every run. The only difference is 0.1 mV of start_supply at ss_cold
 with 100 pF, so the 1 ms ramp now runs at 50 ns.
+
+## The 1 us ramp at 10 ns
+
+With the start-up runs doubled by the rows with DVDD at 0 V, the 1 us ramps at 2 ns were more
+than half of CI's simulation time, so they now run at 10 ns (the deck's parameter faststep). We
+compared the two on commit fd25c67 with the shifters as schematics (the other leaves extracted,
+with the npn13G2 self-heating off, as that commit had it). The 2 ns runs are those of a whole
+`signoff run signoff/epigap.toml` of that circuit, and the 10 ns runs are `signoff sim
+signoff/epigap.toml startup --corner tt,ss_cold,ff_hot --at ramp=1e-6 --at cload=0,1e-10 --at
+dvdd=0 --at faststep=1e-8`, with DVDD at 0 V, where the shifters also move during the ramp.
+
+| Corner | Load | Settling, 2 / 10 ns | Collector peak | Final VREF | Run time, 2 / 10 ns |
+|---|---|---|---|---|---|
+| tt | 0 pF | 4.9304 / 4.9314 us | 1.0271 / 1.0271 V | 1.02705 / 1.02705 V | 328 / 73 s |
+| tt | 100 pF | 10.9196 / 10.9205 us | 1.0271 / 1.0271 V | 1.02705 / 1.02705 V | 326 / 69 s |
+| ss_cold | 0 pF | 13.1326 / 13.1329 us | 1.0286 / 1.0286 V | 1.02864 / 1.02864 V | 602 / 131 s |
+| ss_cold | 100 pF | 21.8592 / 21.8586 us | 1.0286 / 1.0286 V | 1.02864 / 1.02864 V | 583 / 132 s |
+| ff_hot | 0 pF | 2.8830 / 2.8843 us | 1.0257 / 1.0257 V | 1.02563 / 1.02563 V | 437 / 89 s |
+| ff_hot | 100 pF | 7.2850 / 7.2854 us | 1.0257 / 1.0257 V | 1.02563 / 1.02563 V | 424 / 95 s |
+
+The settling times agree within 1.3 ns and the other figures to the digits printed. The run times
+are from the run folders' file times on a machine running other benches alongside. The same
+comparison with DVDD at the corner's level was started and stopped before it finished, so it is
+not recorded.
