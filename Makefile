@@ -54,10 +54,21 @@ test: pytest signoff
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
+# The drawn cells' configurations run beside the models configuration, two cores each, and print
+# their logs after it; their DRC and LVS run on one core, so in turn they would leave cores idle.
+ANALOG_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: $(VENV)/ready gds
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config -j $(JOBS) || status=1; \
+	@mkdir -p build/logs; status=0; \
+	for config in $(ANALOG_CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/logs/$$name.rc; \
+	  ( signoff run $$config -j 2 > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	done; \
+	signoff run $(CONFIG) -j $(JOBS) || status=1; \
+	wait; \
+	for config in $(ANALOG_CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 ] || { echo "$$config: signoff run failed"; status=1; }; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
