@@ -117,13 +117,17 @@ Python model. Each configuration ended SIGNOFF PASS.
 | Coarse trim switch Ron at ss, 2.7 V, 125 C, drawn (own row) | 100 ohm at most | 86.6 ohm | ss_cold at 125 C | met |
 | Fine trim switch Ron at ss, 2.7 V, 125 C, drawn (own row) | 375 ohm at most | 343.6 ohm | ss_cold at 125 C | met |
 | Noise at 1 kHz at ss, 2.7 V, 125 C (own stretch row) | 200 nV/rtHz at most | 223.3 nV/rtHz | ss_cold at 125 C | missed, gates nothing |
-| Supply current with PWRDN high (own row) | 50 nA at tt, 1 uA | 0.060 nA at tt, 1.87 nA | tt, ff_hot | met |
+| Supply current with PWRDN high, PWRDN from a DVDD-level source (own row) | 50 nA at tt, 1 uA | 0.058 nA at tt, 3.38 nA | tt, ff_hot | met |
 | VREF with PWRDN high (own row) | 10 mV at most | 0.0074 mV | ff_hot | met |
-| Wake time, PWRDN falling to VREF within 1 %, 0 and 100 pF (own row) | 30 us at most | 19.1 us | ss_cold, 100 pF | met |
-| VREF back within 1 % after a 1 us PWRDN pulse (own row) | 30 us at most | 17.3 us | ss_cold, 100 pF | met |
-| Collector peak of Q1 to Q3 from the wake on (own row) | 1.5 V at most | 1.029 V | ss_cold | met |
+| Wake time, PWRDN falling to VREF within 1 %, 0 and 100 pF (own row) | 30 us at most | 19.2 us | ss_cold, 100 pF | met |
+| VREF back within 1 % after a 1 us PWRDN pulse (own row) | 30 us at most | 17.4 us | ss_cold, 100 pF | met |
+| Collector peak of Q1 to Q3 from the wake on (own row) | 1.5 V at most | 1.031 V | ss_cold | met |
 | Kick off after the wake (own row) | 0.5 V at most | 0.014 V | ff_hot | met |
 | VREF pull-down off current while running, a copy of the device (own row) | 1 nA at most | 6.8 pA | ff_hot | met |
+| Start-up settling with DVDD and the pins at 0 V, 1 us and 1 ms ramps (own row) | 50 us at most | 21.9 us | ss_cold, 100 pF, 1 us | met |
+| Collector peak of Q1 to Q3 with DVDD at 0 V (own row) | 1.5 V at most | 1.029 V | ss_cold | met |
+| Shifter outputs right at every trim code and PWRDN, DVDD-level pins through 1 kohm (own row) | 198 of 198 | 198 | every corner | met |
+| Trim codes solved in the running state in that sweep (own row) | 32 of 32 | 32 | every corner | met |
 
 Each drawn cell has a configuration of its own, with the kit's DRC, LVS against its schematic,
 extraction, and a row simulated with that cell extracted inside the macro:
@@ -220,25 +224,24 @@ batch mode and checks the pin order against `.subckt epigap`.
 
 | Bench | What it does | Runs | Longest run |
 |---|---|---|---|
-| op | power-up from 0 V in 10 us, VREF and supply current averaged over 180 to 200 us | 3 | 15 s |
-| tc | -40 to 125 C in 5 C steps for every coarse code at fine code 2 and every fine code at the chosen coarse code, the model's block benches, and the trim search from 27 and 100 C at the default codes | 3 | 154 s |
-| spread | VREF at 27 C after power-up, one sample a run | 30 | 11 s |
-| psrr | DC sweep of the supply and AC transfer to VREF | 6 | 14 s |
-| loop | Tian probes in the Q3 loop (B to Q3B) and the bias loop (PD to PG) | 12 | 14 s |
-| startup | supply ramp from zero in 1 us (2 ns steps) or 1 ms (50 ns steps) through 10 ohm, with DVDD at the corner's level and at 0 V | 24 | RUNTIME_STARTUP |
-| wake | supply ramp with PWRDN high, wake at 50 us, a 1 us PWRDN pulse at 120 us, 190 us in all, 20 ns steps at most | 6 | 72 s |
-| noise | .noise from 10 Hz to 10 MHz, density at 1 kHz, with every resistor counted by model | 4 | 13 s |
-| trim_ron | on-resistance and leakage of the coarse and fine trim switches | 1 | under 1 s |
-| codes | the trim pins through their 32 codes from DVDD-level sources, then PWRDN high, each shifter output against its pin | 3 | RUNTIME_CODES |
-| sequence | AVDD up with DVDD at 0 V, then DVDD up with the default code, down, up with coarse 3 and fine 1, down, and up with PWRDN high (20 ns steps); the 1 ms DVDD ramp through the first fall alone (200 ns steps) | 6 | RUNTIME_SEQUENCE |
-| model | block benches of the model (npn13G2, rppd, rhigh, switches, bias, canceller), the macro at every coarse code and every fine code from -40 to 125 C, then the model against it | 3 | 121 s |
+| op | power-up from 0 V in 10 us, VREF and supply current averaged over 180 to 200 us | 3 | 38 s |
+| tc | -40 to 125 C in 5 C steps for every coarse code at fine code 2 and every fine code at the chosen coarse code, the model's block benches, and the trim search from 27 and 100 C at the default codes | 3 | 235 s |
+| spread | VREF at 27 C after power-up, one sample a run | 30 | 17 s |
+| psrr | DC sweep of the supply and AC transfer to VREF | 6 | 30 s |
+| loop | Tian probes in the Q3 loop (B to Q3B) and the bias loop (PD to PG) | 12 | 29 s |
+| startup | supply ramp from zero in 1 us (10 ns steps) or 1 ms (50 ns steps) through 10 ohm, with DVDD at the corner's level and at 0 V | 24 | 267 s |
+| wake | supply ramp with PWRDN high, wake at 50 us, a 1 us PWRDN pulse at 120 us, 190 us in all, 20 ns steps at most | 6 | 135 s |
+| noise | .noise from 10 Hz to 10 MHz, density at 1 kHz, with every resistor counted by model | 4 | 21 s |
+| trim_ron | on-resistance and leakage of the coarse and fine trim switches | 1 | 1 s |
+| codes | DC sweep of the trim pins through their 32 codes from DVDD-level sources, then PWRDN high, each shifter output against its pin | 3 | 54 s |
+| sequence | AVDD up with DVDD at 0 V, then DVDD up with the default code, down, up with coarse 3 and fine 1, down, and up with PWRDN high (10 ns steps); the 1 ms DVDD ramp through the first fall alone (100 ns steps); signoff/epigap_shift.toml | 6 | RUNTIME_SEQUENCE |
+| model | block benches of the model (npn13G2, rppd, rhigh, switches, bias, canceller, the mirror's gm/ID), the macro at every coarse code and every fine code from -40 to 125 C, then the model against it | 3 | 176 s |
 | core_op, mirror_op, replica_op, leak_op, startup_op, shift_op | the macro with one drawn leaf extracted and the others as schematics (signoff/epigap_<leaf>.toml) | 3 each | |
 | macro_op, macro_psrr | the extracted macro: VREF after power-up, and a 10 mV, 100 kHz sine on AVDD after it (signoff/epigap_macro.toml) | 3 each | |
 
-The times are from the CI run of commit 5a06665 on an otherwise idle machine, read from the run
-folders' file times, which leave out each run's start. In it the spec check of epigap took 576 s,
-its five faults 406 s, the macro's configuration under three minutes and each leaf's under one.
-The startup runs are the longest.
+The times are from the CI run of commit c8e50be on an otherwise idle machine, read from the run
+folders' file times, which leave out each run's start. In it the spec check of epigap took 865 s
+and its five faults 550 s. The startup runs are the longest.
 The small-signal benches and tc refuse a solution that is not the running state (VREF outside
 0.95 to 1.25 V, kick still on, or supply current under 5 uA), because the replica also has a
 zero-current solution.
