@@ -83,16 +83,20 @@ while PWRDN is high, the macro stays powered down until DVDD returns.
 
 ## Results
 
-Every figure below is from one `.ci/run` in a fresh clone of commit 5a06665 (20 min 26 s on 8
+Every figure below is from one `.ci/run` in a fresh clone of commit c8e50be (32 min 38 s on 8
 cores, the machine otherwise idle), that is `signoff run` of every configuration in signoff/, at
-tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C) and ff_hot (ff, 3.6 V, 125 C), at the default codes
-(coarse 4, fine 2) unless the trim chose others, PWRDN tied low except in the wake bench. In every
-bench of signoff/epigap.toml all six leaves (core, mirror, replica, leak, start-up, trim) are the
-netlists that signoff extracts from their drawn cells, with their wiring capacitance (878 fF in the
-core) and, in the trim cell, the wiring resistance. Only the unit cells that the model's block
-benches use alone (one npn13G2 cluster, one rppd and one rhigh unit) are schematics, which is why
-signoff's table says "met on the schematic" for the tc and model rows. Model figures come from the
-Python model. Each configuration ended SIGNOFF PASS.
+tt (AVDD 3.3 V, DVDD 1.2 V, 27 C), ss_cold (ss, 2.7 V, 1.08 V, -40 C) and ff_hot (ff, 3.6 V,
+1.32 V, 125 C), at the default codes (coarse 4, fine 2) unless the trim chose others, the control
+pins driven from DVDD-level sources through 1 kohm and PWRDN low except in the wake, codes and
+sequence benches. In every bench of signoff/epigap.toml all seven leaves (core, mirror, replica,
+leak, start-up, trim, shift) are the netlists that signoff extracts from their drawn cells, with
+their wiring capacitance (878 fF in the core) and, in the trim cell, the wiring resistance. Only
+the unit cells that the model's block benches use alone (one npn13G2 cluster, one rppd and one
+rhigh unit) are schematics, which is why signoff's table says "met on the schematic" for the tc
+and model rows. The sequencing rows are judged in signoff/epigap_shift.toml with the shifters
+extracted and the other leaves as schematics (see below). Model figures come from the Python
+model. Every configuration ended SIGNOFF PASS except epigap_shift, which ended SIGNOFF OPEN on its
+planted fault (see below).
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
@@ -129,6 +133,25 @@ Python model. Each configuration ended SIGNOFF PASS.
 | Shifter outputs right at every trim code and PWRDN, DVDD-level pins through 1 kohm (own row) | 198 of 198 | 198 | every corner | met |
 | Trim codes solved in the running state in that sweep (own row) | 32 of 32 | 32 | every corner | met |
 
+The sequencing rows, from signoff/epigap_shift.toml in the same run (the shifters extracted, the
+other leaves as schematics):
+
+| Row (own rows) | Limit | Worst | At | Status |
+|---|---|---|---|---|
+| Shifter outputs right at the end of each phase of the sequence | 36 of 36 | 36 | every corner | met |
+| VREF with DVDD at 0 V against the default codes with DVDD up | 1 mV at most | 0.08 mV | ff_hot | met |
+| VREF excursion through a DVDD ramp, hold and fall with the default code, 1 us and 1 ms | 1 % at most | 0.174 % | ff_hot, 1 us | met |
+| VREF after DVDD comes up with PWRDN high | 10 mV at most | 0.032 mV | ff_hot | met |
+| Static current of the shifters from AVDD, from DVDD | 10 nA at tt each | 5.77 nA, 0.0002 nA | tt | met |
+| Shifter outputs at coarse 3 and fine 1 after power-up, shifters extracted | 6 of 6 | 6 | every corner | met |
+
+At ff_hot and ss_cold the shifters draw 9.34 and 4.84 nA from AVDD and 0.57 and 0.00001 nA from
+DVDD, printed and not judged. Without DVDD the macro starts and runs at the default codes, and
+VREF with DVDD at 0 V equals that with DVDD up within 0.08 mV.
+A code change while the macro runs disturbs VREF hard (at tt it dipped to 0.013 V when the
+shifters returned to the default code after DVDD fell) and VREF settles within about 15 us, so
+the trim pins should be set before VREF is used (doc/notes/shift.md).
+
 Each drawn cell has a configuration of its own, with the kit's DRC, LVS against its schematic,
 extraction, and a row simulated with that cell extracted inside the macro:
 
@@ -140,7 +163,8 @@ extraction, and a row simulated with that cell extracted inside the macro:
 | epigap_leak | 58.02 by 32.76, 1901 um2 | 0, match | leak_vref | 1.0256 V (ff_hot) |
 | epigap_startup | 61.50 by 29.50, 1814 um2 | 0, match | startup_release, EN at most 0.5 V | 0.014 V (ff_hot) |
 | epigap_trim | 59.20 by 12.20, 722 um2 | 0, match | trim_switch_ron, fine_switch_ron | 86.6 ohm, 343.6 ohm |
-| epigap (macro) | 223.5 by 184.6, 41258 um2 (limit 50000) | 0, 342 devices and 9 ports match; LEF checked | macro_vref; macro_rejection_100k (stretch, 30 dB) | 1.0254 V (ff_hot); 31.4 dB (ss_cold) |
+| epigap_shift | 52.70 by 14.75, 777 um2 | 0, match | shift_read (coarse 3, fine 1 read after power-up), of 6 | 6 |
+| epigap (macro) | 223.5 by 184.6, 41258 um2 (limit 50000) | 0, 397 devices and 10 ports match; LEF checked | macro_vref; macro_rejection_100k (stretch, 30 dB) | 1.0254 V (ff_hot); 31.9 dB (ss_cold) |
 
 The model's predictions in the same run, beside the circuit's figures:
 
@@ -148,7 +172,7 @@ The model's predictions in the same run, beside the circuit's figures:
 |---|---|---|---|
 | Coarse and fine codes, search / best swept | 4, 2 / 4, 2 | 3, 3 / 3, 3 | 4, 3 / 4, 3 |
 | Box TC after both trims (ppm/C) | 4.60 / 4.15 | 3.03 / 3.05 | 3.43 / 3.53 |
-| VREF sigma/mean before trim | 0.00306 / 0.00353 | 0.00306 / | 0.00306 / |
+| VREF sigma/mean before trim | 0.00315 / 0.00353 | 0.00316 / | 0.00315 / |
 | Noise at 1 kHz (nV/rtHz) | 160.9 / 163.1 | 144.6 / 145.9 | 182.3 / 185.6 |
 
 The curvature correction (two rhigh units in R3, one in RB) and the fine trim (FINE1, FINE0)
@@ -158,16 +182,27 @@ and the drawn leaves, each still inside its limit: the DC supply rejection at ff
 to 75.7 dB, because the closed fine switch's Ron follows VDD; the hot-end rise at ss_cold went from
 -0.14 to +0.34 mV, the price of the correction; and the bias loop's phase margin went from 87.3 to
 84.8 deg with the drawn mirror and replica. VREF moved from 1.043 to 1.027 V at tt. The planted
-faults were all caught: kick_stuck (the second sense device's gate drawn onto VSS) by
-op_kick_released (3.60 V at ff_hot), leak_to_vref (the canceller's outputs drawn onto VREF) by
+faults of epigap.toml were all caught: kick_stuck (the second sense device's gate drawn onto VSS)
+by op_kick_released (3.60 V at ff_hot), leak_to_vref (the canceller's outputs drawn onto VREF) by
 hot_end_rise (+1.69 mV at ss_cold), en_clamp_open (the clamp's drain via left out) by
-pd_current_typical (601 nA at tt), fine_switch_wrong_tap (the FINE1 switch drawn across the wrong
-tap) by model_agreement (3.36 mV at ff_hot), r3_short_tap (R3's tap to its rhigh pair drawn two
-units early) by model_agreement (69.9 mV at ff_hot), each built by `make gds`, and
-layout_missing_via and macro_missing_via by LVS. Only SIGNOFF PASS means signed off.
-[signoff/pending](signoff/pending), which CI prints, still lists the specification's own rule
-script (see below) and the slowness of the extracted core at one crossing of the corners outside
-CI (doc/notes/corners.md).
+pd_current_typical (307 nA at tt, with PWRDN from a DVDD-level source), fine_switch_wrong_tap (the
+FINE1 switch drawn across the wrong tap) by model_agreement (3.36 mV at ff_hot), r3_short_tap (R3's
+tap to its rhigh pair drawn two units early) by model_agreement (69.9 mV at ff_hot), each built by
+`make gds`, and layout_missing_via and macro_missing_via by LVS. The shifters' fault
+shift_default_open (the drain of TRIM2's force device left unconnected) takes dvdd_off_vref to
+36.7 mV at tt and 27.7 mV at ss_cold, but the faulty layout's run at ff_hot stops with "Timestep
+too small", so signoff does not count it as caught, and it stands on signoff/pending. Only SIGNOFF PASS means signed off.
+[signoff/pending](signoff/pending), which CI prints, lists the specification's own rule script
+(see below), the slowness of the extracted core at one crossing of the corners outside CI
+(doc/notes/corners.md), the shifters' fault, the sequencing rows judged off the whole extracted
+macro, and the plan's sections on tape-out readiness and on noise and supply-rejection margins,
+which are not built yet.
+
+With every leaf extracted, the extracted macro's transients stalled ngspice ("Timestep too small")
+where a shifter latch flips or a trim code changes, at some corners and not others
+(doc/failures/sequence-self-heating-stall.md). The shifters were redrawn so that their input and
+force devices never act together, the codes bench became a DC sweep, and the sequencing bench
+runs with only the shifters extracted.
 
 ![Drawn macro](doc/img/epigap.png)
 
@@ -175,15 +210,21 @@ CI (doc/notes/corners.md).
 
 ![Box TC over 16 mismatch draws](doc/img/tc_draws.png)
 
-VREF(T) at each corner after both trims is from the CI run above, and the box TC over 16 mismatch
+![Sequencing of AVDD and DVDD](doc/img/sequence.png)
+
+VREF(T) at each corner after both trims and the sequencing transient at tt are from the CI run
+above, and the box TC over 16 mismatch
 draws at tt from the run recorded in doc/notes/curvature.md, on the circuit before the leaves
 were drawn (the same circuit, with only the core extracted). The layout and the pins are described
 in doc/notes/layout.md.
 
 Runs outside CI, recorded once: the trim over 16 mismatch draws (doc/notes/curvature.md), the trim
 over 32 mismatch draws on the circuit before the correction (doc/notes/trim.md), the 1 ms ramps at
-2, 20 and 50 ns in doc/notes/startup.md, the wake at 5 and 20 ns and the power-down sequence in
-doc/notes/wake.md, and the crossings of the corners (`make crossings`) in doc/notes/corners.md.
+2, 20 and 50 ns and the 1 us ramp at 2 and 10 ns in doc/notes/startup.md, the wake at 5 and 20 ns
+and the power-down sequence in doc/notes/wake.md, the crossings of the corners (`make crossings`),
+with the shifters' hardest flip, in doc/notes/corners.md, and the model's spread against one-block
+mismatch runs in doc/notes/model.md. The control pins, the shifters and their benches are
+described in doc/notes/shift.md.
 
 ![Drawn core](doc/img/epigap_core.png)
 
@@ -217,7 +258,8 @@ written, because it would repeat a check of the sign-off (signoff/pending, rule_
 On first use, make puts the Python packages of requirements.txt (numpy, scipy, pytest, matplotlib) into a virtual
 environment in build/venv. CI (`.ci/run`) installs make and Python's venv where they are missing,
 checks that ngspice, signoff, xschem, Python with the klayout module and the kit are there, and
-runs `make test`. A test netlists a small schematic that places cells/epigap.sym with xschem in
+runs `make test`, whose sign-off step runs the drawn cells' configurations beside the models
+configuration, two cores each, and prints their logs after it. A test netlists a small schematic that places cells/epigap.sym with xschem in
 batch mode and checks the pin order against `.subckt epigap`.
 
 ## Benches
@@ -234,7 +276,7 @@ batch mode and checks the pin order against `.subckt epigap`.
 | noise | .noise from 10 Hz to 10 MHz, density at 1 kHz, with every resistor counted by model | 4 | 21 s |
 | trim_ron | on-resistance and leakage of the coarse and fine trim switches | 1 | 1 s |
 | codes | DC sweep of the trim pins through their 32 codes from DVDD-level sources, then PWRDN high, each shifter output against its pin | 3 | 54 s |
-| sequence | AVDD up with DVDD at 0 V, then DVDD up with the default code, down, up with coarse 3 and fine 1, down, and up with PWRDN high (10 ns steps); the 1 ms DVDD ramp through the first fall alone (100 ns steps); signoff/epigap_shift.toml | 6 | RUNTIME_SEQUENCE |
+| sequence | AVDD up with DVDD at 0 V, then DVDD up with the default code, down, up with coarse 3 and fine 1, down, and up with PWRDN high (10 ns steps); the 1 ms DVDD ramp through the first fall alone (100 ns steps); signoff/epigap_shift.toml | 6 | 46 s |
 | model | block benches of the model (npn13G2, rppd, rhigh, switches, bias, canceller, the mirror's gm/ID), the macro at every coarse code and every fine code from -40 to 125 C, then the model against it | 3 | 176 s |
 | core_op, mirror_op, replica_op, leak_op, startup_op, shift_op | the macro with one drawn leaf extracted and the others as schematics (signoff/epigap_<leaf>.toml) | 3 each | |
 | macro_op, macro_psrr | the extracted macro: VREF after power-up, and a 10 mV, 100 kHz sine on AVDD after it (signoff/epigap_macro.toml) | 3 each | |

@@ -8,15 +8,16 @@ epigap is a bandgap voltage reference macro for IHP SG13G2 that needs no operati
 
 | Pin | Direction | Description |
 |---|---|---|
-| VDD | supply | 2.7 to 3.6 V |
+| AVDD | supply | 2.7 to 3.6 V |
+| DVDD | supply | the chip's core supply for the control pins, 1.08 to 1.32 V, or 0 V |
 | VSS | ground | substrate and return of every cell |
 | VREF | output | reference voltage, for 0 to 100 pF and no DC load |
-| TRIM0 | input | trim code bit 0, static CMOS level in the VDD domain |
-| TRIM1 | input | trim code bit 1, static CMOS level in the VDD domain |
-| TRIM2 | input | trim code bit 2, static CMOS level in the VDD domain |
-| PWRDN | input | power-down when high, static or driven CMOS level in the VDD domain |
-| FINE0 | input | fine trim bit 0 (quarter step), static CMOS level in the VDD domain |
-| FINE1 | input | fine trim bit 1 (half step), static CMOS level in the VDD domain |
+| TRIM0 | input | trim code bit 0, static CMOS level in the DVDD domain |
+| TRIM1 | input | trim code bit 1, static CMOS level in the DVDD domain |
+| TRIM2 | input | trim code bit 2, static CMOS level in the DVDD domain |
+| PWRDN | input | power-down when high, static or driven CMOS level in the DVDD domain |
+| FINE0 | input | fine trim bit 0 (quarter step), static CMOS level in the DVDD domain |
+| FINE1 | input | fine trim bit 1 (half step), static CMOS level in the DVDD domain |
 
 The TRIM and FINE pins must be tied or driven, never left open. Coarse code 4 (TRIM2..0 = 100) with fine code 2 (FINE1..0 = 10) is the untrimmed default. Each coarse step moves the temperature coefficient by about 31 ppm/C and each fine step by a quarter of that. With FINE tied to 10 the coarse ladder works alone. The codes are picked from VREF measured at 27 and 100 C at the default codes, with the model's curves (`make trim`).
 
@@ -41,50 +42,54 @@ The figures are simulated at three corners, in which MOS, HBT, resistor and capa
 
 ## Results
 
-Every figure below is from the sign-off run (`signoff run signoff/epigap.toml`, signoff 1.6c) whose report was written at 2026-12-26 02:01 UTC. The report records no commit, so 5a06665 is the checkout's HEAD when this datasheet was generated. The 25 tracked inputs that the report lists equal that commit's. The run ended SIGNOFF PASS.
+Every figure below is from the sign-off run (`signoff run signoff/epigap.toml`, signoff 1.6c) whose report was written at 2026-12-26 08:48 UTC. The report records no commit, so c8e50be is the checkout's HEAD when this datasheet was generated. The 27 tracked inputs that the report lists equal that commit's. The run ended SIGNOFF PASS.
 
 Min and max are over every corner and condition of the row, and typical is the tt value (a range where a row has several conditions at tt). The source says what the row's testbench simulated. signoff's own table says "on the schematic" for a row whose testbench also holds schematic cells.
 
 | Row | Parameter | Limit | Min | Typical | Max | Unit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| `vref_typical` | VREF at 27 C, 3.3 V, typical, mid trim code | 0.98 to 1.2 | 1.027 | 1.027 | 1.027 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `vref_corners` | VREF at every corner, mid trim code | 0.95 to 1.25 | 1.0256 | 1.027 | 1.0286 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `supply_current` | Supply current at 3.3 V, 27 C, typical, taken from a transient | at most 40 | 24.589 | 24.589 | 24.589 | uA | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `box_tc` | Box-method TC, -40 to 125 C in 5 C steps, after trim | at most 50 | 3.047 | 4.154 | 4.154 | ppm/C | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim, schematic epigap_hunit, epigap_npn8, epigap_runit |
-| `vref_spread` | VREF sigma/mean before trim, 27 C, 30 seeds (3 sigma within 1.5 %) | at most 0.005 | 0.0035282 | 0.0035282 | 0.0035282 |  | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `dc_rejection` | DC supply rejection, VDD 2.7 to 3.6 V | at least 45 | 75.721 | 78.085 | 80.203 | dB | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `rejection_100k` | Supply rejection at 100 kHz with 10 pF | at least 30 | 31.867 | 32.15 | 32.45 | dB | met (stretch) | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `core_phase_margin` | Phase margin of the Q3 loop, 0 to 100 pF | at least 45 | 74.463 | 76.648 to 120.68 | 121.99 | deg | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `bias_phase_margin` | Phase margin of the bias loop, 0 to 100 pF | at least 45 | 84.82 | 84.944 to 84.95 | 85.087 | deg | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `startup_settling` | Time from VDD crossing 2.7 V to VREF within 1 % of final, 1 us and 1 ms ramps | at most 50 | 0 | 0 to 10.89 | 21.775 | us | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `collector_peak` | Highest collector voltage of Q1 to Q3 during the ramp | at most 1.5 | 1.0257 | 1.027 to 1.0276 | 1.0286 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `model_agreement` | Largest model error of VREF over -40 to 125 C | at most 1 | 0.2442 | 0.2928 | 0.3165 | mV | met | model, against extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim, schematic epigap_hunit, epigap_npn8, epigap_runit |
-| `noise_1k` | Output noise density at 1 kHz, from .noise | at most 200 | 145.9 | 163.12 | 185.64 | nV/rtHz | met (stretch) | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `npn_vce_op` | Highest VCE of any npn13G2 of the macro, power-up and hold | at most 1.5 | 1.0256 | 1.027 | 1.0286 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `npn_vce_ramp` | Highest VCE of any npn13G2 of the macro during the supply ramps | at most 1.5 | 1.0257 | 1.027 to 1.0276 | 1.0286 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `op_kick_released` | Start-up enable node after power-up and hold (kick off) | at most 0.5 | 0.0077221 | 0.011514 | 0.014134 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `psrr_state_vref` | VREF at the psrr bench's operating point, inside the vref_corners window | 0.95 to 1.25 | 1.0256 | 1.027 | 1.0286 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `psrr_state_kick` | Start-up enable node at the psrr bench's operating point (kick off) | at most 0.5 | 0.0077221 | 0.011514 | 0.014134 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `loop_state_vref` | VREF at the loop bench's operating point, inside the vref_corners window | 0.95 to 1.25 | 1.0256 | 1.027 | 1.0286 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `loop_state_kick` | Start-up enable node at the loop bench's operating point (kick off) | at most 0.5 | 0.0077221 | 0.011514 | 0.014134 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `noise_state_vref` | VREF at the noise bench's operating point, inside the vref_corners window | 0.95 to 1.25 | 1.0256 | 1.027 | 1.0286 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `noise_state_kick` | Start-up enable node at the noise bench's operating point (kick off) | at most 0.5 | 0.0077221 | 0.011514 | 0.014134 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `hot_end_rise` | VREF(125 C) - VREF(100 C) at the trimmed code | at most 0.5 | 0.0628 | 0.3321 | 0.3407 | mV | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim, schematic epigap_hunit, epigap_npn8, epigap_runit |
-| `box_tc_trimmed` | Box-method TC, -40 to 125 C in 5 C steps, at the coarse and fine codes that the search picks | at most 8 | 3.047 | 4.154 | 4.154 | ppm/C | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim, schematic epigap_hunit, epigap_npn8, epigap_runit |
-| `start_supply_1m` | Source voltage at which VREF first comes within 1 % of its final value, 1 ms ramp | at most 2.5 | 1.3237 | 1.8998 to 1.9208 | 2.4177 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `noise_1k_ss_hot` | Output noise density at 1 kHz at ss, 2.7 V, 125 C | at most 200 | 223.31 | not at tt | 223.31 | nV/rtHz | missed (stretch, gates nothing) | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `pd_current_typical` | Supply current with PWRDN high, last 5 us of power-down, from the transient | at most 50 | 0.060337 | 0.060337 to 0.060356 | 0.060356 | nA | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `pd_current` | Supply current with PWRDN high, last 5 us of power-down, from the transient | at most 1000 | 0.025892 | 0.060337 to 0.060356 | 1.8715 | nA | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `pd_vref` | Highest VREF with PWRDN high, last 5 us of power-down | at most 10 | 0.0001159 | 0.00050385 to 0.00052247 | 0.0074441 | mV | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `wake_time` | PWRDN falling edge to VREF within 1 % of final (last exit) | at most 30 | 1.6901 | 2.6565 to 8.7082 | 19.143 | us | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `wake_collector_peak` | Highest collector voltage of Q1 to Q3 from the wake to the end of the run | at most 1.5 | 1.0257 | 1.027 to 1.0279 | 1.0294 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `pulse_recovery` | End of a 1 us PWRDN pulse to VREF within 1 % of final (last exit) | at most 30 | 2.3624 | 3.7029 to 8.0835 | 17.307 | us | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `wake_kick_released` | Start-up enable node over the last 5 us before the pulse (kick off) | at most 0.5 | 0.0077221 | 0.011514 | 0.014134 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
-| `pulldown_leakage` | Off current of the VREF pull-down while running (a copy with the gate at VSS and the drain at VREF), a DC load on VREF | at most 1 | 0.0067733 | not at tt | 0.0067733 | nA | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim |
+| `vref_typical` | VREF at 27 C, 3.3 V, typical, mid trim code | 0.98 to 1.2 | 1.027 | 1.027 | 1.027 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `vref_corners` | VREF at every corner, mid trim code | 0.95 to 1.25 | 1.0256 | 1.027 | 1.0286 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `supply_current` | Supply current at 3.3 V, 27 C, typical, taken from a transient | at most 40 | 24.595 | 24.595 | 24.595 | uA | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `box_tc` | Box-method TC, -40 to 125 C in 5 C steps, after trim | at most 50 | 3.047 | 4.155 | 4.155 | ppm/C | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim, schematic epigap_hunit, epigap_npn8, epigap_runit |
+| `vref_spread` | VREF sigma/mean before trim, 27 C, 30 seeds (3 sigma within 1.5 %) | at most 0.005 | 0.0035282 | 0.0035282 | 0.0035282 |  | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `dc_rejection` | DC supply rejection, VDD 2.7 to 3.6 V | at least 45 | 75.721 | 78.084 | 80.203 | dB | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `rejection_100k` | Supply rejection at 100 kHz with 10 pF | at least 30 | 31.909 | 32.189 | 32.485 | dB | met (stretch) | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `core_phase_margin` | Phase margin of the Q3 loop, 0 to 100 pF | at least 45 | 74.463 | 76.648 to 120.68 | 122 | deg | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `bias_phase_margin` | Phase margin of the bias loop, 0 to 100 pF | at least 45 | 84.906 | 85.029 to 85.034 | 85.17 | deg | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `startup_settling` | Time from VDD crossing 2.7 V to VREF within 1 % of final, 1 us and 1 ms ramps | at most 50 | 0 | 0 to 10.915 | 21.863 | us | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `collector_peak` | Highest collector voltage of Q1 to Q3 during the ramp | at most 1.5 | 1.0257 | 1.027 to 1.0276 | 1.0286 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `model_agreement` | Largest model error of VREF over -40 to 125 C | at most 1 | 0.2442 | 0.2928 | 0.3165 | mV | met | model, against extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim, schematic epigap_hunit, epigap_npn8, epigap_runit |
+| `noise_1k` | Output noise density at 1 kHz, from .noise | at most 200 | 145.9 | 163.12 | 185.64 | nV/rtHz | met (stretch) | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `npn_vce_op` | Highest VCE of any npn13G2 of the macro, power-up and hold | at most 1.5 | 1.0256 | 1.027 | 1.0286 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `npn_vce_ramp` | Highest VCE of any npn13G2 of the macro during the supply ramps | at most 1.5 | 1.0257 | 1.027 to 1.0276 | 1.0286 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `op_kick_released` | Start-up enable node after power-up and hold (kick off) | at most 0.5 | 0.0077221 | 0.011514 | 0.014134 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `psrr_state_vref` | VREF at the psrr bench's operating point, inside the vref_corners window | 0.95 to 1.25 | 1.0256 | 1.027 | 1.0286 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `psrr_state_kick` | Start-up enable node at the psrr bench's operating point (kick off) | at most 0.5 | 0.0077221 | 0.011514 | 0.014134 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `loop_state_vref` | VREF at the loop bench's operating point, inside the vref_corners window | 0.95 to 1.25 | 1.0256 | 1.027 | 1.0286 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `loop_state_kick` | Start-up enable node at the loop bench's operating point (kick off) | at most 0.5 | 0.0077221 | 0.011514 | 0.014134 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `noise_state_vref` | VREF at the noise bench's operating point, inside the vref_corners window | 0.95 to 1.25 | 1.0256 | 1.027 | 1.0286 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `noise_state_kick` | Start-up enable node at the noise bench's operating point (kick off) | at most 0.5 | 0.0077221 | 0.011514 | 0.014134 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `hot_end_rise` | VREF(125 C) - VREF(100 C) at the trimmed code | at most 0.5 | 0.0628 | 0.3321 | 0.3408 | mV | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim, schematic epigap_hunit, epigap_npn8, epigap_runit |
+| `box_tc_trimmed` | Box-method TC, -40 to 125 C in 5 C steps, at the coarse and fine codes that the search picks | at most 8 | 3.047 | 4.155 | 4.155 | ppm/C | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim, schematic epigap_hunit, epigap_npn8, epigap_runit |
+| `start_supply_1m` | Source voltage at which VREF first comes within 1 % of its final value, 1 ms ramp | at most 2.5 | 1.3237 | 1.9014 to 1.9223 | 2.4189 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `noise_1k_ss_hot` | Output noise density at 1 kHz at ss, 2.7 V, 125 C | at most 200 | 223.31 | not at tt | 223.31 | nV/rtHz | missed (stretch, gates nothing) | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `pd_current_typical` | Supply current with PWRDN high, last 5 us of power-down, from the transient | at most 50 | 0.058031 | 0.058031 to 0.058075 | 0.058075 | nA | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `pd_current` | Supply current with PWRDN high, last 5 us of power-down, from the transient | at most 1000 | 0.027837 | 0.058031 to 0.058075 | 3.3751 | nA | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `pd_vref` | Highest VREF with PWRDN high, last 5 us of power-down | at most 10 | 0.00013147 | 0.00047179 to 0.00048978 | 0.0073487 | mV | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `wake_time` | PWRDN falling edge to VREF within 1 % of final (last exit) | at most 30 | 1.6914 | 2.6643 to 8.6969 | 19.222 | us | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `wake_collector_peak` | Highest collector voltage of Q1 to Q3 from the wake to the end of the run | at most 1.5 | 1.0257 | 1.027 to 1.0298 | 1.0308 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `pulse_recovery` | End of a 1 us PWRDN pulse to VREF within 1 % of final (last exit) | at most 30 | 2.409 | 3.7548 to 8.13 | 17.422 | us | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `wake_kick_released` | Start-up enable node over the last 5 us before the pulse (kick off) | at most 0.5 | 0.0077235 | 0.011515 | 0.014134 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `pulldown_leakage` | Off current of the VREF pull-down while running (a copy with the gate at VSS and the drain at VREF), a DC load on VREF | at most 1 | 0.0067733 | not at tt | 0.0067733 | nA | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
 | `trim_switch_ron` | On-resistance of a closed coarse trim switch at ss, 2.7 V, 125 C | at most 100 | 86.554 | not at tt | 86.554 | ohm | met | extracted epigap_trim |
 | `fine_switch_ron` | On-resistance of a closed fine trim switch at ss, 2.7 V, 125 C | at most 375 | 343.6 | not at tt | 343.6 | ohm | met | extracted epigap_trim |
+| `startup_settling_no_dvdd` | Time from VDD crossing 2.7 V to VREF within 1 % of final, 1 us and 1 ms ramps, DVDD and the pins at 0 V | at most 50 | 0 | 0 to 10.924 | 21.869 | us | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `collector_peak_no_dvdd` | Highest collector voltage of Q1 to Q3 during the ramp, DVDD and the pins at 0 V | at most 1.5 | 1.0256 | 1.027 to 1.0276 | 1.0286 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `codes_running` | Trim codes of the codes bench solved in the running state (VREF in its window, kick off), of 32 | at least 32 | 32 | 32 | 32 |  | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `codes_read` | Shifter outputs at the level of their DVDD-level pins through 1 kohm, six outputs at each of the 32 trim codes and in power-down | at least 198 | 198 | 198 | 198 |  | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
 
-In this run epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_startup, epigap_trim were extracted from their layouts in build/gds, and netgen matched each extracted netlist to its schematic in cells/. The unit cells that the model's block benches use alone are schematics.
+In this run epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim were extracted from their layouts in build/gds, and netgen matched each extracted netlist to its schematic in cells/. The unit cells that the model's block benches use alone are schematics.
 
 ## Model
 
@@ -95,39 +100,41 @@ The Python model is fitted at each corner to block simulations of the same run (
 | VREF at 27 C, default codes (V) | 1.0271 / 1.027 | 1.0304 / 1.0303 | 1.0268 / 1.0267 |
 | Coarse code, best swept code beside it | 4 / 4 | 3 / 3 | 4 / 4 |
 | Fine code, best swept fine code beside it | 2 / 2 | 3 / 2 | 3 / 3 |
-| Box TC after trim (ppm/C) | 4.604 / 4.154 | 3.025 / 3.047 | 3.431 / 3.534 |
-| VREF sigma/mean before trim | 0.00306 / 0.0035282 | 0.00306 / no circuit figure | 0.00306 / no circuit figure |
+| Box TC after trim (ppm/C) | 4.604 / 4.155 | 3.025 / 3.047 | 3.431 / 3.534 |
+| VREF sigma/mean before trim | 0.00315 / 0.0035282 | 0.00316 / no circuit figure | 0.00315 / no circuit figure |
 | Noise at 1 kHz (nV/rtHz) | 160.91 / 163.12 | 144.63 / 145.9 | 182.33 / 185.64 |
 
 ## Plots
 
 ![VREF against temperature after the coarse and fine trims](img/vref_temperature.png)
 
-VREF against temperature after the coarse and fine trims, from the tc bench at tt (coarse/fine 4/2), ss_cold (coarse/fine 3/3), ff_hot (coarse/fine 4/3) in the sign-off run of 2026-12-26 02:01 UTC (commit 5a06665).
+VREF against temperature after the coarse and fine trims, from the tc bench at tt (coarse/fine 4/2), ss_cold (coarse/fine 3/3), ff_hot (coarse/fine 4/3) in the sign-off run of 2026-12-26 08:48 UTC (commit c8e50be).
 
 ![VREF against supply](img/vref_supply.png)
 
-VREF against supply, from the psrr bench at tt, ss_cold, ff_hot with 0 pF in the sign-off run of 2026-12-26 02:01 UTC (commit 5a06665).
+VREF against supply, from the psrr bench at tt, ss_cold, ff_hot with 0 pF in the sign-off run of 2026-12-26 08:48 UTC (commit c8e50be).
 
 ![Small-signal supply rejection against frequency with 10 pF](img/rejection.png)
 
-Small-signal supply rejection against frequency with 10 pF, from the psrr bench at tt, ss_cold, ff_hot with 10 pF in the sign-off run of 2026-12-26 02:01 UTC (commit 5a06665). Each curve is the AC transfer at its corner's own supply, so its low-frequency end is the slope of VREF against VDD there. The DC supply rejection row instead takes the span of VREF over 2.7 to 3.6 V, which is why the two differ at ff_hot.
+Small-signal supply rejection against frequency with 10 pF, from the psrr bench at tt, ss_cold, ff_hot with 10 pF in the sign-off run of 2026-12-26 08:48 UTC (commit c8e50be). Each curve is the AC transfer at its corner's own supply, so its low-frequency end is the slope of VREF against VDD there. The DC supply rejection row instead takes the span of VREF over 2.7 to 3.6 V, which is why the two differ at ff_hot.
 
 ![Start-up from a 1 us supply ramp at ss_cold](img/startup.png)
 
-Start-up from a 1 us supply ramp at ss_cold, from the startup bench at ss_cold with 0 and 100 pF in the sign-off run of 2026-12-26 02:01 UTC (commit 5a06665).
+Start-up from a 1 us supply ramp at ss_cold, from the startup bench at ss_cold with 0 and 100 pF in the sign-off run of 2026-12-26 08:48 UTC (commit c8e50be).
 
 ![Power-down through the supply ramp, wake-up at 50 us and a 1 us PWRDN pulse at 120 us](img/wake.png)
 
-Power-down through the supply ramp, wake-up at 50 us and a 1 us PWRDN pulse at 120 us, from the wake bench at ss_cold with 100 pF in the sign-off run of 2026-12-26 02:01 UTC (commit 5a06665).
+Power-down through the supply ramp, wake-up at 50 us and a 1 us PWRDN pulse at 120 us, from the wake bench at ss_cold with 100 pF in the sign-off run of 2026-12-26 08:48 UTC (commit c8e50be).
 
 ![Output noise density](img/noise.png)
 
-Output noise density, from the noise bench at tt, ss_cold, ff_hot with 0 pF in the sign-off run of 2026-12-26 02:01 UTC (commit 5a06665).
+Output noise density, from the noise bench at tt, ss_cold, ff_hot with 0 pF in the sign-off run of 2026-12-26 08:48 UTC (commit c8e50be).
 
-![Box TC over mismatch draws](img/tc_draws.png)
+![AVDD up with DVDD at 0 V, then DVDD up with the default code, down, up with coarse 3 and fine 1, down, and up with PWRDN high](img/sequence.png)
 
-Box TC at tt over 16 mismatch draws after both trims, from `signoff sim signoff/epigap.toml tc --corner tt --samples 16` (`make draws`) in build/sim/draws. The search's codes give 2.25 to 4.30 ppm/C, and they are the best of the swept codes in 16 of 16 draws. The tc bench sweeps every coarse code at the default fine code and every fine code at the coarse code that the search picked.
+AVDD up with DVDD at 0 V, then DVDD up with the default code, down, up with coarse 3 and fine 1, down, and up with PWRDN high, from the sequence bench at tt with 1 us DVDD ramps in the sign-off run of 2026-12-26 08:48 UTC (commit c8e50be). While DVDD is at 0 V the shifters hold the default codes, so VREF stays at the default codes' value through each DVDD fall. The last DVDD ramp carries PWRDN high, and VREF falls to VSS.
+
+No tc run over mismatch draws was given (`make draws`), so the plot of the box TC over draws is left out.
 
 ## Layout
 
@@ -137,15 +144,16 @@ The macro as drawn by layout/epigap.py, 223.5 by 184.6 um from its LEF abstract 
 
 | Pin | Side | Metal | Centre (um) |
 |---|---|---|---|
-| PWRDN | right | Metal2 | 222.5, 126.9 |
-| VDD | top | Metal3 | 159.5, 183.6 |
+| AVDD | top | Metal3 | 159.5, 183.6 |
+| DVDD | bottom | Metal3 | 205.2, 1.0 |
 | VSS | left | Metal2 | 1.0, 92.6 |
 | VREF | right | Metal2 | 222.5, 94.6 |
-| TRIM0 | bottom | Metal3 | 170.0, 1.0 |
-| TRIM1 | bottom | Metal3 | 181.2, 1.0 |
-| TRIM2 | bottom | Metal3 | 192.4, 1.0 |
-| FINE0 | bottom | Metal3 | 203.6, 1.0 |
-| FINE1 | bottom | Metal3 | 214.8, 1.0 |
+| TRIM0 | bottom | Metal3 | 159.2, 1.0 |
+| TRIM1 | bottom | Metal3 | 166.2, 1.0 |
+| TRIM2 | bottom | Metal3 | 173.2, 1.0 |
+| PWRDN | bottom | Metal3 | 194.2, 1.0 |
+| FINE0 | bottom | Metal3 | 180.2, 1.0 |
+| FINE1 | bottom | Metal3 | 187.2, 1.0 |
 
 ![Drawn core](img/epigap_core.png)
 
