@@ -175,6 +175,11 @@ The model's predictions in the same run, beside the circuit's figures:
 | VREF sigma/mean before trim | 0.00315 / 0.00353 | 0.00316 / | 0.00315 / |
 | Noise at 1 kHz (nV/rtHz) | 160.9 / 163.1 | 144.6 / 145.9 | 182.3 / 185.6 |
 
+The model's spread now counts the mirror's threshold and current-factor draws and RB's sheet
+draws, which it left out before (0.00306). Against 200 mismatch samples at tt the circuit gives
+0.00315, the model's figure; the project's 30 seeds give 0.00353, a draw within the scatter of a
+30-sample sigma (doc/notes/model.md).
+
 The curvature correction (two rhigh units in R3, one in RB) and the fine trim (FINE1, FINE0)
 took the trimmed box TC from 9.75, 6.46 and 11.24 ppm/C to 4.15, 3.05 and 3.53 ppm/C at tt,
 ss_cold and ff_hot (doc/notes/curvature.md). Three figures are weaker than before the correction
