@@ -96,7 +96,9 @@ rhigh unit) are schematics, which is why signoff's table says "met on the schema
 and model rows. The sequencing rows are judged in signoff/epigap_shift.toml with the shifters
 extracted and the other leaves as schematics (see below). Model figures come from the Python
 model. Every configuration ended SIGNOFF PASS except epigap_shift, which ended SIGNOFF OPEN on its
-planted fault (see below).
+planted fault (see below). The CI run of 730d14b, which runs the drawn cells' configurations
+beside the models configuration, took 30 min 28 s and gave the same values for epigap and
+epigap_shift (the macro's rejection differed in the fifth digit).
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
