@@ -89,7 +89,7 @@ does not apply. The power-down rows of the wake bench (benches/wake.sp) take PWR
 DVDD-level source, so pd_current_typical also shows that the AVDD-level copy reaches the start-up
 cell. The planted fault shift_default_open leaves the drain of TRIM2's force device unconnected,
 so after DVDD falls with coarse 3 on the pins nothing returns TRIM2 to its default, and
-dvdd_off_vref catches it.
+dvdd_off_vref leaves its limit at tt and ss_cold (see Results for why signoff does not count it).
 
 ## Results
 
