@@ -1,8 +1,7 @@
 * epigap sequence: AVDD up with DVDD at 0 V, then DVDD up, down and up again with the pins changed
 
 * The leaves are wired as in cells/epigap.spice, with a sense source in the shifters' AVDD.
-* Only the shifters are a cell of their configuration, so signoff supplies their extracted
-* netlist. The other cells come in as schematics.
+* signoff supplies the extracted netlist of every leaf in place of the schematics below.
 .include cells/epigap.spice
 .include cells/epigap_core.spice
 .include cells/epigap_mirror.spice
@@ -17,7 +16,9 @@
 .param cload=0 dramp=1u step=10n
 .csparam dramp={dramp}
 .csparam step={step}
-.option reltol=1e-4
+* trtol=1 (default 7) keeps the steps short through the shifters' flips and the code changes,
+* where the default stalled at one corner or another (doc/failures/sequence-self-heating-stall.md)
+.option reltol=1e-4 trtol=1
 
 * Phases: A AVDD up alone, B DVDD up with the default code, C DVDD down, D DVDD up with
 * coarse 3 and fine 1, E DVDD down, F DVDD up with the default code and PWRDN high

@@ -102,8 +102,7 @@ def main():
         if "shift" not in parts:
             return 0
         failed = run(name, config, corner, conditions, ["codes"], []) != 0
-        return failed + (run(name, "signoff/epigap_shift.toml", corner, conditions, ["sequence"],
-                             ["dramp=1e-6"]) != 0)
+        return failed + (run(name, config, corner, conditions, ["sequence"], ["dramp=1e-6"]) != 0)
 
     with ThreadPoolExecutor(len(CASES) + 1) as pool:
         futures = [pool.submit(case, *item) for item in CASES]

@@ -425,9 +425,7 @@ def plot_wake(run, values):
 
 
 def plot_sequence(run, values):
-    # The sequence bench belongs to the shifters' configuration, whose run sits beside this one
-    sequence = data_file(run_folder(run.parent / "epigap_shift", "sequence", "tt_dramp_1e-06"),
-                         "sequence.txt")
+    sequence = data_file(run_folder(run, "sequence", "tt_dramp_1e-06"), "sequence.txt")
     time = sequence["time"] * 1e6
     figure, (supplies, output) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True,
                                               gridspec_kw={"height_ratios": [1, 2]})

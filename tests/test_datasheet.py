@@ -71,7 +71,7 @@ def write_curves(spec):
     time = np.linspace(0, 251e-6, 2511)
     dvdd = 1.2 * (((time > 61e-6) & (time < 101e-6)) | ((time > 131e-6) & (time < 171e-6))
                   | (time > 211e-6))
-    write_columns(spec.parent.parent / "epigap_shift" / "spec" / "sequence" / "tt_dramp_1e-06" / "sequence.txt",
+    write_columns(spec / "sequence" / "tt_dramp_1e-06" / "sequence.txt",
                   ["time", "v(vref)", "v(avdd)", "v(dvdd)", "v(pwrdnh)"],
                   [time, 1.03 - 0.011 * ((time > 131e-6) & (time < 171e-6)) - 1.03 * (time > 212e-6),
                    np.minimum(time / 1e-6, 1) * 3.3, dvdd, 3.3 * (time > 212e-6)])
