@@ -13,6 +13,7 @@ LEF_OUTPUT = "build/lef/epigap.lef"
 ACTIV, PSD, CONT, M1, VIA1, M2, VIA2, M3, M4, M5, TOPMETAL1 = (
     (1, 0), (14, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (50, 0), (67, 0), (126, 0))
 BOUNDARY = (189, 4)
+NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
 LABEL = {M2: (10, 25), M3: (30, 25)}
 LEF_NAME = {M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Metal5", TOPMETAL1: "TopMetal1"}
 
@@ -282,6 +283,10 @@ ptap(outer, height - inner, width - outer, height - outer)
 ptap(outer, inner, inner, height - inner)
 ptap(width - inner, inner, width - outer, height - inner)
 box(BOUNDARY, 0.0, 0.0, width, height)
+
+# No chip fill inside the macro: the matched arrays and the extracted netlist stay as drawn
+for layer in NOFILL:
+    box(layer, 0.0, 0.0, width, height)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 options = db.SaveLayoutOptions()
