@@ -24,15 +24,22 @@ least one case.
   FORCE, both buffered from DET, so the two never act together on a latch.
 - The codes bench is a DC sweep of the pin states, one operating point a code, with a row that
   every code is solved in the running state.
-- The sequence bench runs in the shifters' own configuration (signoff/epigap_shift.toml), with the
-  extracted shifters and the other leaves as schematics, at 10 ns steps. There it ran at every
-  corner, at 5 and 10 ns, while at 20 ns it stalled at ff_hot. Its 1 ms DVDD ramp follows a 10 us
-  AVDD ramp at 100 ns steps, as in the op bench; at 200 ns after a 1 us AVDD ramp it stalled at
-  ff_hot in the start-up.
+- The sequence bench runs with trtol=1 (ngspice's default is 7), which keeps the steps short
+  through the flips. Before, it ran in the shifters' own configuration with the other leaves as
+  schematics; the stalls there came with the planted fault too: the faulty layout's run stopped at
+  ff_hot at 81.6 us (DVDD rising with coarse 3 and fine 1, five latches flipping as DETB rose),
+  each time naming QA of the replica, which carries selft=0 in the schematic, so self-heating was
+  not the whole cause. On that faulty run gear, gmin=1e-11 and cshunt=1e-17 moved the stall to
+  117 us (the force devices pulling the latches back after the fall), xmu=0.3 to 41 us and itl4=50
+  left it in place; trtol=1 ran it to the end at ff_hot and tt, but the faulty run at ss_cold still
+  stopped at 120.5 us. With trtol=1 and every leaf extracted, the sequence ran at every corner and
+  both ramps (scratch runs of 1f9805f's deck, figures in doc/notes/shift.md), so it moved to
+  signoff/epigap.toml.
+- The planted fault is judged by the shifters' own sequence bench (benches/shift_seq.sp, row
+  shift_sequence_read in signoff/epigap_shift.toml): the same supply and pin sequence with the
+  extracted shifters driving the trim cell and the PWRDN gates, with no bipolar core, which runs in
+  under a minute and caught the fault at every corner (35 of 36 outputs right).
 - Signing off the npn13G2 leaves on signoff's extraction with selft=0 added (`extracted` in
   signoff/epigap.toml) made the sequence run with every leaf extracted, but it was withdrawn:
   `signoff extract` refuses a layout that does not match its schematic, so the planted faults in
   the core and the canceller no longer built.
-
-The sequencing rows are therefore judged with the shifters alone extracted. Every other bench,
-the start-up with DVDD at 0 V and the codes bench among them, runs with every leaf extracted.

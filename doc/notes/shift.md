@@ -63,33 +63,37 @@ benches judge the shifters.
   states with both supplies up, one operating point for each of the 32 trim codes with PWRDN low
   and a last one with PWRDN high. It counts the outputs that read their pin, and the codes solved
   in the running state.
-- sequence (benches/sequence.sp, signoff/epigap_shift.toml): one transient. AVDD ramps with DVDD
-  at 0 V, then DVDD ramps with the default code, falls, ramps with coarse 3 and fine 1 (every trim
-  bit opposite its default), falls, and ramps with the default code and PWRDN high. The leaves are
-  wired as in cells/epigap.spice, with a sense source in the shifters' AVDD for their static
-  current. A second run ramps DVDD in 1 ms and stops after the first fall. The sequence runs in
-  the shifters' own configuration, with the shifters extracted and the other leaves as
-  schematics, because with every leaf extracted the solver stalled at the shifters' flips
-  (doc/failures/sequence-self-heating-stall.md).
+- sequence (benches/sequence.sp, signoff/epigap.toml, every leaf extracted): one transient. AVDD
+  ramps with DVDD at 0 V, then DVDD ramps with the default code, falls, ramps with coarse 3 and
+  fine 1 (every trim bit opposite its default), falls, and ramps with the default code and PWRDN
+  high. The leaves are wired as in cells/epigap.spice, with a sense source in the shifters' AVDD
+  for their static current. A second run ramps DVDD in 1 ms and stops after the first fall. It
+  runs with trtol=1, because at ngspice's default the solver stalled at the shifters' flips at one
+  corner or another (doc/failures/sequence-self-heating-stall.md).
+- shift_seq (benches/shift_seq.sp, signoff/epigap_shift.toml): the same supply and pin sequence
+  with the extracted shifters alone, driving the trim cell and copies of the gates on PWRDNH, with
+  PG from one mirror unit. With no bipolar core it runs in under a minute at each corner, and it
+  judges the planted fault.
 
 | Row | Configuration | Limit |
 |---|---|---|
 | codes_read, outputs right at every code and in power-down | epigap | 198 of 198 |
 | codes_running, codes solved in the running state | epigap | 32 of 32 |
 | startup_settling_no_dvdd and collector_peak_no_dvdd, the start-up rows with DVDD at 0 V | epigap | 50 us, 1.5 V |
-| sequence_read, outputs right at the end of each phase | epigap_shift | 36 of 36 |
-| dvdd_off_vref, VREF with DVDD at 0 V against the default codes with DVDD up | epigap_shift | 1 mV |
-| dvdd_ramp_vref, VREF through a DVDD ramp, hold and fall with the default code, 1 us and 1 ms | epigap_shift | 1 % |
-| sequence_pd_vref, VREF after DVDD comes up with PWRDN high | epigap_shift | 10 mV |
-| shift_avdd_current and shift_dvdd_current, tt | epigap_shift | 10 nA each |
+| sequence_read, outputs right at the end of each phase | epigap | 36 of 36 |
+| dvdd_off_vref, VREF with DVDD at 0 V against the default codes with DVDD up | epigap | 1 mV |
+| dvdd_ramp_vref, VREF through a DVDD ramp, hold and fall with the default code, 1 us and 1 ms | epigap | 1 % |
+| sequence_pd_vref, VREF after DVDD comes up with PWRDN high | epigap | 10 mV |
+| shift_avdd_current and shift_dvdd_current, tt | epigap | 10 nA each |
 | shift_read, the outputs after power-up at coarse 3 and fine 1 | epigap_shift | 6 of 6 |
+| shift_sequence_read, the shifters' outputs at the end of each phase, shifters alone | epigap_shift | 36 of 36 |
 
 No device of the shifters is thin-oxide, so the plan's row on the voltage across sg13_lv devices
 does not apply. The power-down rows of the wake bench (benches/wake.sp) take PWRDN from a
 DVDD-level source, so pd_current_typical also shows that the AVDD-level copy reaches the start-up
 cell. The planted fault shift_default_open leaves the drain of TRIM2's force device unconnected,
 so after DVDD falls with coarse 3 on the pins nothing returns TRIM2 to its default, and
-dvdd_off_vref leaves its limit at tt and ss_cold (see Results for why signoff does not count it).
+shift_sequence_read counts 35 of 36 at every corner.
 
 ## Results
 
