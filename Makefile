@@ -23,7 +23,7 @@ CORNER_NAME = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
 
 AT = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: sim corners mc startup crossings test pytest signoff gmid gds layout model trim datasheet draws clean
+.PHONY: sim corners mc startup crossings test pytest signoff gmid gds layout antenna model trim datasheet draws clean
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -87,6 +87,10 @@ layout: $(VENV)/ready gds
 	@status=0; for cell in $(LEAVES) macro; do \
 	  signoff run signoff/epigap_$$cell.toml -j $(JOBS) || status=1; \
 	done; exit $$status
+
+# The kit's antenna deck on every drawn cell and on the macro, one cell at a time (doc/notes/antenna.md)
+antenna: gds
+	$(or $(PYTHON_EXE),python3) tapeout/antenna.py
 
 # Block data and the model against the macro at every corner; the logs hold the fitted parameters
 model: $(VENV)/ready gds
