@@ -49,7 +49,7 @@ crossings: $(VENV)/ready gds
 gmid: $(VENV)/ready
 	$(PYTHON) char/gmid.py
 
-test: pytest signoff
+test: pytest antenna signoff
 
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
@@ -86,7 +86,9 @@ gds:
 layout: $(VENV)/ready gds
 	@status=0; for cell in $(LEAVES) macro; do \
 	  signoff run signoff/epigap_$$cell.toml -j $(JOBS) || status=1; \
-	done; exit $$status
+	done; \
+	$(or $(PYTHON_EXE),python3) tapeout/antenna.py || status=1; \
+	exit $$status
 
 # The kit's antenna deck on every drawn cell and on the macro, one cell at a time (doc/notes/antenna.md)
 antenna: gds
