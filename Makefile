@@ -82,6 +82,7 @@ gds:
 	@mkdir -p build/tmp
 	@for leaf in $(LEAVES); do $(LAYOUT_PYTHON) layout/epigap_$$leaf.py || exit 1; done
 	@$(LAYOUT_PYTHON) layout/epigap.py
+	@$(LAYOUT_PYTHON) layout/epigap_tile.py
 
 layout: $(VENV)/ready gds
 	@status=0; for cell in $(LEAVES) macro; do \
