@@ -23,7 +23,7 @@ CORNER_NAME = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
 
 AT = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-.PHONY: sim corners mc startup crossings test pytest signoff gmid gds layout antenna model trim datasheet draws clean
+.PHONY: sim corners mc startup crossings test pytest signoff gmid gds layout antenna density model trim datasheet draws clean
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -94,6 +94,10 @@ layout: $(VENV)/ready gds
 # The kit's antenna deck on every drawn cell and on the macro, one cell at a time (doc/notes/antenna.md)
 antenna: gds
 	$(or $(PYTHON_EXE),python3) tapeout/antenna.py
+
+# The kit's density deck on the filled test tile, and the macro's own density (doc/notes/tapeout.md)
+density: gds
+	$(or $(PYTHON_EXE),python3) tapeout/density.py
 
 # Block data and the model against the macro at every corner; the logs hold the fitted parameters
 model: $(VENV)/ready gds
