@@ -97,7 +97,7 @@ def run_deck(drc, gds, topcell, name):
 
     stem = Path(gds).stem
     result = read_log(folder / f"{stem}_{topcell}_density.log", name)
-    result["violations"] = read_report(folder / f"{stem}_{topcell}_density.lyrdb", name)
+    result["violations"] = read_report(folder / f"{stem}_{topcell}_density.lyrdb", topcell, name)
     result["seconds"] = seconds
     result["rules"] = rule_values(drc, output, name)
 
@@ -165,7 +165,7 @@ def read_log(path, name):
     return result
 
 
-def read_report(path, name):
+def read_report(path, topcell, name):
     if not path.is_file():
         raise DensityError(f"{name}: the deck wrote no report {path}")
     database = rdb.ReportDatabase("")
@@ -173,6 +173,8 @@ def read_report(path, name):
         database.load(str(path))
     except RuntimeError as error:
         raise DensityError(f"{name}: cannot read the report {path}: {error}")
+    if database.top_cell_name != topcell:
+        raise DensityError(f"{name}: the report {path} is for {database.top_cell_name!r}, not {topcell}")
 
     violations = {}
     for category in database.each_category():
