@@ -53,7 +53,7 @@ judged.
 
 ## Figures
 
-From `make density` on commit 7268b18. The tile passes every rule, with no fill inside the macro.
+From `make density` on commit 317d666. The tile passes every rule, with no fill inside the macro.
 
 | Layer | Tile (%) | Chip limits (%) | Macro alone (um2) | Macro alone (%) |
 |---|---|---|---|---|
