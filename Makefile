@@ -49,7 +49,7 @@ crossings: $(VENV)/ready gds
 gmid: $(VENV)/ready
 	$(PYTHON) char/gmid.py
 
-test: pytest antenna signoff
+test: pytest antenna density signoff
 
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
@@ -89,6 +89,7 @@ layout: $(VENV)/ready gds
 	  signoff run signoff/epigap_$$cell.toml -j $(JOBS) || status=1; \
 	done; \
 	$(or $(PYTHON_EXE),python3) tapeout/antenna.py || status=1; \
+	$(or $(PYTHON_EXE),python3) tapeout/density.py || status=1; \
 	exit $$status
 
 # The kit's antenna deck on every drawn cell and on the macro, one cell at a time (doc/notes/antenna.md)
