@@ -10,8 +10,10 @@ OUTPUT = "build/gds/epigap.gds"
 LEF_OUTPUT = "build/lef/epigap.lef"
 
 # GDS layers
-ACTIV, PSD, CONT, M1, VIA1, M2, VIA2, M3, M4, M5, TOPMETAL1 = (
-    (1, 0), (14, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (50, 0), (67, 0), (126, 0))
+ACTIV, GATPOLY, PSD, CONT, M1, VIA1, M2, VIA2, M3, VIA3, M4, VIA4, M5, TOPVIA1, TOPMETAL1 = (
+    (1, 0), (5, 0), (14, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0),
+    (125, 0), (126, 0))
+POLYRES, RES, MIM = (128, 0), (24, 0), (36, 0)
 BOUNDARY = (189, 4)
 NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
 LABEL = {M2: (10, 25), M3: (30, 25)}
@@ -23,6 +25,11 @@ RING = (0.5, 1.5)
 WIDTH, PITCH = 0.5, 1.0
 LANE_WIDTH = 0.4
 PIN_DEPTH = 2.0
+
+# Supply straps on TopMetal1. A chip's TopMetal2 stripe crossing a strap needs 1.9 um of it for one
+# TopVia2 (0.9 um cut, 0.5 um enclosure); 4.5 um takes two.
+STRAP_WIDTH = 4.5
+TOPMETAL1_SPACE = 1.64
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -58,6 +65,20 @@ def via1(x, y):
 
 def via2(x, y):
     via(VIA2, M2, M3, x, y)
+
+
+def stack(x, y, bottom):
+    """Vias from a Metal2, Metal3 or Metal4 wire up to a TopMetal1 strap. Pads that stand alone are
+    drawn 0.6 um or more, over the minimum metal area."""
+    if bottom == M2:
+        via2(x, y)
+        box(M3, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    if bottom in (M2, M3):
+        via(VIA3, M3, M4, x, y)
+        box(M4, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    via(VIA4, M4, M5, x, y)
+    box(M5, x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+    box(TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
 
 
 def label(layer, text, x, y):
@@ -97,6 +118,7 @@ class Leaf:
         source_top = source.cell(f"epigap_{name}")
         cell = layout.create_cell(source_top.name)
         cell.copy_tree(source_top)
+        self.cell = cell
         turned = cell.dbbox().transformed(db.DTrans(orientation))
         if y is None:
             y = top_edge - turned.height()
@@ -149,6 +171,20 @@ RISERS = {"VDD": mirror.box.right + 20.0, "VREF": mirror.box.right + 22.0}
 RIGHT = {"PG": width - 5.5, "PWRDNH": width - 2.0}
 PG_JOG = (mirror.box.right + 1.0, (LOWER["A"] + UPPER["VREF"]) / 2)
 
+# Supply straps, right of the matched arrays. AVDD takes the shifter's MIM plate, which is on AVDD
+# already, and runs up through the start-up's plate bar; DVDD and VSS follow towards the right edge.
+plate = db.Region(shift.cell.begin_shapes_rec(layout.layer(*TOPMETAL1))).bbox().to_dtype(layout.dbu)
+plate = plate.transformed(shift.trans)
+STRAPS = {"AVDD": (plate.left, plate.right)}
+for net in ["DVDD", "VSS"]:
+    left = list(STRAPS.values())[-1][1] + TOPMETAL1_SPACE
+    STRAPS[net] = (left, left + STRAP_WIDTH)
+STRAP_X = {net: sum(ends) / 2 for net, ends in STRAPS.items()}
+if STRAPS["AVDD"][0] < max(core.box.right, mirror.box.right, replica.box.right):
+    sys.exit("the AVDD strap would cross a matched array")
+if STRAPS["VSS"][1] > width - TOPMETAL1_SPACE / 2:
+    sys.exit("the VSS strap does not fit inside the macro")
+
 
 # Routing: Metal2 along x, Metal3 along y, a Via2 wherever they join
 
@@ -180,7 +216,7 @@ pins = {}
 
 def pin(name, layer, x1, y1, x2, y2):
     box(layer, x1, y1, x2, y2)
-    pins[name] = (layer, (x1, y1, x2, y2))
+    pins.setdefault(name, []).append((layer, (x1, y1, x2, y2)))
     label(layer, name, (x1 + x2) / 2, (y1 + y2) / 2)
 
 
@@ -217,7 +253,8 @@ mirror_vdd_x = mirror.box.left - 0.8
 hwire(M2, mirror["VDD"].y, mirror["VDD"].x, mirror_vdd_x)
 riser(mirror_vdd_x, mirror["VDD"].y, UPPER["VDD"])
 riser(RISERS["VDD"], LOWER["VDD"], UPPER["VDD"])
-track(UPPER["VDD"], [mirror_vdd_x, vdd_x, RISERS["VDD"]])
+track(UPPER["VDD"], [mirror_vdd_x, vdd_x, RISERS["VDD"], STRAP_X["AVDD"]])
+stack(STRAP_X["AVDD"], UPPER["VDD"], M2)
 riser(SIDE["VDD"], trim["VDD"].y, LOWER["VDD"])
 hwire(M2, trim["VDD"].y, trim["VDD"].x, SIDE["VDD"])
 reach(shift["VDD"], trim["VDD"].y)
@@ -234,6 +271,8 @@ for leaf in (startup, trim):
 for x, y in ((ring_left, LOWER["VSS"]), (ring_left, UPPER["VSS"]), (ring_left, mirror["VSS"].y),
              (ring_right, startup["VSS"].y), (ring_right, trim["VSS"].y)):
     via1(x, y)
+for leaf in (startup, trim):
+    stack((RIGHT["PG"] + RIGHT["PWRDNH"]) / 2, leaf["VSS"].y, M2)
 
 # The shifter's VSS drops into the ring below it. Its Metal2 landing is larger than a via pad, which
 # is under Metal2's minimum area.
@@ -276,6 +315,21 @@ for name in ["TRIM0", "TRIM1", "TRIM2", "PWRDN", "FINE0", "FINE1", "DVDD"]:
     vwire(M3, port.x, PIN_DEPTH, port.box.bottom + 0.3, width=pin_width)
     pin(name, M3, port.x - pin_width / 2, 0.0, port.x + pin_width / 2, PIN_DEPTH)
 
+# DVDD: Metal4 under the AVDD strap, from the pin's Metal3 between the ring and the shifter
+jumper_y = (RING[1] + EDGE) / 2
+via(VIA3, M3, M4, shift["DVDD"].x, jumper_y)
+hwire(M4, jumper_y, shift["DVDD"].x, STRAP_X["DVDD"])
+stack(STRAP_X["DVDD"], jumper_y, M4)
+
+# Supply straps over the whole height, and clear of the leaves' own TopMetal1 but the two AVDD plates
+plates = db.Region(top.begin_shapes_rec(layout.layer(*TOPMETAL1))).merged()
+for net, (left, right) in STRAPS.items():
+    strap = db.Box(grid(left), 0, grid(right), grid(height))
+    if net != "AVDD" and plates.interacting(db.Region(strap).sized(grid(TOPMETAL1_SPACE) - 1)).count():
+        sys.exit(f"the {net} strap comes too near a leaf's TopMetal1")
+    pins.setdefault(net, []).insert(0, (TOPMETAL1, (left, 0.0, right, height)))
+    box(TOPMETAL1, left, 0.0, right, height)
+
 # Substrate ring
 inner, outer = RING[1], RING[0]
 ptap(outer, outer, width - outer, inner)
@@ -295,7 +349,65 @@ layout.write(OUTPUT, options)
 print(f"{OUTPUT}: {width:.2f} by {height:.2f} um, {width * height:.0f} um2")
 
 
-# LEF abstract: a rectangle for each pin, and obstructions over the rest of each metal
+# Antenna figures for the LEF, from the connectivity of the flattened macro. As in the kit's LVS,
+# poly under a resistor marker is a resistor body and no wire, and a TopVia1 inside a MIM reaches
+# the capacitor's top plate, not Metal5.
+flat = layout.dup()
+flat_top = flat.cell(top.name)
+flat_top.flatten(-1, True)
+netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, flat_top, []))
+
+
+def drawn_layer(spec):
+    return netlist.make_layer(flat.layer(*spec), f"{spec[0]}_{spec[1]}")
+
+
+activ, gatpoly, psd = drawn_layer(ACTIV), drawn_layer(GATPOLY), drawn_layer(PSD)
+resistors = drawn_layer(POLYRES) + drawn_layer(RES)
+gates = (gatpoly & activ) - resistors
+diffusion = activ - gatpoly
+conductors = {
+    "poly": gatpoly - resistors,
+    "nsd": (diffusion - psd).interacting(gates),
+    "psd": (diffusion & psd).interacting(gates),
+}
+top_via = drawn_layer(TOPVIA1) - drawn_layer(MIM)
+for name, region in [*conductors.items(), ("top_via", top_via)]:
+    netlist.register(region, name)
+wiring = {spec: drawn_layer(spec) for spec in (CONT, M1, VIA1, M2, VIA2, M3, VIA3, M4, VIA4, M5, TOPMETAL1)}
+wiring[TOPVIA1] = top_via
+order = [CONT, M1, VIA1, M2, VIA2, M3, VIA3, M4, VIA4, M5, TOPVIA1, TOPMETAL1]
+for region in [*conductors.values(), *wiring.values()]:
+    netlist.connect(region)
+for region in conductors.values():
+    netlist.connect(region, wiring[CONT])
+for lower, upper in zip(order, order[1:]):
+    netlist.connect(wiring[lower], wiring[upper])
+netlist.extract_netlist()
+
+activ_flat = db.Region(flat_top.begin_shapes_rec(flat.layer(*ACTIV)))
+
+
+def net_of(name):
+    layer, (x1, y1, x2, y2) = pins[name][-1]
+    return netlist.probe_net(wiring[layer], db.DPoint((x1 + x2) / 2, (y1 + y2) / 2))
+
+
+ANTENNA = {}
+for name in ["TRIM0", "TRIM1", "TRIM2", "FINE0", "FINE1", "PWRDN"]:
+    area = (netlist.shapes_of_net(net_of(name), conductors["poly"], True) & activ_flat).area() * layout.dbu ** 2
+    ANTENNA[name] = ("ANTENNAGATEAREA", area)
+net = net_of("VREF")
+area = sum(netlist.shapes_of_net(net, conductors[kind], True).area() for kind in ("nsd", "psd")) * layout.dbu ** 2
+ANTENNA["VREF"] = ("ANTENNADIFFAREA", area)
+for name, (kind, area) in ANTENNA.items():
+    if area <= 0:
+        sys.exit(f"{name}: no {kind} found")
+    print(f"{name}: {kind} {area:.4f} um2")
+
+
+# LEF abstract: the supply straps and the edge tabs as pins, a rectangle for each signal pin, and
+# obstructions over the rest of each metal. TopMetal2 is left free for a chip's grid.
 PORTS = ["AVDD", "DVDD", "VSS", "VREF", "TRIM0", "TRIM1", "TRIM2", "PWRDN", "FINE0", "FINE1"]
 DIRECTION = {"AVDD": "INOUT", "DVDD": "INOUT", "VSS": "INOUT", "VREF": "OUTPUT"}
 USE = {"AVDD": "POWER", "DVDD": "POWER", "VSS": "GROUND"}
@@ -308,23 +420,30 @@ def rect(x1, y1, x2, y2):
 lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", "MACRO epigap", "  CLASS BLOCK ;",
          "  ORIGIN 0 0 ;", f"  SIZE {width:.3f} BY {height:.3f} ;", "  SYMMETRY X Y ;"]
 for name in PORTS:
-    layer, corners = pins[name]
     lines += [f"  PIN {name}", f"    DIRECTION {DIRECTION.get(name, 'INPUT')} ;",
-              f"    USE {USE.get(name, 'SIGNAL')} ;", "    PORT", f"      LAYER {LEF_NAME[layer]} ;",
-              "        " + rect(*corners), "    END", f"  END {name}"]
+              f"    USE {USE.get(name, 'SIGNAL')} ;"]
+    if name in ANTENNA:
+        lines.append(f"    {ANTENNA[name][0]} {ANTENNA[name][1]:.4f} ;")
+    for layer, corners in pins[name]:
+        lines += ["    PORT", f"      LAYER {LEF_NAME[layer]} ;", "        " + rect(*corners), "    END"]
+    lines.append(f"  END {name}")
 
-# One obstruction a layer over everything deeper than the pins, and each piece nearer the edge
+# One obstruction a layer over everything deeper than the pins, less the straps, and each piece
+# nearer the edge
 inset = PIN_DEPTH + 0.5
-deep = db.Box(grid(inset), grid(inset), grid(width - inset), grid(height - inset))
+deep = db.Region(db.Box(grid(inset), grid(inset), grid(width - inset), grid(height - inset)))
 lines.append("  OBS")
 for layer, name in LEF_NAME.items():
     drawn = db.Region(top.begin_shapes_rec(layout.layer(*layer)))
     if drawn.is_empty():
         continue
-    for pin_layer, corners in pins.values():
-        if pin_layer == layer:
-            drawn -= db.Region(db.Box(*(grid(value) for value in corners)))
-    pieces = [deep] + [piece.bbox() for piece in (drawn - db.Region(deep)).merged().each()]
+    ports = db.Region([db.Box(*(grid(value) for value in corners))
+                       for shapes in pins.values() for pin_layer, corners in shapes if pin_layer == layer])
+    inner = (deep - ports).merged().decompose_trapezoids_to_region()
+    outer = ((drawn - ports) - deep).merged()
+    pieces = [piece.bbox() for piece in inner.each()] + [piece.bbox() for piece in outer.each()]
+    if not all(piece.is_box() for piece in inner.each()):
+        sys.exit(f"the {name} obstruction is no set of rectangles")
     lines.append(f"    LAYER {name} ;")
     for piece in (piece.to_dtype(layout.dbu) for piece in pieces):
         lines.append("      " + rect(piece.left, piece.bottom, piece.right, piece.top))

@@ -44,9 +44,9 @@ macro's edge. The PMOS leaves have their own n-well ties.
 
 | Pin | Use | Side | Metal | Centre (um) |
 |---|---|---|---|---|
-| AVDD | power, 2.7 to 3.6 V | top | Metal3 | 159.5, 183.6 |
-| DVDD | power, 1.08 to 1.32 V | bottom | Metal3 | 205.2, 1.0 |
-| VSS | ground | left | Metal2 | 1.0, 92.6 |
+| AVDD | power, 2.7 to 3.6 V | strap; tab on the top edge | TopMetal1; Metal3 | x = 207.31; 159.5, 183.6 |
+| DVDD | power, 1.08 to 1.32 V | strap; tab on the bottom edge | TopMetal1; Metal3 | x = 213.72; 205.2, 1.0 |
+| VSS | ground | strap; tab on the left edge | TopMetal1; Metal2 | x = 219.86; 1.0, 92.6 |
 | VREF | output | right | Metal2 | 222.5, 94.6 |
 | TRIM0, TRIM1, TRIM2 | input | bottom | Metal3 | x = 159.2, 166.2, 173.2 |
 | FINE0, FINE1 | input | bottom | Metal3 | x = 180.2, 187.2 |
@@ -61,6 +61,29 @@ macro's right edge to the upper channel's PWRDNH track, which feeds the mirror's
 on to the start-up's PWRDN port. The shifter's AVDD strap rises straight into the trim's VDD rail,
 and its VSS strap drops into the substrate ring below it.
 
+The three supplies also run on TopMetal1 straps over the whole height of the macro, at its right
+side, where no matched array lies (the core, the mirror and the replica all end left of x = 166 um).
+A chip's grid runs TopMetal1 and TopMetal2 stripes 2.2 um wide at a 75.6 um pitch. Its TopMetal2
+stripes cross the macro, which has no TopMetal2 and no TopMetal2 obstruction, and drop TopVia2 onto
+the DVDD and VSS straps wherever they cross them. One TopVia2 needs 1.9 um of strap (a 0.9 um cut
+with 0.5 um of enclosure), and the 4.5 um straps take two side by side. AVDD is reached by the
+chip's own analog route.
+
+| Strap | x (um) | Width (um) | Joined to |
+|---|---|---|---|
+| AVDD | 204.79 to 209.83 | 5.04 | the shifter's MIM plate and the start-up's plate bar, and the upper channel's VDD track |
+| DVDD | 211.47 to 215.97 | 4.5 | the DVDD pin's Metal3, by Metal4 between the ring and the shifter |
+| VSS | 217.61 to 222.11 | 4.5 | the trim cell's and the start-up's VSS straps, between the PG and PWRDNH risers |
+
+The AVDD strap is the shifter's MIM plate (TopMetal1, on AVDD) drawn out to the full height, so it
+also takes in the start-up's plate bar, which is on AVDD as well. Both already drop to AVDD through
+their leaves' own TopVia1, and the upper channel's VDD track runs on east to a via stack under the
+strap. Each join is a stack of single vias from Metal2 or Metal4 up to TopVia1, with pads of 0.6 um
+or more where a pad stands alone, because a via pad alone is under the minimum metal area. The
+AVDD and DVDD straps pass over the shifter, the trim cell, the leakage canceller and the start-up
+cell, and the VSS strap only over the start-up's right end. In the leakage canceller they cover the
+same part of every device in the PMOS mirror's column, because the straps run along the column.
+
 PG, the mirror's gate line, also feeds the shifter's DVDD detector. It is a high-impedance node, so
 its route of about 200 um keeps to itself. It rises at the right edge 3 um from the PWRDNH riser,
 turns west below the upper channel and joins the channel's PG track just right of the mirror,
@@ -70,8 +93,20 @@ where the PC track still lies between PG and PWRDNH. It crosses other wires only
 as it was before the shifter gives 223 fF (`signoff extract signoff/epigap_macro.toml epigap` on
 commit 943259f).
 
-The LEF abstract (build/lef/epigap.lef, CLASS BLOCK) gives the size, each pin's rectangle and an
-obstruction over the rest of every metal layer used. signoff/epigap_macro.toml runs DRC, LVS of
+The LEF abstract (build/lef/epigap.lef, CLASS BLOCK) gives the size, each pin's rectangles and an
+obstruction over the rest of every metal layer used. The supply pins have two ports each, the strap
+and the edge tab, and the TopMetal1 obstruction leaves the straps out. The LEF also carries the
+antenna figures a chip's router needs. layout/epigap.py traces each pin's net through the flattened
+macro with KLayout's own connectivity and prints the figures. The gate area is GatPoly over Activ,
+and the diffusion area counts source and drain diffusion only.
+
+| Pin | LEF figure | Area (um2) | Devices (cells/epigap_shift.spice, cells/epigap_mirror.spice) |
+|---|---|---|---|
+| TRIM0, TRIM1, TRIM2, FINE0, FINE1, PWRDN | ANTENNAGATEAREA | 0.875 each | the DVDD inverter (0.5/0.4 and 0.5/0.45 um) and the input NMOS (1/0.45 um) of the pin's shifter |
+| VREF | ANTENNADIFFAREA | 3.97 | the output cascode's shared drain (two 10 um fingers, 3.80) and the VREF pull-down's drain (0.17) |
+
+The cascode's drawn drain is 0.38 um long, so it is larger than the 3.4 pm2 of ad in the
+schematic. signoff/epigap_macro.toml runs DRC, LVS of
 the flattened macro against cells/epigap.spice and the leaves, extraction with wire resistance,
 the LEF check, VREF after power-up at every corner (macro_vref) and the 100 kHz supply rejection
 with 10 pF as a stretch row (macro_rejection_100k, a transient with a 10 mV sine on AVDD, because
