@@ -3,7 +3,8 @@
 .include cells/epigap.spice
 .param cload=0
 .csparam half={vdd/2}
-.option reltol=1e-4
+* The DC sweep stays at ngspice's pivot floor: under the configurations' 1e-20 it crawled
+.option reltol=1e-4 pivtol=1e-13
 
 vsup sup 0 dc {vdd}
 rsup sup vdd 10

@@ -15,7 +15,8 @@ ACTIV, GATPOLY, PSD, CONT, M1, VIA1, M2, VIA2, M3, VIA3, M4, VIA4, M5, TOPVIA1, 
     (125, 0), (126, 0))
 POLYRES, RES, MIM = (128, 0), (24, 0), (36, 0)
 BOUNDARY = (189, 4)
-NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
+ACTIV_NOFILL = (1, 23)
+NOFILL = [(5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
 LABEL = {M2: (10, 25), M3: (30, 25)}
 LEF_NAME = {M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Metal5", TOPMETAL1: "TopMetal1"}
 
@@ -341,6 +342,15 @@ box(BOUNDARY, 0.0, 0.0, width, height)
 # No chip fill inside the macro: the matched arrays and the extracted netlist stay as drawn
 for layer in NOFILL:
     box(layer, 0.0, 0.0, width, height)
+
+# Magic reads the Activ marker as obstructed active wherever no Activ is drawn, which wipes out
+# poly wires, resistor bodies and npn emitters in the extraction. The Activ marker therefore
+# leaves holes over them, where the filler's spacing to GatPoly and Activ keeps fill out anyway.
+devices = db.Region()
+for layer in [(5, 0), (128, 0), (1, 20), (26, 0), (33, 0)]:
+    devices += db.Region(top.begin_shapes_rec(layout.layer(*layer)))
+outline = db.Region(db.Box(0, 0, grid(width), grid(height)))
+top.shapes(layout.layer(*ACTIV_NOFILL)).insert(outline - devices.merged())
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 options = db.SaveLayoutOptions()
