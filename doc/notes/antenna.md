@@ -23,18 +23,20 @@ layout's labels and the ratio.
 
 ## Results
 
+From `make antenna` on commit d8338f8, the macro with its TopMetal1 straps:
+
 | Cell | Violations | Run time (s) |
 |---|---|---|
-| epigap_core | 0 | 3.3 |
-| epigap_mirror | 0 | 4.1 |
-| epigap_replica | 0 | 4.5 |
+| epigap_core | 0 | 4.5 |
+| epigap_mirror | 0 | 3.7 |
+| epigap_replica | 0 | 4.6 |
 | epigap_leak | 0 | 4.4 |
-| epigap_startup | 0 | 3.2 |
-| epigap_trim | 0 | 3.1 |
-| epigap_shift | 0 | 3.7 |
+| epigap_startup | 0 | 3.8 |
+| epigap_trim | 0 | 4.1 |
+| epigap_shift | 0 | 3.3 |
 | epigap (macro) | 0 | 5.9 |
 
-The whole step takes about 32 s one cell at a time and 14 s with `--jobs 2`.
+The whole step takes about 34 s one cell at a time and 14 s with `--jobs 2`.
 
 The planted fault tests/faults/antenna_long_wire.patch adds a Metal3 wire of about 300 by 0.5 um
 to the TRIM0 input of epigap_trim, whose inverter gates have no diode. The step then fails with 10

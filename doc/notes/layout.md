@@ -114,4 +114,8 @@ a DC solution of the flat macro can land in the replica's zero-current state). I
 tests/faults/macro_missing_via.patch, leaves out the Via2 from the core's Q3B riser to the B
 track, and LVS refuses it.
 
-Not run on any layout: the kit's density and antenna rules, which the sign-off's DRC leaves out.
+The kit's density and antenna rules, which the sign-off's DRC leaves out, run in `make test`:
+the antenna deck on every leaf and on the macro (doc/notes/antenna.md), and the density deck on a
+test tile with the macro inside a filled seal ring (doc/notes/tapeout.md). The macro carries the
+kit's no-fill marker on every fill layer over its outline, with holes in the Activ marker over the
+devices (doc/failures/activ-nofill-extraction.md).

@@ -4,7 +4,11 @@ The kit's density rules are a chip's rules. They set a global minimum and maximu
 the whole chip and a minimum and maximum in every 800 by 800 um window. The macro is smaller than
 one window and keeps chip fill out of its own outline, because the kit's no-fill marker (datatype
 23 of every fill layer) covers it. That keeps the matched arrays and the extracted netlist as they
-were simulated. So instead of judging the macro alone, we build a test tile that stands for the
+were simulated. The Activ marker leaves holes over GatPoly, the resistor bodies
+(PolyRes), the npn emitters (Activ mask 1/20, TRANS, EmWind), because Magic reads the marker as
+obstructed active wherever no Activ is drawn and then loses those devices in the extraction
+(doc/failures/activ-nofill-extraction.md). The filler's own spacing to GatPoly and Activ keeps
+fill out of the holes, which the step's outline check confirms. So instead of judging the macro alone, we build a test tile that stands for the
 smallest chip around it and check that the tile meets every density rule with no fill inside the
 macro.
 
@@ -53,24 +57,25 @@ judged.
 
 ## Figures
 
-From `make density` on commit 317d666. The tile passes every rule, with no fill inside the macro.
+From `make density` on commit d8338f8, with the TopMetal1 straps in the macro. The tile passes
+every rule, with no fill inside the macro.
 
 | Layer | Tile (%) | Chip limits (%) | Macro alone (um2) | Macro alone (%) |
 |---|---|---|---|---|
 | Activ | 37.465 | 35 to 55, windows 25 to 65 | 7527.18 | 18.24 |
 | GatPoly | 21.129 | at least 15 | 2027.76 | 4.91 |
 | Metal1 | 39.005 | 35 to 60, windows 25 to 75 | 3577.76 | 8.67 |
-| Metal2 | 38.922 | 35 to 60, windows 25 to 75 | 3050.89 | 7.39 |
-| Metal3 | 35.402 | 35 to 60, windows 25 to 75 | 3005.34 | 7.28 |
-| Metal4 | 35.303 | 35 to 60, windows 25 to 75 | 2366.86 | 5.74 |
-| Metal5 | 35.003 | 35 to 60, windows 25 to 75 | 449.60 | 1.09 |
-| TopMetal1 | 36.081 | 25 to 70 | 480.38 | 1.16 |
+| Metal2 | 38.924 | 35 to 60, windows 25 to 75 | 3061.92 | 7.42 |
+| Metal3 | 35.402 | 35 to 60, windows 25 to 75 | 3006.42 | 7.29 |
+| Metal4 | 35.303 | 35 to 60, windows 25 to 75 | 2372.44 | 5.75 |
+| Metal5 | 35.004 | 35 to 60, windows 25 to 75 | 453.60 | 1.10 |
+| TopMetal1 | 36.474 | 25 to 70 | 2993.92 | 7.26 |
 | TopMetal2 | 36.006 | 25 to 70 | 0.00 | 0.00 |
 | LBE | 0.000 | at most 20 | 0.00 | 0.00 |
 
 The slit rules (Slt.i) flag nothing on the tile.
 
-Note that Metal3 to Metal5 sit just above the 35 % global minimum, and Metal5 by only 19 um2.
+Note that Metal3 to Metal5 sit just above the 35 % global minimum, and Metal5 by only 26 um2.
 Inside the seal ring the kit's filler covers about 43 % of the open area on these layers, while
 the band between the EdgeSeal boundary and the ring's inside (about 112,000 um2) holds only the
 ring, and the macro adds little metal (almost none on Metal5). Every um2 by which the no-fill
