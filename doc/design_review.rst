@@ -404,14 +404,18 @@ correction, the fine trim and the drawn leaves were built, and each has a failur
      - medium
      - The macro carries the kit's no-fill marker over its outline, and a test tile (the macro in an
        800 by 800 um frame with the kit's seal ring and filler) is judged by the kit's density deck
-     - Not built yet (signoff/pending, tapeout_fill_antenna)
+     - The density step on the tile in ``make test`` (tapeout/density.py, doc/notes/tapeout.md):
+       every rule met and no fill inside the macro, and its planted fault macro_metal3_fill
+       (tests/test_density.py) fails it, in the CI run named in the README
    * - 34
      - Power straps cannot both be crossed by a chip's TopMetal2 grid and count toward a macro
        density, because a TopMetal2 strap needs an obstruction that blocks the grid's stripes
      - medium
      - Straps on TopMetal1, TopMetal2 left empty with no obstruction, the macro's own density only
        reported
-     - Not built yet (signoff/pending, tapeout_fill_antenna)
+     - The LEF check of signoff/epigap_macro.toml (AVDD, DVDD and VSS pins on their TopMetal1
+       straps, every metal under a pin or an obstruction, no TopMetal2 shape or obstruction) with
+       DRC and LVS of the strapped macro, and the tile of row 33, in the CI run named in the README
    * - 35
      - An RC filter on the trim switches' gate supply leaves the DC rejection where it is. The
        inverters draw no static current, so at DC the filtered line equals AVDD and the closed fine

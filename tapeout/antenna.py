@@ -1,6 +1,7 @@
 """Antenna check of the drawn cells and the macro with the kit's antenna deck (run with $PYTHON_EXE)."""
 
 import argparse
+import json
 import os
 import shutil
 import signal
@@ -216,6 +217,11 @@ def main():
     total = time.monotonic() - start
     print(f"antenna: {'FAIL' if failed else 'pass'}, {failed} of {len(results)} cells failed, "
           f"{total:.1f} s in all")
+
+    # Summary for the datasheet
+    RUN_DIR.mkdir(parents=True, exist_ok=True)
+    summary = {result["name"]: result["error"] or result["count"] for result in results}
+    (RUN_DIR / "summary.json").write_text(json.dumps({"cells": summary, "failed": failed}, indent=1) + "\n")
     return 1 if failed else 0
 
 

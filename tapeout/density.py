@@ -300,6 +300,12 @@ def main():
         sys.exit(f"density: {error}")
 
     print(f"\ndensity step {time.monotonic() - start:.1f} s")
+
+    # Summary for the datasheet
+    summary = {"tile_passed": not failures, "fill_inside_macro": sum(inside.values()),
+               "tile": {layer: tile["figure"][layer] for layer in LAYERS},
+               "macro": {layer: [macro["area"][layer], macro["figure"][layer]] for layer in LAYERS}}
+    (RUNS / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     if failures:
         print("density: the tile FAILS:")
         for failure in failures:
