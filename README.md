@@ -16,6 +16,10 @@ temperature coefficient flattens the bow of VREF(T).
 With PWRDN high the macro is off, VREF is held at VSS and only leakage flows.
 Every leaf is drawn (layout/), the macro is assembled from them with its pins on metal, a LEF
 abstract and a substrate ring (layout/epigap.py), and every bench simulates the extracted leaves.
+For a chip's tape-out the macro carries the kit's no-fill marker over its outline, its supplies
+are TopMetal1 straps that a chip's TopMetal2 grid can cross (TopMetal2 is left empty), its LEF
+gives the antenna areas behind the pins, and `make test` runs the kit's antenna deck on every
+drawn cell and its density deck on a filled test tile around the macro (doc/notes/tapeout.md).
 A Python model of the core (epigap/model.py), fitted at every corner to block simulations of the
 same run, predicts VREF(T) and picks both trim codes. The macro's xschem symbol is
 cells/epigap.sym. The trim pins are static and decoded by transistor-level shifters and
@@ -64,9 +68,9 @@ figure (voltage reference source with bipolar transistors).
 
 | Pin | Direction | Side of the drawn macro | Use |
 |---|---|---|---|
-| AVDD | supply | top, Metal3 | 2.7 to 3.6 V |
-| DVDD | supply | bottom, Metal3 | the chip's core supply, 1.08 to 1.32 V, or 0 V |
-| VSS | supply | left, Metal2 | ground and substrate |
+| AVDD | supply | TopMetal1 strap, bottom to top (x 204.79 to 209.83 um), and a Metal3 tab at the top | 2.7 to 3.6 V |
+| DVDD | supply | TopMetal1 strap, bottom to top (x 211.47 to 215.97 um), and a Metal3 tab at the bottom | the chip's core supply, 1.08 to 1.32 V, or 0 V |
+| VSS | supply | TopMetal1 strap, bottom to top (x 217.61 to 222.11 um), and a Metal2 tab at the left | ground and substrate |
 | VREF | output | right, Metal2 | near 1.03 V, 0 to 100 pF and no DC load |
 | TRIM2..0 | input | bottom, Metal3 | coarse trim code, static CMOS levels in the DVDD domain, tied or driven |
 | FINE1..0 | input | bottom, Metal3 | fine trim code, static CMOS levels in the DVDD domain, tied or driven |
@@ -83,22 +87,18 @@ while PWRDN is high, the macro stays powered down until DVDD returns.
 
 ## Results
 
-Every figure below is from one `.ci/run` in a fresh clone of commit c8e50be (32 min 38 s on 8
-cores, the machine otherwise idle), that is `signoff run` of every configuration in signoff/, at
-tt (AVDD 3.3 V, DVDD 1.2 V, 27 C), ss_cold (ss, 2.7 V, 1.08 V, -40 C) and ff_hot (ff, 3.6 V,
-1.32 V, 125 C), at the default codes (coarse 4, fine 2) unless the trim chose others, the control
-pins driven from DVDD-level sources through 1 kohm and PWRDN low except in the wake, codes and
-sequence benches. In every bench of signoff/epigap.toml all seven leaves (core, mirror, replica,
-leak, start-up, trim, shift) are the netlists that signoff extracts from their drawn cells, with
-their wiring capacitance (878 fF in the core) and, in the trim cell, the wiring resistance. Only
-the unit cells that the model's block benches use alone (one npn13G2 cluster, one rppd and one
-rhigh unit) are schematics, which is why signoff's table says "met on the schematic" for the tc
-and model rows. The sequencing rows are judged in signoff/epigap_shift.toml with the shifters
-extracted and the other leaves as schematics (see below). Model figures come from the Python
-model. Every configuration ended SIGNOFF PASS except epigap_shift, which ended SIGNOFF OPEN on its
-planted fault (see below). The CI run of 730d14b, which runs the drawn cells' configurations
-beside the models configuration, took 30 min 28 s and gave the same values for epigap and
-epigap_shift (the macro's rejection differed in the fifth digit).
+Every figure below is from one `.ci/run` in a fresh clone of commit 5d9c784 (29 min 30 s on 8
+cores, the machine otherwise idle), that is pytest, the antenna and density steps and `signoff
+run` of every configuration in signoff/, at tt (AVDD 3.3 V, DVDD 1.2 V, 27 C), ss_cold (ss,
+2.7 V, 1.08 V, -40 C) and ff_hot (ff, 3.6 V, 1.32 V, 125 C), at the default codes (coarse 4,
+fine 2) unless the trim chose others, the control pins driven from DVDD-level sources through
+1 kohm and PWRDN low except in the wake, codes and sequence benches. In every bench of
+signoff/epigap.toml all seven leaves (core, mirror, replica, leak, start-up, trim, shift) are the
+netlists that signoff extracts from their drawn cells, with their wiring capacitance (878 fF in
+the core) and, in the trim cell, the wiring resistance. Only the unit cells that the model's block
+benches use alone (one npn13G2 cluster, one rppd and one rhigh unit) are schematics, which is why
+signoff's table says "met on the schematic" for the tc and model rows. Model figures come from
+the Python model. Every configuration ended SIGNOFF PASS.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
@@ -135,22 +135,23 @@ epigap_shift (the macro's rejection differed in the fifth digit).
 | Shifter outputs right at every trim code and PWRDN, DVDD-level pins through 1 kohm (own row) | 198 of 198 | 198 | every corner | met |
 | Trim codes solved in the running state in that sweep (own row) | 32 of 32 | 32 | every corner | met |
 
-The sequencing rows, from signoff/epigap_shift.toml in the same run (the shifters extracted, the
-other leaves as schematics):
+The sequencing rows, from the sequence bench of signoff/epigap.toml with every leaf extracted,
+and the shifters' own rows from signoff/epigap_shift.toml, in the same run:
 
 | Row (own rows) | Limit | Worst | At | Status |
 |---|---|---|---|---|
 | Shifter outputs right at the end of each phase of the sequence | 36 of 36 | 36 | every corner | met |
-| VREF with DVDD at 0 V against the default codes with DVDD up | 1 mV at most | 0.08 mV | ff_hot | met |
-| VREF excursion through a DVDD ramp, hold and fall with the default code, 1 us and 1 ms | 1 % at most | 0.174 % | ff_hot, 1 us | met |
-| VREF after DVDD comes up with PWRDN high | 10 mV at most | 0.032 mV | ff_hot | met |
-| Static current of the shifters from AVDD, from DVDD | 10 nA at tt each | 5.77 nA, 0.0002 nA | tt | met |
+| VREF with DVDD at 0 V against the default codes with DVDD up | 1 mV at most | 0.082 mV | ff_hot | met |
+| VREF excursion through a DVDD ramp, hold and fall with the default code, 1 us and 1 ms | 1 % at most | 0.190 % | ff_hot, 1 us | met |
+| VREF after DVDD comes up with PWRDN high | 10 mV at most | 0.031 mV | ff_hot | met |
+| Static current of the shifters from AVDD, from DVDD | 10 nA at tt each | 5.74 nA, 0.0002 nA | tt | met |
 | Shifter outputs at coarse 3 and fine 1 after power-up, shifters extracted | 6 of 6 | 6 | every corner | met |
+| Shifter outputs through the same sequence, the extracted shifters alone | 36 of 36 | 36 | every corner | met |
 
-At ff_hot and ss_cold the shifters draw 9.34 and 4.84 nA from AVDD and 0.57 and 0.00001 nA from
+At ff_hot and ss_cold the shifters draw 9.31 and 4.82 nA from AVDD and 0.57 and 0.00001 nA from
 DVDD, printed and not judged. Without DVDD the macro starts and runs at the default codes, and
-VREF with DVDD at 0 V equals that with DVDD up within 0.08 mV.
-A code change while the macro runs disturbs VREF hard (at tt it dipped to 0.013 V when the
+VREF with DVDD at 0 V equals that with DVDD up within 0.082 mV.
+A code change while the macro runs disturbs VREF hard (at tt it dipped to 0.18 V when the
 shifters returned to the default code after DVDD fell) and VREF settles within about 15 us, so
 the trim pins should be set before VREF is used (doc/notes/shift.md).
 
@@ -166,7 +167,7 @@ extraction, and a row simulated with that cell extracted inside the macro:
 | epigap_startup | 61.50 by 29.50, 1814 um2 | 0, match | startup_release, EN at most 0.5 V | 0.014 V (ff_hot) |
 | epigap_trim | 59.20 by 12.20, 722 um2 | 0, match | trim_switch_ron, fine_switch_ron | 86.6 ohm, 343.6 ohm |
 | epigap_shift | 52.70 by 14.75, 777 um2 | 0, match | shift_read (coarse 3, fine 1 read after power-up), of 6 | 6 |
-| epigap (macro) | 223.5 by 184.6, 41258 um2 (limit 50000) | 0, 397 devices and 10 ports match; LEF checked | macro_vref; macro_rejection_100k (stretch, 30 dB) | 1.0254 V (ff_hot); 31.9 dB (ss_cold) |
+| epigap (macro) | 223.5 by 184.6, 41258 um2 (limit 50000) | 0, 397 devices and 10 ports match; LEF checked | macro_vref; macro_rejection_100k (stretch, 30 dB) | 1.0254 V (ff_hot); 32.05 dB (ss_cold) |
 
 The model's predictions in the same run, beside the circuit's figures:
 
@@ -196,20 +197,53 @@ pd_current_typical (307 nA at tt, with PWRDN from a DVDD-level source), fine_swi
 FINE1 switch drawn across the wrong tap) by model_agreement (3.36 mV at ff_hot), r3_short_tap (R3's
 tap to its rhigh pair drawn two units early) by model_agreement (69.9 mV at ff_hot), each built by
 `make gds`, and layout_missing_via and macro_missing_via by LVS. The shifters' fault
-shift_default_open (the drain of TRIM2's force device left unconnected) takes dvdd_off_vref to
-36.7 mV at tt and 27.7 mV at ss_cold, but the faulty layout's run at ff_hot stops with "Timestep
-too small", so signoff does not count it as caught, and it stands on signoff/pending. Only SIGNOFF PASS means signed off.
-[signoff/pending](signoff/pending), which CI prints, lists the specification's own rule script
-(see below), the slowness of the extracted core at one crossing of the corners outside CI
-(doc/notes/corners.md), the shifters' fault, the sequencing rows judged off the whole extracted
-macro, and the plan's sections on tape-out readiness and on noise and supply-rejection margins,
-which are not built yet.
+shift_default_open (the drain of TRIM2's force device left unconnected) is caught by
+shift_sequence_read (35 of 36 at every corner, the extracted shifters alone through the supply
+sequence). Only SIGNOFF PASS means signed off. [signoff/pending](signoff/pending), which CI
+prints, lists the specification's own rule script (see below), the crossing at ss, 2.7 V, 125 C,
+whose slowness is mended but whose crossings are not run again (doc/notes/corners.md), and the
+plan's section on noise and supply-rejection margins, which is not built yet.
 
-With every leaf extracted, the extracted macro's transients stalled ngspice ("Timestep too small")
-where a shifter latch flips or a trim code changes, at some corners and not others
+With every leaf extracted, the macro's transients stalled ngspice ("Timestep too small") where a
+shifter latch flips or a trim code changes, at some corners and not others
 (doc/failures/sequence-self-heating-stall.md). The shifters were redrawn so that their input and
-force devices never act together, the codes bench became a DC sweep, and the sequencing bench
-runs with only the shifters extracted.
+force devices never act together, the codes bench became a DC sweep, and the sequence bench runs
+with a tighter truncation-error tolerance (trtol=1), with which it runs at every corner on the
+whole extracted macro. The extracted npn13G2 units also made every transient several times slower
+than the schematics: they carry the kit's self-heating node, which the schematics switch off, and
+under ngspice's default pivot floor that tripled the LU fill-in. A pivot floor of 1e-20 in every
+configuration cut it, with the same results to tens of nV (doc/failures/extracted-npn-fill-in.md);
+the codes sweep keeps the default, under which it runs in seconds.
+
+### Tape-out
+
+The macro carries the kit's no-fill marker on every fill layer over its outline, so a chip's fill
+stays out and the extracted netlist stays the one simulated. The Activ marker leaves holes over
+the devices themselves, because Magic's extraction loses them under it, and the filler's own
+spacing keeps fill out of the holes (doc/failures/activ-nofill-extraction.md). In the same CI run
+the kit's density deck passes every rule on the test tile, with no fill inside the macro, and the
+kit's antenna deck finds no violation on any of the seven leaves or the macro. The LEF gives
+0.875 um2 of gate area behind each control pin and 3.97 um2 of diffusion on VREF.
+
+| Layer | Tile (%) | Chip limits (%) | Macro alone (um2) | Macro alone (%) |
+|---|---|---|---|---|
+| Activ | 37.465 | 35 to 55 | 7527.2 | 18.24 |
+| GatPoly | 21.129 | at least 15 | 2027.8 | 4.91 |
+| Metal1 | 39.005 | 35 to 60 | 3577.8 | 8.67 |
+| Metal2 | 38.924 | 35 to 60 | 3061.9 | 7.42 |
+| Metal3 | 35.402 | 35 to 60 | 3006.4 | 7.29 |
+| Metal4 | 35.303 | 35 to 60 | 2372.4 | 5.75 |
+| Metal5 | 35.004 | 35 to 60 | 453.6 | 1.10 |
+| TopMetal1 | 36.474 | 25 to 70 | 2993.9 | 7.26 |
+| TopMetal2 | 36.006 | 25 to 70 | 0.0 | 0.00 |
+
+The macro alone misses the chip's minimums, as expected of a block smaller than one 800 um window.
+Metal5 on the tile is only 26 um2 above its minimum, so a larger macro or one with less Metal5
+should be checked against the tile again. The kit's window check returns no window on a layout of
+exactly one window, so the density step judges the window rules from the deck's figure for the
+whole tile (doc/notes/tapeout.md).
+
+![The macro in the filled test tile](doc/img/epigap_fill.png)
 
 ![Drawn macro](doc/img/epigap.png)
 
@@ -243,7 +277,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make sim          # transistor benches at one corner (CORNER=tt by default)
-make test         # pytest, then signoff run on each configuration, then signoff/pending
+make test         # pytest, the antenna and density steps, signoff run on each configuration, then signoff/pending
 ```
 
 `make sim CORNER=ss TEMP=-40 VDD=2.7` runs one corner with its conditions. `make corners` runs
@@ -252,7 +286,11 @@ ramp from zero together with the 1 us ramp. `make gmid` regenerates the gm/ID ta
 `make gds` draws every leaf and the macro into build/gds (checking each array's centroids) and
 writes the macro's LEF into build/lef, and `make layout` also runs every analog configuration
 (signoff/epigap_<leaf>.toml and signoff/epigap_macro.toml: DRC, LVS, extraction, and rows on the
-extracted cell inside the macro; doc/notes/layout.md). `make model` simulates the block benches and the
+extracted cell inside the macro; doc/notes/layout.md) and the two tape-out steps. `make gds` also
+builds the density test tile (build/gds/epigap_tile.gds: the macro in an 800 by 800 um seal ring,
+filled by the kit's filler). `make antenna` runs the kit's antenna deck on every drawn cell and the
+macro (doc/notes/antenna.md), and `make density` the kit's density deck on the tile, failing on any
+violation or on fill inside the macro, and prints the macro's own density (doc/notes/tapeout.md). `make model` simulates the block benches and the
 macro at every corner and prints the fitted parameters and the model's VREF beside the circuit's.
 `make trim CORNER=ss` prints the coarse and fine codes that the model picks from VREF at 27 and
 100 C at the default codes, with the predicted and the simulated box TC, and the best swept codes.
@@ -273,24 +311,26 @@ batch mode and checks the pin order against `.subckt epigap`.
 
 | Bench | What it does | Runs | Longest run |
 |---|---|---|---|
-| op | power-up from 0 V in 10 us, VREF and supply current averaged over 180 to 200 us | 3 | 38 s |
-| tc | -40 to 125 C in 5 C steps for every coarse code at fine code 2 and every fine code at the chosen coarse code, the model's block benches, and the trim search from 27 and 100 C at the default codes | 3 | 235 s |
-| spread | VREF at 27 C after power-up, one sample a run | 30 | 17 s |
+| op | power-up from 0 V in 10 us, VREF and supply current averaged over 180 to 200 us | 3 | 59 s |
+| tc | -40 to 125 C in 5 C steps for every coarse code at fine code 2 and every fine code at the chosen coarse code, the model's block benches, and the trim search from 27 and 100 C at the default codes | 3 | 387 s |
+| spread | VREF at 27 C after power-up, one sample a run | 30 | 41 s |
 | psrr | DC sweep of the supply and AC transfer to VREF | 6 | 30 s |
-| loop | Tian probes in the Q3 loop (B to Q3B) and the bias loop (PD to PG) | 12 | 29 s |
-| startup | supply ramp from zero in 1 us (10 ns steps) or 1 ms (50 ns steps) through 10 ohm, with DVDD at the corner's level and at 0 V | 24 | 267 s |
-| wake | supply ramp with PWRDN high, wake at 50 us, a 1 us PWRDN pulse at 120 us, 190 us in all, 20 ns steps at most | 6 | 135 s |
-| noise | .noise from 10 Hz to 10 MHz, density at 1 kHz, with every resistor counted by model | 4 | 21 s |
+| loop | Tian probes in the Q3 loop (B to Q3B) and the bias loop (PD to PG) | 12 | 89 s |
+| startup | supply ramp from zero in 1 us (10 ns steps) or 1 ms (50 ns steps) through 10 ohm, with DVDD at the corner's level and at 0 V | 24 | 197 s |
+| wake | supply ramp with PWRDN high, wake at 50 us, a 1 us PWRDN pulse at 120 us, 190 us in all, 20 ns steps at most | 6 | 82 s |
+| noise | .noise from 10 Hz to 10 MHz, density at 1 kHz, with every resistor counted by model | 4 | 20 s |
 | trim_ron | on-resistance and leakage of the coarse and fine trim switches | 1 | 1 s |
-| codes | DC sweep of the trim pins through their 32 codes from DVDD-level sources, then PWRDN high, each shifter output against its pin | 3 | 54 s |
-| sequence | AVDD up with DVDD at 0 V, then DVDD up with the default code, down, up with coarse 3 and fine 1, down, and up with PWRDN high (10 ns steps); the 1 ms DVDD ramp through the first fall alone (100 ns steps); signoff/epigap_shift.toml | 6 | 46 s |
-| model | block benches of the model (npn13G2, rppd, rhigh, switches, bias, canceller, the mirror's gm/ID), the macro at every coarse code and every fine code from -40 to 125 C, then the model against it | 3 | 176 s |
+| codes | DC sweep of the trim pins through their 32 codes from DVDD-level sources, then PWRDN high, each shifter output against its pin | 3 | 76 s |
+| sequence | AVDD up with DVDD at 0 V, then DVDD up with the default code, down, up with coarse 3 and fine 1, down, and up with PWRDN high (10 ns steps, trtol=1); the 1 ms DVDD ramp through the first fall alone (100 ns steps) | 6 | 121 s |
+| shift_seq | the same supply and pin sequence with the extracted shifters alone, loaded by the trim cell and the PWRDN gates (signoff/epigap_shift.toml) | 3 | 41 s |
+| model | block benches of the model (npn13G2, rppd, rhigh, switches, bias, canceller, the mirror's gm/ID), the macro at every coarse code and every fine code from -40 to 125 C, then the model against it | 3 | 197 s |
 | core_op, mirror_op, replica_op, leak_op, startup_op, shift_op | the macro with one drawn leaf extracted and the others as schematics (signoff/epigap_<leaf>.toml) | 3 each | |
 | macro_op, macro_psrr | the extracted macro: VREF after power-up, and a 10 mV, 100 kHz sine on AVDD after it (signoff/epigap_macro.toml) | 3 each | |
 
-The times are from the CI run of commit c8e50be on an otherwise idle machine, read from the run
-folders' file times, which leave out each run's start. In it the spec check of epigap took 865 s
-and its five faults 550 s. The startup runs are the longest.
+The times are from the CI run of commit 5d9c784 on an otherwise idle machine, with the drawn
+cells' configurations running beside signoff/epigap.toml, read from the run folders' file times,
+which leave out each run's start. In it the spec check of epigap took 964 s and its five faults
+672 s, most of the CI run's 29 min 30 s. The tc and model runs are the longest.
 The small-signal benches and tc refuse a solution that is not the running state (VREF outside
 0.95 to 1.25 V, kick still on, or supply current under 5 uA), because the replica also has a
 zero-current solution.
@@ -304,6 +344,7 @@ zero-current solution.
 | epigap/ | the core model, its block benches, measurement code (box TC, settling, phase margin, rejection) and the ngspice runner |
 | char/ | gm/ID sweep of the hv devices, the mirror-matching run and the crossings of the corners |
 | signoff/ | the sign-off configurations (the macro's benches, each drawn leaf, the assembled macro), the locked limits and the pending list |
-| layout/ | one KLayout script a drawn leaf, and layout/epigap.py for the macro and its LEF |
+| layout/ | one KLayout script a drawn leaf, layout/epigap.py for the macro and its LEF, and layout/epigap_tile.py for the density test tile |
+| tapeout/ | the steps that run the kit's antenna deck on the drawn cells and its density deck on the test tile |
 | doc/ | datasheet with its generator and plots, design review, design notes, one note for each design failure, and the layout picture with its script |
 | tests/ | pytest tests of the measurement code, the model, the benches' post scripts, the datasheet and the symbol; inputs in tests/cases/, planted faults in tests/faults/ |

@@ -42,7 +42,7 @@ The figures are simulated at three corners, in which MOS, HBT, resistor and capa
 
 ## Results
 
-Every figure below is from the sign-off run (`signoff run signoff/epigap.toml`, signoff 1.6c) whose report was written at 2026-12-26 08:48 UTC. The report records no commit, so c8e50be is the checkout's HEAD when this datasheet was generated. The 27 tracked inputs that the report lists equal that commit's. The run ended SIGNOFF PASS.
+Every figure below is from the sign-off run (`signoff run signoff/epigap.toml`, signoff 1.6c) whose report was written at 2026-12-26 13:10 UTC. The report records no commit, so 5d9c784 is the checkout's HEAD when this datasheet was generated. The 28 tracked inputs that the report lists equal that commit's. The run ended SIGNOFF PASS.
 
 Min and max are over every corner and condition of the row, and typical is the tt value (a range where a row has several conditions at tt). The source says what the row's testbench simulated. signoff's own table says "on the schematic" for a row whose testbench also holds schematic cells.
 
@@ -51,7 +51,7 @@ Min and max are over every corner and condition of the row, and typical is the t
 | `vref_typical` | VREF at 27 C, 3.3 V, typical, mid trim code | 0.98 to 1.2 | 1.027 | 1.027 | 1.027 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
 | `vref_corners` | VREF at every corner, mid trim code | 0.95 to 1.25 | 1.0256 | 1.027 | 1.0286 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
 | `supply_current` | Supply current at 3.3 V, 27 C, typical, taken from a transient | at most 40 | 24.595 | 24.595 | 24.595 | uA | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
-| `box_tc` | Box-method TC, -40 to 125 C in 5 C steps, after trim | at most 50 | 3.047 | 4.155 | 4.155 | ppm/C | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim, schematic epigap_hunit, epigap_npn8, epigap_runit |
+| `box_tc` | Box-method TC, -40 to 125 C in 5 C steps, after trim | at most 50 | 3.047 | 4.154 | 4.154 | ppm/C | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim, schematic epigap_hunit, epigap_npn8, epigap_runit |
 | `vref_spread` | VREF sigma/mean before trim, 27 C, 30 seeds (3 sigma within 1.5 %) | at most 0.005 | 0.0035282 | 0.0035282 | 0.0035282 |  | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
 | `dc_rejection` | DC supply rejection, VDD 2.7 to 3.6 V | at least 45 | 75.721 | 78.084 | 80.203 | dB | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
 | `rejection_100k` | Supply rejection at 100 kHz with 10 pF | at least 30 | 31.909 | 32.189 | 32.485 | dB | met (stretch) | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
@@ -70,12 +70,12 @@ Min and max are over every corner and condition of the row, and typical is the t
 | `loop_state_kick` | Start-up enable node at the loop bench's operating point (kick off) | at most 0.5 | 0.0077221 | 0.011514 | 0.014134 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
 | `noise_state_vref` | VREF at the noise bench's operating point, inside the vref_corners window | 0.95 to 1.25 | 1.0256 | 1.027 | 1.0286 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
 | `noise_state_kick` | Start-up enable node at the noise bench's operating point (kick off) | at most 0.5 | 0.0077221 | 0.011514 | 0.014134 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
-| `hot_end_rise` | VREF(125 C) - VREF(100 C) at the trimmed code | at most 0.5 | 0.0628 | 0.3321 | 0.3408 | mV | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim, schematic epigap_hunit, epigap_npn8, epigap_runit |
-| `box_tc_trimmed` | Box-method TC, -40 to 125 C in 5 C steps, at the coarse and fine codes that the search picks | at most 8 | 3.047 | 4.155 | 4.155 | ppm/C | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim, schematic epigap_hunit, epigap_npn8, epigap_runit |
+| `hot_end_rise` | VREF(125 C) - VREF(100 C) at the trimmed code | at most 0.5 | 0.0628 | 0.3321 | 0.3407 | mV | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim, schematic epigap_hunit, epigap_npn8, epigap_runit |
+| `box_tc_trimmed` | Box-method TC, -40 to 125 C in 5 C steps, at the coarse and fine codes that the search picks | at most 8 | 3.047 | 4.154 | 4.154 | ppm/C | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim, schematic epigap_hunit, epigap_npn8, epigap_runit |
 | `start_supply_1m` | Source voltage at which VREF first comes within 1 % of its final value, 1 ms ramp | at most 2.5 | 1.3237 | 1.9014 to 1.9223 | 2.4189 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
 | `noise_1k_ss_hot` | Output noise density at 1 kHz at ss, 2.7 V, 125 C | at most 200 | 223.31 | not at tt | 223.31 | nV/rtHz | missed (stretch, gates nothing) | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
-| `pd_current_typical` | Supply current with PWRDN high, last 5 us of power-down, from the transient | at most 50 | 0.058031 | 0.058031 to 0.058075 | 0.058075 | nA | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
-| `pd_current` | Supply current with PWRDN high, last 5 us of power-down, from the transient | at most 1000 | 0.027837 | 0.058031 to 0.058075 | 3.3751 | nA | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `pd_current_typical` | Supply current with PWRDN high, last 5 us of power-down, from the transient | at most 50 | 0.058041 | 0.058041 to 0.05808 | 0.05808 | nA | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `pd_current` | Supply current with PWRDN high, last 5 us of power-down, from the transient | at most 1000 | 0.027833 | 0.058041 to 0.05808 | 3.3749 | nA | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
 | `pd_vref` | Highest VREF with PWRDN high, last 5 us of power-down | at most 10 | 0.00013147 | 0.00047179 to 0.00048978 | 0.0073487 | mV | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
 | `wake_time` | PWRDN falling edge to VREF within 1 % of final (last exit) | at most 30 | 1.6914 | 2.6643 to 8.6969 | 19.222 | us | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
 | `wake_collector_peak` | Highest collector voltage of Q1 to Q3 from the wake to the end of the run | at most 1.5 | 1.0257 | 1.027 to 1.0298 | 1.0308 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
@@ -84,6 +84,12 @@ Min and max are over every corner and condition of the row, and typical is the t
 | `pulldown_leakage` | Off current of the VREF pull-down while running (a copy with the gate at VSS and the drain at VREF), a DC load on VREF | at most 1 | 0.0067733 | not at tt | 0.0067733 | nA | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
 | `trim_switch_ron` | On-resistance of a closed coarse trim switch at ss, 2.7 V, 125 C | at most 100 | 86.554 | not at tt | 86.554 | ohm | met | extracted epigap_trim |
 | `fine_switch_ron` | On-resistance of a closed fine trim switch at ss, 2.7 V, 125 C | at most 375 | 343.6 | not at tt | 343.6 | ohm | met | extracted epigap_trim |
+| `dvdd_off_vref` | VREF with DVDD at 0 V, after the AVDD ramp and after each DVDD fall, against VREF at the default codes with DVDD up | at most 1 | 0.001 | 0.002 | 0.082 | mV | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `dvdd_ramp_vref` | Largest excursion of VREF from its final value while DVDD ramps up, holds and falls with the default code on the pins, 1 us and 1 ms ramps | at most 1 | 0.0011701 | 0.0013632 to 0.16777 | 0.19024 | % | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `sequence_read` | Shifter outputs at the level their pins set (or the default state with DVDD at 0 V), six outputs at the end of each of the six phases | at least 36 | 36 | 36 | 36 |  | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `sequence_pd_vref` | VREF after DVDD ramps up with PWRDN high on the pins | at most 10 | 0.00010024 | 0.00037388 | 0.03117 | mV | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `shift_avdd_current` | Static current of epigap_shift from AVDD, pins static at either level | at most 10 | 5.7417 | 5.7417 | 5.7417 | nA | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
+| `shift_dvdd_current` | Static current of epigap_shift from DVDD, pins static at either level | at most 10 | 0.00023994 | 0.00023994 | 0.00023994 | nA | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
 | `startup_settling_no_dvdd` | Time from VDD crossing 2.7 V to VREF within 1 % of final, 1 us and 1 ms ramps, DVDD and the pins at 0 V | at most 50 | 0 | 0 to 10.924 | 21.869 | us | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
 | `collector_peak_no_dvdd` | Highest collector voltage of Q1 to Q3 during the ramp, DVDD and the pins at 0 V | at most 1.5 | 1.0256 | 1.027 to 1.0276 | 1.0286 | V | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
 | `codes_running` | Trim codes of the codes bench solved in the running state (VREF in its window, kick off), of 32 | at least 32 | 32 | 32 | 32 |  | met | extracted epigap_core, epigap_leak, epigap_mirror, epigap_replica, epigap_shift, epigap_startup, epigap_trim |
@@ -100,7 +106,7 @@ The Python model is fitted at each corner to block simulations of the same run (
 | VREF at 27 C, default codes (V) | 1.0271 / 1.027 | 1.0304 / 1.0303 | 1.0268 / 1.0267 |
 | Coarse code, best swept code beside it | 4 / 4 | 3 / 3 | 4 / 4 |
 | Fine code, best swept fine code beside it | 2 / 2 | 3 / 2 | 3 / 3 |
-| Box TC after trim (ppm/C) | 4.604 / 4.155 | 3.025 / 3.047 | 3.431 / 3.534 |
+| Box TC after trim (ppm/C) | 4.604 / 4.154 | 3.025 / 3.047 | 3.431 / 3.534 |
 | VREF sigma/mean before trim | 0.00315 / 0.0035282 | 0.00316 / no circuit figure | 0.00315 / no circuit figure |
 | Noise at 1 kHz (nV/rtHz) | 160.91 / 163.12 | 144.63 / 145.9 | 182.33 / 185.64 |
 
@@ -108,31 +114,31 @@ The Python model is fitted at each corner to block simulations of the same run (
 
 ![VREF against temperature after the coarse and fine trims](img/vref_temperature.png)
 
-VREF against temperature after the coarse and fine trims, from the tc bench at tt (coarse/fine 4/2), ss_cold (coarse/fine 3/3), ff_hot (coarse/fine 4/3) in the sign-off run of 2026-12-26 08:48 UTC (commit c8e50be).
+VREF against temperature after the coarse and fine trims, from the tc bench at tt (coarse/fine 4/2), ss_cold (coarse/fine 3/3), ff_hot (coarse/fine 4/3) in the sign-off run of 2026-12-26 13:10 UTC (commit 5d9c784).
 
 ![VREF against supply](img/vref_supply.png)
 
-VREF against supply, from the psrr bench at tt, ss_cold, ff_hot with 0 pF in the sign-off run of 2026-12-26 08:48 UTC (commit c8e50be).
+VREF against supply, from the psrr bench at tt, ss_cold, ff_hot with 0 pF in the sign-off run of 2026-12-26 13:10 UTC (commit 5d9c784).
 
 ![Small-signal supply rejection against frequency with 10 pF](img/rejection.png)
 
-Small-signal supply rejection against frequency with 10 pF, from the psrr bench at tt, ss_cold, ff_hot with 10 pF in the sign-off run of 2026-12-26 08:48 UTC (commit c8e50be). Each curve is the AC transfer at its corner's own supply, so its low-frequency end is the slope of VREF against VDD there. The DC supply rejection row instead takes the span of VREF over 2.7 to 3.6 V, which is why the two differ at ff_hot.
+Small-signal supply rejection against frequency with 10 pF, from the psrr bench at tt, ss_cold, ff_hot with 10 pF in the sign-off run of 2026-12-26 13:10 UTC (commit 5d9c784). Each curve is the AC transfer at its corner's own supply, so its low-frequency end is the slope of VREF against VDD there. The DC supply rejection row instead takes the span of VREF over 2.7 to 3.6 V, which is why the two differ at ff_hot.
 
 ![Start-up from a 1 us supply ramp at ss_cold](img/startup.png)
 
-Start-up from a 1 us supply ramp at ss_cold, from the startup bench at ss_cold with 0 and 100 pF in the sign-off run of 2026-12-26 08:48 UTC (commit c8e50be).
+Start-up from a 1 us supply ramp at ss_cold, from the startup bench at ss_cold with 0 and 100 pF in the sign-off run of 2026-12-26 13:10 UTC (commit 5d9c784).
 
 ![Power-down through the supply ramp, wake-up at 50 us and a 1 us PWRDN pulse at 120 us](img/wake.png)
 
-Power-down through the supply ramp, wake-up at 50 us and a 1 us PWRDN pulse at 120 us, from the wake bench at ss_cold with 100 pF in the sign-off run of 2026-12-26 08:48 UTC (commit c8e50be).
+Power-down through the supply ramp, wake-up at 50 us and a 1 us PWRDN pulse at 120 us, from the wake bench at ss_cold with 100 pF in the sign-off run of 2026-12-26 13:10 UTC (commit 5d9c784).
 
 ![Output noise density](img/noise.png)
 
-Output noise density, from the noise bench at tt, ss_cold, ff_hot with 0 pF in the sign-off run of 2026-12-26 08:48 UTC (commit c8e50be).
+Output noise density, from the noise bench at tt, ss_cold, ff_hot with 0 pF in the sign-off run of 2026-12-26 13:10 UTC (commit 5d9c784).
 
 ![AVDD up with DVDD at 0 V, then DVDD up with the default code, down, up with coarse 3 and fine 1, down, and up with PWRDN high](img/sequence.png)
 
-AVDD up with DVDD at 0 V, then DVDD up with the default code, down, up with coarse 3 and fine 1, down, and up with PWRDN high, from the sequence bench at tt with 1 us DVDD ramps in the sign-off run of 2026-12-26 08:48 UTC (commit c8e50be). While DVDD is at 0 V the shifters hold the default codes, so VREF stays at the default codes' value through each DVDD fall. The last DVDD ramp carries PWRDN high, and VREF falls to VSS.
+AVDD up with DVDD at 0 V, then DVDD up with the default code, down, up with coarse 3 and fine 1, down, and up with PWRDN high, from the sequence bench at tt with 1 us DVDD ramps in the sign-off run of 2026-12-26 13:10 UTC (commit 5d9c784). While DVDD is at 0 V the shifters hold the default codes, so VREF stays at the default codes' value through each DVDD fall. The last DVDD ramp carries PWRDN high, and VREF falls to VSS.
 
 No tc run over mismatch draws was given (`make draws`), so the plot of the box TC over draws is left out.
 
@@ -140,13 +146,13 @@ No tc run over mismatch draws was given (`make draws`), so the plot of the box T
 
 ![Drawn macro](img/epigap.png)
 
-The macro as drawn by layout/epigap.py, 223.5 by 184.6 um from its LEF abstract (build/lef/epigap.lef). Its area in the macro's sign-off run (`signoff run signoff/epigap_macro.toml`) is 41258 um2. The pins are on metal at the macro's edge:
+The macro as drawn by layout/epigap.py, 223.5 by 184.6 um from its LEF abstract (build/lef/epigap.lef). Its area in the macro's sign-off run (`signoff run signoff/epigap_macro.toml`) is 41258 um2. The signal pins are on metal at the macro's edge, and the supplies are TopMetal1 straps (each also has a tab at the edge):
 
 | Pin | Side | Metal | Centre (um) |
 |---|---|---|---|
-| AVDD | top | Metal3 | 159.5, 183.6 |
-| DVDD | bottom | Metal3 | 205.2, 1.0 |
-| VSS | left | Metal2 | 1.0, 92.6 |
+| AVDD | strap, bottom to top | TopMetal1 | 207.3, 92.3 |
+| DVDD | strap, bottom to top | TopMetal1 | 213.7, 92.3 |
+| VSS | strap, bottom to top | TopMetal1 | 219.9, 92.3 |
 | VREF | right | Metal2 | 222.5, 94.6 |
 | TRIM0 | bottom | Metal3 | 159.2, 1.0 |
 | TRIM1 | bottom | Metal3 | 166.2, 1.0 |
@@ -158,3 +164,40 @@ The macro as drawn by layout/epigap.py, 223.5 by 184.6 um from its LEF abstract 
 ![Drawn core](img/epigap_core.png)
 
 Drawn core (Q1 to Q3, R1 to R3 and Cc). Both pictures are drawn by doc/layout_png.py from build/gds.
+
+## Tape-out
+
+The macro carries the kit's no-fill marker on every fill layer over its outline, so a chip's fill stays out of it and the extracted netlist stays the one simulated here. The Activ marker leaves holes over the devices themselves, where the filler's own spacing keeps fill out. AVDD, DVDD and VSS are also TopMetal1 straps, and TopMetal2 is left empty with no obstruction, so a chip's TopMetal2 stripe can cross the macro and drop vias onto the VSS and DVDD straps.
+
+In `make density` a test tile (the macro in the middle of an 800 by 800 um seal ring, filled by the kit's filler) passes every rule of the kit's density deck, with 0 fill shapes inside the macro. The macro's own density is for a chip's window budget, and the macro alone is not meant to meet the chip's minimums:
+
+| Layer | Tile (%) | Macro alone (um2) | Macro alone (%) |
+|---|---|---|---|
+| Activ | 37.465 | 7527.2 | 18.24 |
+| GatPoly | 21.129 | 2027.8 | 4.91 |
+| Metal1 | 39.005 | 3577.8 | 8.67 |
+| Metal2 | 38.924 | 3061.9 | 7.42 |
+| Metal3 | 35.402 | 3006.4 | 7.29 |
+| Metal4 | 35.303 | 2372.4 | 5.75 |
+| Metal5 | 35.004 | 453.6 | 1.10 |
+| TopMetal1 | 36.474 | 2993.9 | 7.26 |
+| TopMetal2 | 36.006 | 0.0 | 0.00 |
+| LBE | 0.000 | 0.0 | 0.00 |
+
+In `make antenna` the kit's antenna deck finds no violation in 8 of 8 cells (every leaf and the macro).
+
+The LEF carries the antenna figures a chip's router needs:
+
+| Pin | LEF figure | Area (um2) |
+|---|---|---|
+| VREF | ANTENNADIFFAREA | 3.9700 |
+| TRIM0 | ANTENNAGATEAREA | 0.8750 |
+| TRIM1 | ANTENNAGATEAREA | 0.8750 |
+| TRIM2 | ANTENNAGATEAREA | 0.8750 |
+| PWRDN | ANTENNAGATEAREA | 0.8750 |
+| FINE0 | ANTENNAGATEAREA | 0.8750 |
+| FINE1 | ANTENNAGATEAREA | 0.8750 |
+
+![The macro in the filled tile](img/epigap_fill.png)
+
+The macro in the middle of the filled test tile, drawn by doc/layout_png.py from build/gds/epigap_tile.gds.

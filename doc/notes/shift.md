@@ -97,27 +97,29 @@ shift_sequence_read counts 35 of 36 at every corner.
 
 ## Results
 
-From the CI run of commit c8e50be (fresh clone, `.ci/run`):
+From the CI run of commit 5d9c784 (fresh clone, `.ci/run`), the sequence with every leaf
+extracted:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | codes: outputs right, codes in the running state | 198, 32 | 198, 32 | 198, 32 |
 | sequence: outputs right | 36 | 36 | 36 |
-| VREF with DVDD at 0 V against the default codes with DVDD up | 0.001 mV | 0.001 mV | 0.08 mV |
-| VREF excursion through a 1 us DVDD ramp, hold and fall | 0.157 % | 0.142 % | 0.174 % |
-| the same through a 1 ms DVDD ramp | 0.0014 % | 0.0012 % | 0.0012 % |
+| shift_seq: outputs right, shifters alone | 36 | 36 | 36 |
+| VREF with DVDD at 0 V against the default codes with DVDD up | 0.002 mV | 0.001 mV | 0.082 mV |
+| VREF excursion through a 1 us DVDD ramp, hold and fall | 0.168 % | 0.149 % | 0.190 % |
+| the same through a 1 ms DVDD ramp | 0.0014 % | 0.0013 % | 0.0012 % |
 | VREF step from the default code to coarse 3 and fine 1 | -11.4 mV | -8.6 mV | -15.8 mV |
-| static current of the shifters from AVDD | 5.77 nA | 4.84 nA | 9.34 nA |
+| static current of the shifters from AVDD | 5.74 nA | 4.82 nA | 9.31 nA |
 | static current of the shifters from DVDD | 0.0002 nA | 0.00001 nA | 0.57 nA |
 | start-up settling with DVDD at 0 V, 1 us ramp, 0 / 100 pF | 4.94 / 10.92 us | 13.14 / 21.87 us | 2.89 / 7.29 us |
 
-The planted fault shift_default_open takes dvdd_off_vref to 36.7 mV at tt and 27.7 mV at ss_cold,
-but its run at ff_hot stalls, so it stands on signoff/pending.
+The planted fault shift_default_open gives 35 of 36 in shift_seq at every corner, so signoff
+counts it as caught.
 
 Note that a code change while the macro runs disturbs VREF hard, because several trim switches
 change at once. In the same run at tt, when DVDD came up with coarse 3 and fine 1 on the pins,
-VREF swung between 0.24 and 1.13 V and was back within 1 % of its new value 1 us after the start
-of the DVDD ramp. When the force devices returned the latches to the default code, 13 us after
-DVDD fell, VREF dipped to 0.013 V and was back within 1 % 14 us after the fall. No row judges
+VREF swung between 0.46 and 1.13 V and was back within 1 % of its new value 1.0 us after the
+start of the DVDD ramp. When the force devices returned the latches to the default code, 13.9 us
+after DVDD fell, VREF dipped to 0.18 V and was back within 1 % 14.2 us after the fall. No row judges
 VREF during a code change, so the trim pins should be set before VREF is used, or VREF should be
 left to settle for about 15 us after a change.
