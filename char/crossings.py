@@ -21,6 +21,7 @@ temp = -40
 res = "bcs"
 cap = "bcs"
 hbt = "wcs"
+params = {dvdd = 1.08}
 
 [[corner]]
 name = "ff_res_wcs"
@@ -30,6 +31,7 @@ temp = 125
 res = "wcs"
 cap = "wcs"
 hbt = "bcs"
+params = {dvdd = 1.32}
 """
 
 CASES = [
