@@ -200,9 +200,8 @@ tap to its rhigh pair drawn two units early) by model_agreement (69.9 mV at ff_h
 shift_default_open (the drain of TRIM2's force device left unconnected) is caught by
 shift_sequence_read (35 of 36 at every corner, the extracted shifters alone through the supply
 sequence). Only SIGNOFF PASS means signed off. [signoff/pending](signoff/pending), which CI
-prints, lists the specification's own rule script (see below), the crossing at ss, 2.7 V, 125 C,
-whose slowness is mended but whose crossings are not run again (doc/notes/corners.md), and the
-plan's section on noise and supply-rejection margins, which is not built yet.
+prints, lists the specification's own rule script (see below) and the plan's section on noise
+and supply-rejection margins, which is not built yet.
 
 With every leaf extracted, the macro's transients stalled ngspice ("Timestep too small") where a
 shifter latch flips or a trim code changes, at some corners and not others
@@ -262,8 +261,9 @@ in doc/notes/layout.md.
 Runs outside CI, recorded once: the trim over 16 mismatch draws (doc/notes/curvature.md), the trim
 over 32 mismatch draws on the circuit before the correction (doc/notes/trim.md), the 1 ms ramps at
 2, 20 and 50 ns and the 1 us ramp at 2 and 10 ns in doc/notes/startup.md, the wake at 5 and 20 ns
-and the power-down sequence in doc/notes/wake.md, the crossings of the corners (`make crossings`),
-with the shifters' hardest flip, in doc/notes/corners.md, and the model's spread against one-block
+and the power-down sequence in doc/notes/wake.md, the crossings of the corners (`make crossings`
+on commit 179fc9d, every case run to the end in 12 minutes now that the pivot floor mends the
+slowness at ss, 2.7 V, 125 C), with the shifters' hardest flip, in doc/notes/corners.md, and the model's spread against one-block
 mismatch runs in doc/notes/model.md. The control pins, the shifters and their benches are
 described in doc/notes/shift.md.
 

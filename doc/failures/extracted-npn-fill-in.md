@@ -46,3 +46,5 @@ so the solver pivoted off the diagonal and filled the matrix in. With the lower 
 
 The iterations and time points did not change. The extracted netlists keep the kit's
 self-heating, the more physical of the two.
+With it, `make crossings` ran every case to the end in 12 minutes (doc/notes/corners.md), where
+the case at ss, 2.7 V, 125 C had not finished before.
