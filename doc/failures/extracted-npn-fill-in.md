@@ -2,7 +2,7 @@
 
 **Seen.** At the crossing ss, 2.7 V, 125 C the wake and 1 us start-up runs with the extracted
 leaves took up to 27 minutes on a loaded machine, against 77 s with the schematics, for the same
-number of time points (crossing_ss_125_slow on signoff/pending).
+number of time points (crossing_ss_125_slow, on signoff/pending until the crossings ran again).
 
 **Cause.** The solver's work per iteration, not the number of iterations. The wake deck at that
 crossing (cload 0, one thread each, idle machine, `rusage all` after the transient, scratch runs
