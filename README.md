@@ -98,7 +98,9 @@ netlists that signoff extracts from their drawn cells, with their wiring capacit
 the core) and, in the trim cell, the wiring resistance. Only the unit cells that the model's block
 benches use alone (one npn13G2 cluster, one rppd and one rhigh unit) are schematics, which is why
 signoff's table says "met on the schematic" for the tc and model rows. Model figures come from
-the Python model. Every configuration ended SIGNOFF PASS.
+the Python model. Every configuration ended SIGNOFF PASS. The CI run of d66e8f9, after the
+crossings script's fix and the notes, took 26 min 8 s and gave the same values (the macro's
+rejection differed in the sixth digit).
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
