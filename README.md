@@ -202,8 +202,10 @@ tap to its rhigh pair drawn two units early) by model_agreement (69.9 mV at ff_h
 shift_default_open (the drain of TRIM2's force device left unconnected) is caught by
 shift_sequence_read (35 of 36 at every corner, the extracted shifters alone through the supply
 sequence). Only SIGNOFF PASS means signed off. [signoff/pending](signoff/pending), which CI
-prints, lists the specification's own rule script (see below) and the plan's section on noise
-and supply-rejection margins, which is not built yet.
+prints, lists the specification's own rule script (see below), the density window rules on the
+test tile, which the project's step judges because the kit's deck returns no window on a layout of
+one window (see Tape-out), and the plan's section on noise and supply-rejection margins, which is
+not built yet.
 
 With every leaf extracted, the macro's transients stalled ngspice ("Timestep too small") where a
 shifter latch flips or a trim code changes, at some corners and not others
