@@ -48,3 +48,7 @@ The iterations and time points did not change. The extracted netlists keep the k
 self-heating, the more physical of the two.
 With it, `make crossings` ran every case to the end in 12 minutes (doc/notes/corners.md), where
 the case at ss, 2.7 V, 125 C had not finished before.
+The codes bench, a DC sweep of 33 operating points, crawled under the lower floor: at tt it had
+run for over 8 minutes in the CI run of 7ec4da6 (about a minute before) when that run was
+stopped. benches/codes.sp therefore sets ngspice's default floor back, and ran in 76 s or less
+at every corner in the CI run of 5d9c784.

@@ -97,7 +97,8 @@ The LEF abstract (build/lef/epigap.lef, CLASS BLOCK) gives the size, each pin's 
 obstruction over the rest of every metal layer used. The supply pins have two ports each, the strap
 and the edge tab, and the TopMetal1 obstruction leaves the straps out. The LEF also carries the
 antenna figures a chip's router needs. layout/epigap.py traces each pin's net through the flattened
-macro with KLayout's own connectivity and prints the figures. The gate area is GatPoly over Activ,
+macro with KLayout's own connectivity and prints the figures (below as `make gds` printed them
+on commit d8338f8). The gate area is GatPoly over Activ,
 and the diffusion area counts source and drain diffusion only.
 
 | Pin | LEF figure | Area (um2) | Devices (cells/epigap_shift.spice, cells/epigap_mirror.spice) |
