@@ -452,3 +452,9 @@ correction, the fine trim and the drawn leaves were built, and each has a failur
        DVDD at 0 V as well
      - startup_settling_no_dvdd and collector_peak_no_dvdd at every corner, dvdd_off_vref and
        sequence_read, in the CI run named in the README
+   * - 39
+     - Documents gave each fine step a quarter of a coarse step; the closed fine switch and its
+       wiring sit across the segment
+     - low
+     - The documents say less than a quarter
+     - No bench prints a fine bit's TC step

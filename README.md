@@ -77,8 +77,8 @@ figure (voltage reference source with bipolar transistors).
 | PWRDN | input | bottom, Metal3 | power-down when high, CMOS level in the DVDD domain, tied or driven |
 
 Coarse code 4 (TRIM2..0 = 100) with fine code 2 (FINE1..0 = 10) is the untrimmed default and the
-zero-TC setting at tt. Each coarse step moves the TC by about 31 ppm/C and each fine step by a
-quarter of that. FINE tied to 10 leaves the coarse ladder alone (doc/notes/curvature.md). With PWRDN high the mirror's gate line is held at AVDD, the start-up kick is
+zero-TC setting at tt. Each coarse step moves the TC by about 31 ppm/C and each fine step by less
+than a quarter of that, because the closed fine switch and its wiring sit across the fine segment. FINE tied to 10 leaves the coarse ladder alone (doc/notes/curvature.md). With PWRDN high the mirror's gate line is held at AVDD, the start-up kick is
 clamped off and VREF is pulled to VSS. When PWRDN falls, the start-up cell starts the macro as
 after a supply ramp (doc/notes/wake.md). PWRDN tied low gives the macro as it was without the pin.
 AVDD and DVDD may come up in either order. While DVDD is at 0 V the shifters hold coarse 4, fine 2

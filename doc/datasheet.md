@@ -16,10 +16,10 @@ epigap is a bandgap voltage reference macro for IHP SG13G2 that needs no operati
 | TRIM1 | input | trim code bit 1, static CMOS level in the DVDD domain |
 | TRIM2 | input | trim code bit 2, static CMOS level in the DVDD domain |
 | PWRDN | input | power-down when high, static or driven CMOS level in the DVDD domain |
-| FINE0 | input | fine trim bit 0 (quarter step), static CMOS level in the DVDD domain |
-| FINE1 | input | fine trim bit 1 (half step), static CMOS level in the DVDD domain |
+| FINE0 | input | fine trim bit 0 (quarter-unit segment of R2), static CMOS level in the DVDD domain |
+| FINE1 | input | fine trim bit 1 (half-unit segment of R2), static CMOS level in the DVDD domain |
 
-The TRIM and FINE pins must be tied or driven, never left open. Coarse code 4 (TRIM2..0 = 100) with fine code 2 (FINE1..0 = 10) is the untrimmed default. Each coarse step moves the temperature coefficient by about 31 ppm/C and each fine step by a quarter of that. With FINE tied to 10 the coarse ladder works alone. The codes are picked from VREF measured at 27 and 100 C at the default codes, with the model's curves (`make trim`).
+The TRIM and FINE pins must be tied or driven, never left open. Coarse code 4 (TRIM2..0 = 100) with fine code 2 (FINE1..0 = 10) is the untrimmed default. Each coarse step moves the temperature coefficient by about 31 ppm/C and each fine step by less than a quarter of that, because the closed fine switch and its wiring sit across the fine segment. With FINE tied to 10 the coarse ladder works alone. The codes are picked from VREF measured at 27 and 100 C at the default codes, with the model's curves (`make trim`).
 
 With PWRDN high the mirror's gate line is held at VDD, the start-up kick is clamped off, VREF is pulled to VSS and the macro draws only leakage. When PWRDN falls, the start-up cell starts the replica as it does after a supply ramp. PWRDN may be tied to VDD while the supply ramps, and tied low the macro runs as without the pin.
 

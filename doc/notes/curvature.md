@@ -47,8 +47,8 @@ two and four rppd units in parallel. They sit between R2's fixed part and the co
 As with the coarse bits, a segment is in circuit when its bit is 1. The default fine code is 2
 (FINE1 high, FINE0 low), so the fine range runs from half a step below the default to a quarter
 step above. With FINE tied to 10, the coarse ladder on TRIM2 to TRIM0 works as before. A fine
-step moves the slope by about 7.8 uV/K (7.5 ppm/C), a quarter of a coarse step, so half a fine step
-leaves under 4 ppm/C.
+step moves the slope by less than a quarter of a coarse step, because the closed switch and its
+wiring sit across the segment, so fine code 3 falls short of the next coarse code.
 
 The fine switches are 9 / 0.45 um, a quarter of the coarse width, because a closed switch couples
 supply ripple into R2 through its gate (doc/failures/fine-switch-supply-coupling.md). A closed fine
